@@ -1,0 +1,21 @@
+"""Coord measurements."""
+
+from coord_measure.linearity import (
+    conformance,
+    db_deviation,
+    line_fit,
+    worst_db_deviation,
+)
+from coord_measure.loop import phase_margin
+from coord_measure.waveform import cycle_average, read_columns, settling_time
+
+__all__ = [
+    "conformance",
+    "cycle_average",
+    "db_deviation",
+    "line_fit",
+    "phase_margin",
+    "read_columns",
+    "settling_time",
+    "worst_db_deviation",
+]
