@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Conformance figures from the conformance decks."""
+
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from coord_measure import (
+    conformance,
+    cycle_average,
+    db_deviation,
+    read_columns,
+    worst_db_deviation,
+)
+
+FULL_SCALE = 0.4
+CARRIER = 2.4e9
+CYCLES = 20
+COLUMNS = 14
+
+run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
+def window(time, period):
+    return time >= time[-1] - CYCLES * period
+
+
+def load(path, frequency):
+    data = read_columns(path, COLUMNS)
+    time = data[:, 0]
+    period = 1.0 / frequency
+    columns = {
+        "level": data[:, 1],
+        "supply": -data[:, 3],
+        "x": data[:, 5],
+        "vds_m1": data[:, 7],
+        "vds_m2": data[:, 9],
+        "vsd_load": data[:, 11],
+        "agnd_error": data[:, 13],
+    }
+    return time, period, columns
+
+
+def frequency_of(text):
+    return float(text.rstrip("g")) * 1e9
+
+
+# collect the carrier runs
+runs = {}
+for path in sorted(run.glob("f*-*.txt")):
+    match = re.fullmatch(r"f([\d.]+g)-([\d.]+)\.txt", path.name)
+    if not match:
+        sys.exit(f"unexpected file {path.name}")
+    runs[(frequency_of(match.group(1)), float(match.group(2)))] = path
+if not runs:
+    sys.exit("no carrier runs found")
+
+# levels at 2.4 GHz
+amplitudes = sorted(a for f, a in runs if f == CARRIER)
+if len(amplitudes) != 5:
+    sys.exit(f"expected five amplitudes at 2.4 GHz, found {len(amplitudes)}")
+levels = []
+for amplitude in amplitudes:
+    time, period, columns = load(runs[(CARRIER, amplitude)], CARRIER)
+    levels.append(cycle_average(time, columns["level"], period, CYCLES))
+    print(f"level_{amplitude * 1e3:.1f}mv = {levels[-1]:.6g}")
+result = conformance(np.array(amplitudes), np.array(levels))
+print(f"error_db = {result['error_db']:.4f}")
+print(f"slope = {result['slope']:.6g}")
+print(f"intercept_mv = {result['intercept'] * 1e3:.4f}")
+
+# flatness at the mid amplitude, where band-edge runs exist
+edges = sorted((f, a) for f, a in runs if f != CARRIER)
+if edges:
+    middle = {a for f, a in edges}
+    if len(middle) != 1 or middle.pop() not in amplitudes:
+        sys.exit("band-edge runs must share one test amplitude")
+    reference = levels[amplitudes.index(edges[0][1])]
+    edge_levels = []
+    for frequency, amplitude in edges:
+        time, period, columns = load(runs[(frequency, amplitude)], frequency)
+        edge_levels.append(cycle_average(time, columns["level"], period, CYCLES))
+        print(f"level_{frequency / 1e9:.1f}ghz = {edge_levels[-1]:.6g}")
+    print(f"flatness_db = {worst_db_deviation(edge_levels, reference):.4f}")
+
+# full scale, supply and headroom at the top amplitude
+top = amplitudes[-1]
+time, period, columns = load(runs[(CARRIER, top)], CARRIER)
+last = window(time, period)
+print(f"fullscale_db = {abs(db_deviation(levels[-1], FULL_SCALE)):.4f}")
+print(f"supply_ua = {cycle_average(time, columns['supply'], period, CYCLES) * 1e6:.3f}")
+print(f"x_dc_mv = {cycle_average(time, columns['x'], period, CYCLES) * 1e3:.2f}")
+for name in ("vds_m1", "vds_m2", "vsd_load"):
+    print(f"{name}_min_mv = {columns[name][last].min() * 1e3:.1f}")
+
+# ground error at zero and full-scale input
+zero = read_columns(run / "zero.txt", 4)
+errors = [zero[-1, 1], cycle_average(time, columns["agnd_error"], period, CYCLES)]
+print(f"agnd_error_mv = {max(abs(e) for e in errors) * 1e3:.2f}")
+print(f"zero_level_mv = {zero[-1, 3] * 1e3:.3f}")

@@ -1,0 +1,58 @@
+Coord settling after 6 dB steps
+.include $ROOT/netlist/coord_core.spice
+.include $ROOT/netlist/coord.spice
+.param low=0.1 high=0.2 rangelevel={vdd}
+
+* supply and detector
+vdd vdd 0 {vdd}
+xdut vdd 0 rfin range vref agnd dcout coord
+
+* carrier whose amplitude steps up at 220 ns and back down at 440 ns, on zero crossings
+vamp amp 0 pwl(0 {low} 220n {low} 220.01n {high} 440n {high} 440.01n {low})
+brf rfsrc 0 v = 0.6 + v(amp) * sin(2 * pi * 2.4e9 * time)
+rsrc rfsrc rfin 50
+
+* RANGE from a CMOS driver, rangelevel 0 selects the high range
+vrangein rangein 0 {rangelevel}
+xdrvn range rangein 0 0 sg13_lv_nmos w=1u l=0.13u
+xdrvp range rangein vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* reference and next stage
+vrefsrc refsrc 0 0.45
+rref refsrc vref 1k
+cnext dcout 0 0.5p
+rnext dcout agnd 1meg
+
+.control
+save v(dcout) v(agnd)
+
+* low range, half to full scale
+alterparam low=0.1
+alterparam high=0.2
+reset
+tran 10p 660n 0 10p
+wrdata low-full.txt v(dcout)-v(agnd)
+
+* low range, bottom of the range
+alterparam low=0.02
+alterparam high=0.04
+reset
+tran 10p 660n 0 10p
+wrdata low-bottom.txt v(dcout)-v(agnd)
+
+* high range, half to full scale
+alterparam low=0.2
+alterparam high=0.4
+alterparam rangelevel=0
+reset
+tran 10p 660n 0 10p
+wrdata high-full.txt v(dcout)-v(agnd)
+
+* high range, bottom of the range
+alterparam low=0.04
+alterparam high=0.08
+reset
+tran 10p 660n 0 10p
+wrdata high-bottom.txt v(dcout)-v(agnd)
+.endc
+.end

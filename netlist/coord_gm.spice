@@ -1,0 +1,45 @@
+* coord_gm: degenerated transconductor with servoed load
+.subckt coord_gm gate y x igm icas isrv vdd vss
+
+* input device and degeneration, Gm near 1 mS at 200 uA
+xm1 mid gate src vss sg13_lv_nmos w=20u l=0.13u ng=8    ; gm/ID about 12, gate load stays near 17 fF
+xrs src vss vss rppd w=4u l=9u                         ; 583 Ohm, 1 + gm Rs near 2.4
+xm2 y icas mid vss sg13_lv_nmos w=20u l=0.13u ng=8      ; cascode, same size as M1
+
+* gate bias replica, 1/40 of M1 at 5 uA
+xm1r igm igm srcr vss sg13_lv_nmos w=0.5u l=0.13u
+xrsr srcr vss vss rppd w=0.5u l=44.8u                  ; 40 x Rs
+
+* cascode bias, M2 source near 0.5 V so M1 keeps its VDS at the peak
+xm2r icas icas cas_bottom vss sg13_lv_nmos w=0.5u l=0.13u
+xrc cas_bottom vss vss rppd w=0.5u l=192u              ; 100 kOhm, tracks the bias current
+
+* main load, 180 uA mirrored from a replica branch
+xm1l load_ref igm srcl vss sg13_lv_nmos w=0.5u l=0.13u
+xrsl srcl vss vss rppd w=0.5u l=44.8u
+xmlr load_ref load_ref vdd vdd sg13_lv_pmos w=1u l=0.5u
+xmload1 y load_ref vdd vdd sg13_lv_pmos w=11u l=0.5u ng=2   ; four slices near 180 uA, narrow-width effect sets the ratio
+xmload2 y load_ref vdd vdd sg13_lv_pmos w=11u l=0.5u ng=2
+xmload3 y load_ref vdd vdd sg13_lv_pmos w=11u l=0.5u ng=2
+xmload4 y load_ref vdd vdd sg13_lv_pmos w=11u l=0.5u ng=2
+
+* servo trim source, about 30 uA of a 60 uA range
+xmtrim y servo vdd vdd sg13_lv_pmos w=8u l=2u          ; long, low gm keeps the servo loop slow
+
+* servo bias, isrv diode, reference sink and tail
+xms0 isrv isrv vss vss sg13_lv_nmos w=1u l=2u
+xms1 yref isrv vss vss sg13_lv_nmos w=1u l=2u
+xms2 tail isrv vss vss sg13_lv_nmos w=1u l=2u
+xrref vdd yref vss rppd w=0.5u l=117u                  ; 60 kOhm, Y target VDD - 0.3 V
+
+* servo amplifier, Y on the diode side so the loop is negative
+xrf y yf vss rhigh w=0.5u l=73.5u                      ; 200 kOhm keeps the carrier off the servo input
+xms3 diode yf tail vss sg13_lv_nmos w=1u l=1u
+xms4 servo yref tail vss sg13_lv_nmos w=1u l=1u
+xms5 diode diode vdd vdd sg13_lv_pmos w=1u l=1u
+xms6 servo diode vdd vdd sg13_lv_pmos w=1u l=1u
+xcg servo vdd cap_cmim w=40u l=40u                     ; 2.4 pF dominant pole, well below the Y pole
+
+* coupling to the rectifier node
+xc2 y x cap_cmim w=18.3u l=18.3u                       ; 0.5 pF
+.ends coord_gm
