@@ -26,10 +26,10 @@ save v(dcout) v(agnd) v(xdut.xcore.x)
 
 * short transient from the operating point, no carrier
 tran 100p 100n
-meas tran zero_input_mv find v(dcout) at=100n
+meas tran dcout_end find v(dcout) at=100n
 meas tran agnd_end find v(agnd) at=100n
 meas tran x_dc_v find v(xdut.xcore.x) at=100n
-let zero_input_mv = (zero_input_mv - agnd_end) * 1000
+let zero_input_mv = (dcout_end - agnd_end) * 1000
 let x_dc_mv = x_dc_v * 1000
 print zero_input_mv x_dc_mv
 .endc

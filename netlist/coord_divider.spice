@@ -6,7 +6,7 @@ xcs rfin gate cap_cmim w=8.37u l=8.37u          ; 105 fF, sets Cin with the gate
 xcp gate vss cap_cmim w=2.0u l=2.0u             ; 6 fF trim, gate parasitics make up the rest of 35 fF
 
 * switched shunt for the high range, 0.375 of RFIN
-xcsw gate bottom cap_cmim w=9.66u l=9.66u       ; 140 fF doubles the gate-node total
+xcsw gate bottom cap_cmim w=10.46u l=10.46u     ; 164 fF doubles the gate-node total with its parasitics
 xmsw bottom range_on vss vss sg13_lv_nmos w=8u l=0.13u ng=4   ; about 100 Ohm on, small drain cap when off
 xmpd bottom range_off vss vss sg13_lv_nmos w=0.3u l=0.13u     ; keeps the bottom plate from floating in the low range
 

@@ -20,19 +20,23 @@ xcai x ampin cap_cmim w=8.2u l=8.2u                     ; 100 fF, 4 x the amplif
 xma ampout ampin vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; gm near 1 mS
 xra vdd ampout vss rppd w=1u l=28.8u                    ; 7.5 kOhm, output near 0.6 V
 
-* straight half, M6 four units to one
+* straight half, M6 four units to two
 xm6a d6 d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xm6b d6 d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xm6c d6 d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xm6d d6 d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xm12 a d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xm12a a d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xm12b a d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 
-* inverted half, M13 four units to one, then M15 to M16
+* inverted half, M13 four units to two, then M15 to M16 one to one
 xm13a d13 d13 vss vss sg13_lv_nmos w=5u l=1u
 xm13b d13 d13 vss vss sg13_lv_nmos w=5u l=1u
 xm13c d13 d13 vss vss sg13_lv_nmos w=5u l=1u
 xm13d d13 d13 vss vss sg13_lv_nmos w=5u l=1u
-xm14 d15 d13 vss vss sg13_lv_nmos w=5u l=1u
-xm15 d15 d15 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xm16 a d15 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xm14a d15 d13 vss vss sg13_lv_nmos w=5u l=1u
+xm14b d15 d13 vss vss sg13_lv_nmos w=5u l=1u
+xm15a d15 d15 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xm15b d15 d15 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xm16a a d15 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xm16b a d15 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 .ends coord_rectifier

@@ -1,0 +1,43 @@
+Coord conformance, low range down to 10 mV
+.include $ROOT/netlist/coord_core.spice
+.include $ROOT/netlist/coord.spice
+.param amp=0.2 freq=2.4g
+
+* supply and detector
+vdd vdd 0 {vdd}
+xdut vdd 0 rfin range vref agnd dcout coord
+
+* 50 Ohm source standing for an LNA output at 0.6 V
+vrf rfsrc 0 dc 0.6 sin(0.6 {amp} {freq})
+rsrc rfsrc rfin 50
+
+* RANGE low from a CMOS driver
+vrangein rangein 0 {vdd}
+xdrvn range rangein 0 0 sg13_lv_nmos w=1u l=0.13u
+xdrvp range rangein vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* reference and next stage
+vrefsrc refsrc 0 0.45
+rref refsrc vref 1k
+cnext dcout 0 0.5p
+rnext dcout agnd 1meg
+
+.control
+save v(dcout) v(agnd) v(vref) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.xgm.mid) v(xdut.xcore.xgm.src)
+
+* zero input, for the ground error
+alterparam amp=0
+reset
+tran 20p 60n
+wrdata zero.txt v(agnd)-v(vref) v(dcout)-v(agnd)
+
+* five amplitudes at 2.4 GHz
+foreach a 0.01 0.0211 0.0447 0.0946 0.2
+  alterparam amp=$a
+  reset
+  tran 10p 220n 0 10p
+  wrdata f2.4g-{$a}.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.xgm.mid)-v(xdut.xcore.xgm.src) v(xdut.xcore.y)-v(xdut.xcore.xgm.mid) v(vdd)-v(xdut.xcore.y) v(agnd)-v(vref)
+end
+
+.endc
+.end

@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Corner spread of the detector level."""
+
+import os
+import pathlib
+import re
+import string
+import subprocess
+import sys
+import time
+
+from coord_measure import cycle_average, db_deviation, read_columns
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "spread_deck.sp"
+LEVELS_ABOVE = ("coord_core.spice", "coord.spice")
+
+CARRIER = 2.4e9
+CYCLES = 20
+TYPICAL_TEMP = 27
+TYPICAL_VDD = 1.2
+SUPPLY_TOLERANCE = 1e-3
+
+# driver input for each range
+RANGES = {"low": "{vdd}", "high": "0"}
+
+# corner libraries and their sections
+LIBRARIES = {
+    "cornerMOSlv.lib": "mos",
+    "cornerMOShv.lib": "mos",
+    "cornerRES.lib": "res",
+    "cornerCAP.lib": "cap",
+    "cornerHBT.lib": "hbt",
+    "cornerDIO.lib": "dio",
+}
+SECTIONS = {
+    "mos": ("tt", {"tt", "ss", "ff", "sf", "fs"}),
+    "res": ("typ", {"typ", "bcs", "wcs"}),
+    "cap": ("typ", {"typ", "bcs", "wcs"}),
+    "hbt": ("typ", {"typ", "bcs", "wcs"}),
+    "dio": ("tt", {"tt", "ss", "ff"}),
+}
+
+# log lines that void a run
+FAULT = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small"
+    r"|no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open input file"
+    r"|too (few|many) parameters for subcircuit|cannot open|could not find",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+def typical_header(text):
+    """The header with every corner section, .temp and vdd moved to typical. Any line it does not know is an error."""
+    lines, libraries, temps, supplies = [], [], 0, 0
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+
+        # keep comments, options and includes
+        if not words or keyword.startswith("*") or keyword in (".option", ".options", ".include", ".inc"):
+            lines.append(line)
+
+        # swap each corner section for its typical one
+        elif keyword == ".lib":
+            if len(words) != 3:
+                raise BenchError(f"header line {number}: expected .lib FILE SECTION, got {line!r}")
+            path, section = words[1].strip("\"'"), words[2]
+            family = LIBRARIES.get(pathlib.PurePath(path).name)
+            match = re.fullmatch(r"([a-z]+)_([a-z]+)(_mismatch)?", section)
+            if family is None or not match or match[1] != family:
+                raise BenchError(f"header line {number}: unknown library section {line!r}")
+            typical, corners = SECTIONS[family]
+            if match[2] not in corners:
+                raise BenchError(f"header line {number}: section {section} is no {family} corner")
+            libraries.append(pathlib.PurePath(path).name)
+            lines.append(f".lib {words[1]} {family}_{typical}{match[3] or ''}")
+
+        # set the temperature
+        elif keyword == ".temp":
+            if len(words) != 2:
+                raise BenchError(f"header line {number}: expected one temperature, got {line!r}")
+            temps += 1
+            lines.append(f".temp {TYPICAL_TEMP}")
+
+        # set the supply, keep other parameters
+        elif keyword == ".param":
+            assignment = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)\s*", line, re.IGNORECASE)
+            if not assignment:
+                raise BenchError(f"header line {number}: expected one .param NAME=VALUE, got {line!r}")
+            if assignment[1].lower() == "vdd":
+                supplies += 1
+                lines.append(f".param vdd={TYPICAL_VDD}")
+            else:
+                lines.append(line)
+
+        else:
+            raise BenchError(f"header line {number}: cannot read {line!r}")
+
+    # require each library once, one .temp and one vdd
+    if sorted(libraries) != sorted(LIBRARIES):
+        raise BenchError(f"header loads the corner libraries {libraries}, expected each of {sorted(LIBRARIES)} once")
+    if temps != 1 or supplies != 1:
+        raise BenchError(f"header sets .temp {temps} times and vdd {supplies} times, expected once each")
+    return "\n".join(lines) + "\n"
+
+
+def models_only(text):
+    return [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
+def write_deck(folder, name, range_name, header, netlist):
+    deck = folder / f"{name}.sp"
+    text = string.Template(TEMPLATE.read_text()).substitute(
+        range=range_name,
+        models=name.split("_")[0],
+        header=header,
+        netlist=netlist,
+        range_input=RANGES[range_name],
+        wave=f"{name}.txt",
+    )
+    deck.write_text(text)
+    return deck
+
+
+def check_log(log, temperature):
+    text = log.read_text(errors="replace")
+    faults = [line.strip() for line in text.splitlines() if FAULT.search(line)]
+    if faults:
+        raise BenchError(f"{log.name}: {faults[0]}")
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if not temperatures:
+        raise BenchError(f"{log.name}: no analysis ran")
+    if any(abs(value - temperature) > 0.01 for value in temperatures):
+        raise BenchError(f"{log.name}: ran at {sorted(temperatures)} C, expected {temperature} C")
+
+
+def level(folder, name, supply):
+    data = read_columns(folder / f"{name}.txt", 4)
+    if abs(data[-1, 3] - supply) > SUPPLY_TOLERANCE:
+        raise BenchError(f"{name}: VDD ends at {data[-1, 3]:.4f} V, expected {supply} V")
+    return cycle_average(data[:, 0], data[:, 1], 1.0 / CARRIER, CYCLES)
+
+
+def simulate(folder, models, header, netlist, temperature, supply):
+    """Run both ranges side by side on one header. Returns {range: level in volts}."""
+    started = time.monotonic()
+    jobs = {}
+    for range_name in RANGES:
+        name = f"{models}_{range_name}"
+        deck = write_deck(folder, name, range_name, header, netlist)
+        log = folder / f"{name}.log"
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        jobs[range_name] = (name, log, process)
+
+    # wait for both before judging either
+    codes = {range_name: process.wait() for range_name, (name, log, process) in jobs.items()}
+    levels = {}
+    for range_name, (name, log, process) in jobs.items():
+        if codes[range_name] != 0:
+            raise BenchError(f"{log.name}: ngspice exited with {codes[range_name]}")
+        check_log(log, temperature)
+        levels[range_name] = level(folder, name, supply)
+    print(f"{models} runs took {time.monotonic() - started:.0f} s", flush=True)
+    return levels
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # Copy the levels above the leaf cells first, because netlist/ can change
+    # between the corner and the typical run.
+    for name in LEVELS_ABOVE:
+        (folder / name).write_text((ROOT / "netlist" / name).read_text())
+
+    # write the typical header before any run
+    corner_text = header.read_text()
+    typical_text = typical_header(corner_text)
+    typical = folder / "typical_header.spice"
+    typical.write_text(f"* typical models for the {corner} corner\n" + typical_text)
+    same = models_only(corner_text) == models_only(typical_text)
+
+    # simulate the corner
+    print(f"simulating the {corner} corner, both ranges", flush=True)
+    measured = simulate(folder, "corner", header, netlist, corner_temp, corner_vdd)
+
+    # simulate typical, unless the corner already is
+    if same:
+        print(f"note: the {corner} header is already typical, so the typical rerun is skipped and both spreads are 0")
+        reference = dict(measured)
+    else:
+        print("simulating typical models at 27 C and 1.2 V, both ranges", flush=True)
+        reference = simulate(folder, "typical", typical, netlist, TYPICAL_TEMP, TYPICAL_VDD)
+
+    # print levels and spreads
+    for range_name in RANGES:
+        spread = 0.0 if same else abs(db_deviation(measured[range_name], reference[range_name]))
+        print(f"{range_name}_corner_v = {measured[range_name]:.6g}")
+        print(f"{range_name}_typical_v = {reference[range_name]:.6g}")
+        print(f"{range_name}_db = {spread:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError, KeyError) as error:
+        sys.exit(f"spread: {error}")

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Transfer curve of the detector at typical."""
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from coord_measure import conformance, cycle_average, read_columns
+
+CARRIER = 2.4e9
+RUNS = pathlib.Path("build/signoff")
+RANGES = ("conformance_low", "conformance_high")
+
+
+def levels(bench):
+    folder = RUNS / f"coord.sim.{bench}" / "spec" / bench / "tt"
+    points = []
+    for path in sorted(folder.glob("f2.4g-*.txt")):
+        amplitude = float(re.fullmatch(r"f2\.4g-([\d.]+)\.txt", path.name).group(1))
+        data = read_columns(path, 14)
+        points.append((amplitude, cycle_average(data[:, 0], data[:, 1], 1 / CARRIER)))
+    if len(points) != 5:
+        sys.exit(f"{folder}: expected five 2.4 GHz runs, found {len(points)}")
+    return np.array(sorted(points)).T
+
+
+def main():
+    output = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "doc/transfer.png")
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+
+    # print and plot each range
+    for bench in RANGES:
+        amplitude, level = levels(bench)
+        result = conformance(amplitude, level)
+        print(f"{bench} at tt, 2.4 GHz")
+        for a, v, e in zip(amplitude, level, result["errors_db"]):
+            print(f"  {a * 1e3:7.1f} mV  {v * 1e3:7.1f} mV  {e:+.2f} dB")
+        print(f"  conformance {result['error_db']:.2f} dB")
+        label = bench.replace("conformance_", "") + " range"
+        axis.plot(amplitude * 1e3, level * 1e3, "o-", label=label)
+        line = result["slope"] * amplitude + result["intercept"]
+        axis.plot(amplitude * 1e3, line * 1e3, ":", color="grey")
+
+    axis.set_xlabel("RFIN amplitude (mV peak)")
+    axis.set_ylabel("V(DCOUT) - V(AGND) (mV)")
+    axis.set_title("Coord at tt, 2.4 GHz, schematic (make typical)", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+if __name__ == "__main__":
+    main()
