@@ -27,11 +27,13 @@ xmag iag vp vdd vdd sg13_lv_pmos w=20u l=4u ng=2
 
 * source iq from its own weak-inversion diode
 * The iq pin can sit 0.12 V below VDD, so its mirror runs at a lower current density than the others.
-xmqn1 vq vn q1 vss sg13_lv_nmos w=10u l=2u ; five xmn1 units in series carry 1/5 of the reference
+xmqn1 vq vn q1 vss sg13_lv_nmos w=10u l=2u ; four xmn1 units in series carry 1/4 of the reference
 xmqn2 q1 vn q2 vss sg13_lv_nmos w=10u l=2u
 xmqn3 q2 vn q3 vss sg13_lv_nmos w=10u l=2u
-xmqn4 q3 vn q4 vss sg13_lv_nmos w=10u l=2u
-xmqn5 q4 vn vss vss sg13_lv_nmos w=10u l=2u
-xmqd vq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ; weak inversion, saturated from 0.12 V
-xmq iq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xmqn4 q3 vn vss vss sg13_lv_nmos w=10u l=2u
+xmqd vq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ; low density, saturated from about 0.15 V
+xmqa iq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ; four units, 5 uA
+xmqb iq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xmqc iq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xmqe iq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 .ends coord_bias

@@ -1,22 +1,22 @@
 * coord_rectifier: regulated class-AB full-wave rectifier
 .subckt coord_rectifier x a iq iamp vdd vss
 
-* pair bias chain tied to ground, X sits at VSG8 at Iq
-xm10 iq iq b vss sg13_lv_nmos w=2u l=0.13u        ; replica of M7
-xm11 b vss vss vdd sg13_lv_pmos w=2u l=0.13u            ; replica of M8
+* pair bias chain tied to ground, X sits at VSG8 at Iq of 5 uA
+xm10 iq iq b vss sg13_lv_nmos w=2u l=0.2u          ; replica of M7, L above minimum lowers the chain
+xm11 b vss vss vdd sg13_lv_pmos w=3u l=0.13u            ; replica of M8
 
 * class-AB pair on X, gates AC-coupled from the amplifier
-xm7 d6 g7 x vss sg13_lv_nmos w=2u l=0.13u
-xm8 d13 g8 x vdd sg13_lv_pmos w=2u l=0.13u
-xrg7 iq g7 vss rhigh w=0.5u l=147u                   ; 400 kOhm DC path
-xrg8 vss g8 vss rhigh w=0.5u l=147u
+xm7 d6 g7 x vss sg13_lv_nmos w=2u l=0.2u
+xm8 d13 g8 x vdd sg13_lv_pmos w=3u l=0.13u
+xrg7 iq g7 vss rhigh w=0.5u l=36.8u                    ; 100 kOhm, short to keep its body off the gate
+xrg8 vss g8 vss rhigh w=0.5u l=36.8u
 xcc7 ampout g7 cap_cmim w=5.8u l=5.8u                   ; 50 fF, 10 x the pair gate
 xcc8 ampout g8 cap_cmim w=5.8u l=5.8u
 
 * inverting amplifier from X, 80 uA
 xmar iamp iamp vss vss sg13_lv_nmos w=0.5u l=0.13u        ; 1/16 of Ma at 5 uA
-xrai iamp ampin vss rhigh w=0.5u l=147u
-xcai x ampin cap_cmim w=8.2u l=8.2u                     ; 100 fF, 4 x the amplifier input
+xrai iamp ampin vss rhigh w=0.5u l=36.8u                ; 100 kOhm
+xcai x ampin cap_cmim w=11.6u l=11.6u                   ; 200 fF, 10 x the amplifier input
 xma ampout ampin vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; gm near 1 mS
 xra vdd ampout vss rppd w=1u l=28.8u                    ; 7.5 kOhm, output near 0.6 V
 
