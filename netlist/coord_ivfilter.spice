@@ -1,9 +1,9 @@
 * coord_ivfilter: current to voltage and output low-pass
 .subckt coord_ivfilter a dcout agnd vss
 
-* I-to-V resistor, 15 kOhm for 0.4 V at full scale
+* I-to-V resistor, 14.3 kOhm for 0.4 V at full scale
 * rppd like Rs, so full scale follows no resistor corner
-xr3 a agnd vss rppd w=1u l=57.3u
+xr3 a agnd vss rppd w=1u l=55.1u
 
 * output pole, tau near 16 ns with the 0.5 pF next stage
 xr4 a dcout vss rppd w=1u l=22.7u

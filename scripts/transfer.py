@@ -14,12 +14,14 @@ import numpy as np
 from coord_measure import conformance, cycle_average, read_columns
 
 CARRIER = 2.4e9
-RUNS = pathlib.Path("build/signoff")
+# run folders of `signoff sim`, or of a whole `signoff run` when given
+SIM_LAYOUT = "build/signoff/coord.sim.{bench}/spec/{bench}/tt"
+RUN_LAYOUT = "build/signoff/coord/spec/{bench}/tt"
 RANGES = ("conformance_low", "conformance_high")
 
 
-def levels(bench):
-    folder = RUNS / f"coord.sim.{bench}" / "spec" / bench / "tt"
+def levels(bench, layout):
+    folder = pathlib.Path(layout.format(bench=bench))
     points = []
     for path in sorted(folder.glob("f2.4g-*.txt")):
         amplitude = float(re.fullmatch(r"f2\.4g-([\d.]+)\.txt", path.name).group(1))
@@ -32,11 +34,13 @@ def levels(bench):
 
 def main():
     output = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "doc/transfer.png")
+    layout = RUN_LAYOUT if "--run" in sys.argv[2:] else SIM_LAYOUT
+    source = "signoff run" if layout == RUN_LAYOUT else "make typical"
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
 
     # print and plot each range
     for bench in RANGES:
-        amplitude, level = levels(bench)
+        amplitude, level = levels(bench, layout)
         result = conformance(amplitude, level)
         print(f"{bench} at tt, 2.4 GHz")
         for a, v, e in zip(amplitude, level, result["errors_db"]):
@@ -49,7 +53,7 @@ def main():
 
     axis.set_xlabel("RFIN amplitude (mV peak)")
     axis.set_ylabel("V(DCOUT) - V(AGND) (mV)")
-    axis.set_title("Coord at tt, 2.4 GHz, schematic (make typical)", fontsize=9)
+    axis.set_title(f"Coord at tt, 2.4 GHz, schematic ({source})", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend()
     figure.tight_layout()

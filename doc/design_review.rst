@@ -1,0 +1,103 @@
+Design review
+=============
+
+The architecture plan was checked by hand. One round of hand analysis on the first plan, made before any circuit was designed, worked concrete cases through normal operation, the limits and mode changes, and the budgets, and found R1 to R9. A second reading of the plan against the specification found cases S1 to S5. Neither simulated a circuit. For R1 the one-node rectifier equation (a sinusoidal current into CN in parallel with a weak-inversion class-AB pair) was integrated numerically. The plan in *Coord architecture* carries the fixes for R1 to R9, and no requirement was eased. You will find the full working in *Coord design review of the architecture plan*.
+
+Simulated figures below come from the schematic. If you change the architecture, the change must be reviewed in the same way before it is built.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Counted device by device, CN (cascode and load drains on Y, the plates of C2, the pair and wires) is 25 to 35 fF rather than 10 fF. The one-node equation then gives 1.5 to 3 dB of conformance error and 1 to 2.5 dB of flatness error at 27 C.
+     - high
+     - An inverting amplifier from X drives the AC-coupled gates of the pair (gain magnitude 2.5 or more at 2.8 GHz, 80 uA or less), so CN acts as CN/(1 + A). The load and cascode gates carry 1 pF bypass capacitors, because in simulation the Cgd of the PMOS load fed Y back into its own gate and appeared as a 3.5 kOhm loss at Y.
+     - Rows ``conformance_*`` and ``flatness_*`` of ``conformance_low`` and ``conformance_high``, and ``benches/rectifier_block.sp``, which prints CN at X and the amplifier gain at 2.8 GHz (figures in ``doc/design_notes.rst``). At tt, conformance is still about 2.6 dB against 1.0 dB, and flatness is met at tt (0.8 dB) but reaches 2.5 dB at slow, so these rows are pending.
+   * - R2
+     - At ss, 1.08 V and -40 C with the top amplitude, Rs drops 0.23 V at the 420 uA peak while Y dips with X. The stack needs 1.12 to 1.22 V from a 1.08 V rail, so M1 and M2 enter triode every cycle and the top of each range compresses.
+     - high
+     - A PMOS current-source load, with Y held near VDD - 0.3 V by a servo made of a trim source and a slow amplifier. Headroom is budgeted at the signal peak.
+     - The conformance benches print ``vds_m1_min_mv``, ``vds_m2_min_mv`` and ``vsd_load_min_mv`` at the top amplitude at every corner.
+   * - R3
+     - A pair inside the capacitance budget carries the 180 uA peak in strong inversion with about 0.4 V of overdrive, so X and Y would swing about 0.45 V and leave every window.
+     - high
+     - The X amplifier moves the swing to the gates of the pair, and the pair is sized with that gate swing budgeted.
+     - ``benches/rectifier_block.sp``, and ``x_dc_mv`` from the conformance benches.
+   * - R4
+     - An Iq source, M10, M11 and an Iq sink in series set the current but not the level. A 3% mismatch between source and sink moves X by about 0.1 V of a 0.17 V window, differently for each seed.
+     - high
+     - The chain is tied to ground. The gate and drain of M11 are at VSS, M10 sits on M11, and one 1 uA PMOS source from coord_bias feeds them, so the DC level of X is VSG8 at Iq.
+     - The offset bench prints ``x_dc_mv`` for each of its 30 seeds.
+   * - R5
+     - The NMOS bottom-plate switch must be on in the high range. Driven through one inverter, it swaps the ranges (-6 dB in the low range, M1 cut off in the high range).
+     - high
+     - Two inverters drive the switch gate, so the switch is on in the high range.
+     - Rows ``fullscale_low_typical`` and ``fullscale_high_typical``.
+   * - R6
+     - A loop that never starts, or a start-up device that stays on, still gives a steady current and a short settle time. On the 100 us ramp, DIBL can also hold the reference 6 to 10% off for reasons unrelated to start-up.
+     - medium
+     - The startup bench prints ``settle_us`` only when the final state of the ramp matches a forced start within 2% and the start-up device carries under 1% of the reference. The beta multiplier uses L of 2 um.
+     - Row ``bias_startup``, and the planted fault ``tests/faults/no_startup.patch``, which removes the start-up device and must fail ``spec:bias_startup``. In simulation the loop still starts from leakage at tt and fast, so the fault is caught at the slow corner.
+   * - R7
+     - With M1 at 240 uA the gate carries about 23 fF, which makes the low-range gate node about 38 fF and the high-range Cin about 78 fF at cap wcs, against 80 fF.
+     - medium
+     - M1 runs at 200 uA. The gate node is held to 36 fF or less all-in, because Cin(high) is 1.875 times the low-range gate node times the MIM factor.
+     - Rows ``cin_low`` and ``cin_high`` at every corner. At tt they give 33 fF and 69 fF.
+   * - R8
+     - R3 set for an ideal 2/pi ignores the rectifier efficiency (about 0.93) and the 1 MOhm load, which puts full scale at 0.366 V (-0.78 dB).
+     - medium
+     - R3 is set from the simulated output instead of an ideal 2/pi.
+     - Rows ``fullscale_low_typical`` and ``fullscale_high_typical``.
+   * - R9
+     - About 215 carrier transients of 15,000 steps take about 45 minutes on 8 cores, most of it on the extracted core.
+     - medium
+     - One conformance bench per range gives conformance, flatness, full scale and supply from one set of runs. The offset bench runs without a carrier.
+     - The README records the run time of each bench.
+   * - S1
+     - No configuration requires DRC, LVS or extraction of the drawn core, so a swapped mirror or 15 fF of extra wire on X and Y would pass every row.
+     - high
+     - A configuration of kind analog for coord_core with its layout, DRC, LVS and extraction, judging conformance, flatness and input capacitance on the extracted netlist.
+     - Not built, because coord_core has no layout yet. Listed in ``signoff/pending``.
+   * - S2
+     - At fast, 85 C and zero load the follower collapses, because the shunt gate sits on the drain of the follower. AGND can then be 100 mV off VREF while every row passes.
+     - high
+     - A level shift between the follower drain and the shunt gate in coord_agnd. Rows ``agnd_tracking_low`` and ``agnd_tracking_high`` hold ``agnd_error_mv``, the worst abs(AGND - VREF) at zero and full-scale input, to 30 mV at every corner.
+     - The conformance benches print ``agnd_error_mv``. Fixed, with 16.8 mV at tt.
+   * - S3
+     - Settling is tested only from half to full scale, where the mirrors are fastest. Between 20 and 40 mV each mirror pole (gm/C) adds about 25 ns, and settling reaches about 120 ns against 100 ns.
+     - medium
+     - The settling bench also steps 20 to 40 mV in the low range and 40 to 80 mV in the high range, up and down, and reports the longest time.
+     - ``benches/settling.sp`` (row ``settling``), built.
+   * - S4
+     - Transconductor headroom is worst hot at 1.08 V, because the constant-gm bias current rises with temperature while PMOS mobility falls. No corner covers 85 C at 1.08 V.
+     - medium
+     - The stack is budgeted at 85 C and 1.08 V, and the crossings are run (fast and hot at low supply, and slow and cold).
+     - The crossing runs are not made yet. Listed in ``signoff/pending``.
+   * - S5
+     - Neither the Y servo nor the X amplifier loop has a stability check. The servo loop has two low poles, and its phase margin is estimated at about 22 degrees.
+     - medium
+     - Loop-gain benches for both loops at zero-input and peak-current bias at every corner, held to 45 degrees, with compensation where needed. The servo uses a trim device of low gm and a 2.4 pF dominant pole, so its crossing sits below the Y pole.
+     - Neither loop bench exists yet. Listed in ``signoff/pending``.
+
+State of the coverage
+---------------------
+
+The covering runs for R1 to R8, S2 and S3 exist and run on the schematic. These are the two conformance benches, the rectifier block bench, the offset, startup, cin and settling benches, and the planted start-up fault. The README records the run time of each bench for R9. At tt the input capacitance rows (33 fF and 69 fF) and the ground tracking rows (16.8 mV) pass.
+
+The following items stand in ``signoff/pending``. They are still run and printed, and no release is cut while any of them remains.
+
+* Rows ``conformance_*`` (R1), which still miss at tt, and ``flatness_*``, which miss at slow.
+* The extracted coord_core configuration with DRC, LVS and extraction (S1), which waits for the layout.
+* The crossing runs at 85 C and 1.08 V and at slow and cold (S4).
+* The loop-gain benches for the Y servo and the X amplifier (S5).
+
+A row must be removed from ``signoff/pending`` once nothing fails under it.
