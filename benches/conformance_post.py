@@ -19,7 +19,7 @@ from coord_measure import (
 FULL_SCALE = 0.4
 CARRIER = 2.4e9
 CYCLES = 20
-COLUMNS = 14
+COLUMNS = 16
 
 run = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
@@ -40,6 +40,7 @@ def load(path, frequency):
         "vds_m2": data[:, 9],
         "vsd_load": data[:, 11],
         "agnd_error": data[:, 13],
+        "vsd_output": data[:, 15],
     }
     return time, period, columns
 
@@ -93,7 +94,7 @@ last = window(time, period)
 print(f"fullscale_db = {abs(db_deviation(levels[-1], FULL_SCALE)):.4f}")
 print(f"supply_ua = {cycle_average(time, columns['supply'], period, CYCLES) * 1e6:.3f}")
 print(f"x_dc_mv = {cycle_average(time, columns['x'], period, CYCLES) * 1e3:.2f}")
-for name in ("vds_m1", "vds_m2", "vsd_load"):
+for name in ("vds_m1", "vds_m2", "vsd_load", "vsd_output"):
     print(f"{name}_min_mv = {columns[name][last].min() * 1e3:.1f}")
 
 # ground error at zero and full-scale input

@@ -23,7 +23,7 @@ cnext dcout 0 0.5p
 rnext dcout agnd 1meg
 
 .control
-save v(dcout) v(agnd) v(vref) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.xgm.mid) v(xdut.xcore.xgm.src)
+save v(dcout) v(agnd) v(vref) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.xgm.mid) v(xdut.xcore.xgm.src) v(xdut.xcore.a)
 
 * zero input, for the ground error
 alterparam amp=0
@@ -36,7 +36,7 @@ foreach a 0.01 0.0211 0.0447 0.0946 0.2
   alterparam amp=$a
   reset
   tran 10p 220n 0 10p
-  wrdata f2.4g-{$a}.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.xgm.mid)-v(xdut.xcore.xgm.src) v(xdut.xcore.y)-v(xdut.xcore.xgm.mid) v(vdd)-v(xdut.xcore.y) v(agnd)-v(vref)
+  wrdata f2.4g-{$a}.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.xgm.mid)-v(xdut.xcore.xgm.src) v(xdut.xcore.y)-v(xdut.xcore.xgm.mid) v(vdd)-v(xdut.xcore.y) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a)
 end
 
 .endc

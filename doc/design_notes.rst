@@ -30,7 +30,7 @@ Ranges not 2:1
    The high range read 1.14 times the low range at full scale, because the gate node's parasitics were larger than estimated. Csw was raised from 140 fF to 164 fF, and the two ranges now agree within 1.5%.
 
 Clipping that hid the expansion
-   With R3 at 33 kOhm and Iq at 5 uA, node A reached 1.12 V and the output mirrors left saturation. The top point compressed and the fit read 1.5 dB instead of 3 dB. R3 is now set from the unclipped full scale (14.3 kOhm). The conformance benches should also print the output mirrors' VSD, which is listed as pending.
+   With R3 at 33 kOhm and Iq at 5 uA, node A reached 1.12 V and the output mirrors left saturation. The top point compressed and the fit read 1.5 dB instead of 3 dB. R3 is now set from the unclipped full scale (14.3 kOhm), and the conformance benches print the output mirrors' smallest VSD (vsd_output_min_mv), 317 mV or more at every corner.
 
 Pair chain too close to VDD
    At Iq of 5 uA the chain M11 plus M10 stood at 1.08 V, leaving 0.12 V for the iq source. M10 and M7 went to L = 0.2 um and M11 and M8 to W = 3 um, which brings the chain to 0.99 V at tt. The slow corner still has to be checked at the crossings.
@@ -91,27 +91,36 @@ The conformance benches print the smallest VDS over the last 20 carrier cycles a
      - M1 (mV)
      - M2 (mV)
      - Load VSD (mV)
+     - Output mirror VSD (mV)
      - X DC (mV)
    * - tt
      - 138
      - 355
      - 330
+     - 323
      - 542
    * - slow
      - 73
      - 377
      - 274
+     - 369
      - 547
    * - fast
      - 204
      - 311
      - 400
+     - 396
      - 497
+
+Y servo step
+------------
+
+Until the servo has its loop-gain bench, a 5 uA current step into Y with no carrier was run on the whole detector in a development deck (tt, slow and fast). Y jumps by 30 mV as C2 and the Y node charge, then returns to within 16 mV of its old level in about 150 ns, with no undershoot at any of the three corners. This shows no ringing at zero input. It does not give a phase margin, and it was not run at peak-current bias, so the servo_loop item stays pending.
 
 Simulation cost
 ---------------
 
-A carrier transient of 220 ns at a 10 ps step (about 22,000 steps) takes 27 to 35 s on one thread with the whole detector as transistors, about 1.4 ms a step, measured from the file times of the conformance_low bench at tt. A conformance bench makes eight such runs and takes about 4 minutes. The whole ``signoff run`` at three corners with 30 offset seeds takes about 9 minutes of wall time on 8 cores.
+A carrier transient of 220 ns at a 10 ps step (about 22,000 steps) takes 27 to 35 s on one thread with the whole detector as transistors, about 1.4 ms a step, measured from the file times of the conformance_low bench at tt. A conformance bench makes eight such runs and takes about 4 minutes. The whole ``signoff run`` at three corners with 30 offset seeds takes about 9 minutes of wall time on 8 cores, and the conformance benches run for about 3.5 minutes each when all corners share the machine.
 
 Attempts by row
 ---------------

@@ -25,7 +25,7 @@ def levels(bench, layout):
     points = []
     for path in sorted(folder.glob("f2.4g-*.txt")):
         amplitude = float(re.fullmatch(r"f2\.4g-([\d.]+)\.txt", path.name).group(1))
-        data = read_columns(path, 14)
+        data = read_columns(path, 16)
         points.append((amplitude, cycle_average(data[:, 0], data[:, 1], 1 / CARRIER)))
     if len(points) != 5:
         sys.exit(f"{folder}: expected five 2.4 GHz runs, found {len(points)}")
