@@ -3,25 +3,13 @@ Coord settling after 6 dB steps
 .include $ROOT/netlist/coord.spice
 .param low=0.1 high=0.2 rangelevel={vdd}
 
-* supply and detector
-vdd vdd 0 {vdd}
-xdut vdd 0 rfin range vref agnd dcout coord
-
 * carrier whose amplitude steps up at 220 ns and back down at 440 ns, on zero crossings
 vamp amp 0 pwl(0 {low} 220n {low} 220.01n {high} 440n {high} 440.01n {low})
 brf rfsrc 0 v = 0.6 + v(amp) * sin(2 * pi * 2.4e9 * time)
 rsrc rfsrc rfin 50
 
-* RANGE from a CMOS driver, rangelevel 0 selects the high range
-vrangein rangein 0 {rangelevel}
-xdrvn range rangein 0 0 sg13_lv_nmos w=1u l=0.13u
-xdrvp range rangein vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* reference and next stage
-vrefsrc refsrc 0 0.45
-rref refsrc vref 1k
-cnext dcout 0 0.5p
-rnext dcout agnd 1meg
+* supply, detector, RANGE driver, reference and next stage
+.include $ROOT/benches/coord_fixture.spi
 
 .control
 save v(dcout) v(agnd)

@@ -13,6 +13,7 @@ from coord_measure import cycle_average, db_deviation, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "spread_deck.sp"
+FIXTURE = ROOT / "benches" / "coord_fixture.spi"
 LEVELS_ABOVE = ("coord_core.spice", "coord.spice")
 
 CARRIER = 2.4e9
@@ -120,6 +121,7 @@ def write_deck(folder, name, range_name, header, netlist):
         models=name.split("_")[0],
         header=header,
         netlist=netlist,
+        fixture=FIXTURE,
         range_input=RANGES[range_name],
         wave=f"{name}.txt",
     )
