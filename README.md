@@ -40,7 +40,7 @@ This is the first cut. Every block is transistors and the detector works at the 
 
 ## Results
 
-Figures come from `signoff run signoff/coord.toml` of 2026-12-23, started 23:58 UTC, on the schematic (no layout exists yet). The worst corner is given; every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples.
+Figures come from `signoff run signoff/coord.toml` of 2026-12-24, started 00:18 UTC, on the schematic (no layout exists yet). The worst corner is given; every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples.
 
 | Row | Figure | Limit | Corner | View | Met |
 |---|---|---|---|---|---|
@@ -91,19 +91,19 @@ Run the tests of the measurement code with:
 
 ## Bench run times
 
-Wall time of each bench at each corner in the run named above, with the corners and benches running in parallel on 8 cores. The whole spec check took 8.7 minutes and the planted fault 4 s. A CI run adds the package installs, the sweep and the tests; a clean-clone run of .ci/run took 9.3 minutes in all.
+Wall time of each bench at each corner in the run named above, with the corners and benches running in parallel on 8 cores. The whole spec check took 9.9 minutes and the planted fault 4 s. A CI run adds the package installs, the sweep and the tests; a clean-clone run of .ci/run took 9.3 minutes in all.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conformance_low | 207 s | 203 s | 198 s |
-| conformance_high | 201 s | 199 s | 195 s |
-| conformance_stretch | 140 s | 135 s | 150 s |
-| settling | 321 s | 321 s | 315 s |
-| spread | 30 s | 66 s | 58 s |
+| conformance_low | 231 s | 222 s | 232 s |
+| conformance_high | 239 s | 247 s | 224 s |
+| conformance_stretch | 157 s | 158 s | 163 s |
+| settling | 349 s | 364 s | 354 s |
+| spread | 36 s | 71 s | 65 s |
 | offset (30 samples at tt) | 2 s each | | |
 | cin | 1 s | 1 s | 1 s |
 | rectifier_block | under 1 s | under 1 s | under 1 s |
-| agnd_loop | 2 s | 2 s | 2 s |
+| agnd_loop | 2 s | 2 s | 1 s |
 | startup (both ramps) | 6 s | 5 s | 4 s |
 
 ## Files
