@@ -91,7 +91,7 @@ Run the tests of the measurement code with:
 
 ## Bench run times
 
-Wall time of each bench at each corner in the run named above, with the corners and benches running in parallel on 8 cores. The whole spec check took 9.9 minutes and the planted fault 4 s. A CI run adds the package installs, the sweep and the tests; a clean-clone run of .ci/run took 9.3 minutes in all.
+Wall time of each bench at each corner in the run named above, with the corners and benches running in parallel on 8 cores. The whole spec check took 9.9 minutes and the planted fault 4 s. A CI run adds the package installs, the sweep and the tests; a clean-clone run of .ci/run took 9.8 minutes in all.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
