@@ -2,35 +2,36 @@
 
 PYTHON ?= python3
 CONFIG := signoff/coord.toml
+STAMP := build/python.stamp
 
-.PHONY: all setup typical test sweep sizes signoff clean
+.PHONY: all typical test sweep sizes signoff clean
 
 all: typical
 
-# install the Python side
-setup:
-	$(PYTHON) -m pip install -q -r requirements.txt
-	$(PYTHON) -m pip install -q -e .
+# Python packages, installed once before the first job that needs them
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 # whole detector at typical, both ranges
-typical:
+typical: $(STAMP)
 	signoff sim $(CONFIG) conformance_low --corner tt
 	signoff sim $(CONFIG) conformance_high --corner tt
-	$(PYTHON) scripts/transfer.py doc/transfer.png
+	$(PYTHON) -m scripts.transfer doc/transfer.png
 
-test:
+test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # gm/ID tables and device sizes
 sweep: build/sweep/summary.csv
 
-build/sweep/summary.csv: scripts/sweep.py
-	$(PYTHON) scripts/sweep.py
+build/sweep/summary.csv: scripts/sweep.py $(STAMP)
+	$(PYTHON) -m scripts.sweep
 
 sizes: build/sweep/summary.csv scripts/targets.csv
-	$(PYTHON) scripts/size.py
+	$(PYTHON) -m scripts.size
 
-signoff:
+signoff: $(STAMP)
 	signoff run $(CONFIG)
 
 clean:

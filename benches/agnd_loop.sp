@@ -3,11 +3,10 @@ coord_agnd loop gain by Tian's method, zero and full-scale load
 vdd vdd 0 {vdd}
 
 * bias, the other outputs into their consumer diodes
-xbias vdd 0 igm icas isrv iq iamp iag coord_bias
-xgm igm igm gm_src 0 sg13_lv_nmos w=0.5u l=0.13u
-xrgm gm_src 0 0 rppd w=0.5u l=44.8u
-xcas icas icas cas_src 0 sg13_lv_nmos w=0.5u l=0.13u
-xrcas cas_src 0 0 rppd w=0.5u l=192u
+xbias vdd 0 vgn icn icp isrv iq iamp iag coord_bias
+xcn icn icn cn_src 0 sg13_lv_nmos w=0.5u l=0.13u
+xrcn cn_src 0 0 rppd w=0.5u l=192u
+xcp icp icp vdd vdd sg13_lv_pmos w=0.5u l=2u
 xsrv isrv isrv 0 0 sg13_lv_nmos w=1u l=2u
 xqn iq iq q_mid 0 sg13_lv_nmos w=2u l=0.13u
 xqp q_mid 0 0 vdd sg13_lv_pmos w=2u l=0.13u

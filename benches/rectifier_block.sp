@@ -3,12 +3,12 @@ Coord rectifier block, node capacitance and amplifier gain
 
 * supply, bias and ground
 vdd vdd 0 {vdd}
-xbias vdd 0 igm icas isrv iq iamp iag coord_bias
+xbias vdd 0 vgn icn icp isrv iq iamp iag coord_bias
 xagnd iag 0 0 rppd w=0.5u l=5u
 vagnd agnd 0 0.45
 
 * transconductor with its gate held at the bias, so only Y and X move
-xgm igm y x igm icas isrv vdd 0 coord_gm
+xgm vgn y x icn icp isrv vdd 0 coord_gm
 xrectifier x a iq iamp vdd 0 coord_rectifier
 xfilter a dcout agnd 0 coord_ivfilter
 cnext dcout 0 0.5p

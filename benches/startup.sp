@@ -1,13 +1,12 @@
 coord_bias start-up from a VDD ramp, against a forced start
 
 * consumer loads, each behind a 0 V ammeter
-.subckt bias_loads igm icas isrv iq iamp iag vdd vss
-vigm igm igm_in 0
-xgm igm_in igm_in gm_src vss sg13_lv_nmos w=0.5u l=0.13u
-xrgm gm_src vss vss rppd w=0.5u l=44.8u
-vicas icas icas_in 0
-xcas icas_in icas_in cas_src vss sg13_lv_nmos w=0.5u l=0.13u
-xrcas cas_src vss vss rppd w=0.5u l=192u
+.subckt bias_loads vgn icn icp isrv iq iamp iag vdd vss
+vicn icn icn_in 0
+xcn icn_in icn_in cn_src vss sg13_lv_nmos w=0.5u l=0.13u
+xrcn cn_src vss vss rppd w=0.5u l=192u
+vicp icp_in icp 0
+xcp icp_in icp_in vdd vdd sg13_lv_pmos w=0.5u l=2u
 visrv isrv isrv_in 0
 xsrv isrv_in isrv_in vss vss sg13_lv_nmos w=1u l=2u
 viq iq iq_in 0
@@ -21,13 +20,13 @@ xag iag_in iag_in vss vss sg13_lv_nmos w=2u l=2u
 
 * ramped supply
 vramp vdd_ramp 0 pwl(0 0 {ramp} {vdd})
-xramp vdd_ramp 0 igm_r icas_r isrv_r iq_r iamp_r iag_r coord_bias
-xloads_r igm_r icas_r isrv_r iq_r iamp_r iag_r vdd_ramp 0 bias_loads
+xramp vdd_ramp 0 vgn_r icn_r icp_r isrv_r iq_r iamp_r iag_r coord_bias
+xloads_r vgn_r icn_r icp_r isrv_r iq_r iamp_r iag_r vdd_ramp 0 bias_loads
 
 * forced start, loop gates held near the running state for the operating point
 vforce vdd_force 0 {vdd}
-xforce vdd_force 0 igm_f icas_f isrv_f iq_f iamp_f iag_f coord_bias
-xloads_f igm_f icas_f isrv_f iq_f iamp_f iag_f vdd_force 0 bias_loads
+xforce vdd_force 0 vgn_f icn_f icp_f isrv_f iq_f iamp_f iag_f coord_bias
+xloads_f vgn_f icn_f icp_f isrv_f iq_f iamp_f iag_f vdd_force 0 bias_loads
 .ic v(xforce.vn)=0.25 v(xforce.vp)=0.65
 
 .tran {min(ramp / 200, 50n)} {ramp + 10u}
@@ -35,7 +34,7 @@ xloads_f igm_f icas_f isrv_f iq_f iamp_f iag_f vdd_force 0 bias_loads
 .control
 save @n.xramp.xmn1.nsg13_lv_nmos[ids] @n.xramp.xmp1.nsg13_lv_pmos[ids]
 save @n.xforce.xmn1.nsg13_lv_nmos[ids] @n.xforce.xmp1.nsg13_lv_pmos[ids]
-save v(vdd_ramp) i(v.xloads_r.vigm) i(v.xloads_f.vigm) i(v.xloads_r.viq)
+save v(vdd_ramp) i(v.xloads_r.vicn) i(v.xloads_f.vicn) i(v.xloads_r.viq)
 run
 
 * reference is the xmn1 diode current, start-up current enters the same node
@@ -45,6 +44,6 @@ let iref_f = @n.xforce.xmn1.nsg13_lv_nmos[ids]
 let isu_f = iref_f - abs(@n.xforce.xmp1.nsg13_lv_pmos[ids])
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat iref_r isu_r iref_f isu_f v(vdd_ramp) i(v.xloads_r.vigm) i(v.xloads_r.viq)
+wrdata startup.dat iref_r isu_r iref_f isu_f v(vdd_ramp) i(v.xloads_r.vicn) i(v.xloads_r.viq)
 .endc
 .end

@@ -1,5 +1,5 @@
 * coord_bias: constant-gm bias with start-up
-.subckt coord_bias vdd vss igm icas isrv iq iamp iag
+.subckt coord_bias vdd vss vgn icn icp isrv iq iamp iag
 
 * set the reference with a 1:4 beta multiplier
 xmn1 vn vn vss vss sg13_lv_nmos w=10u l=2u ; weak to moderate inversion at 5 uA, L of 2 um holds DIBL down
@@ -19,8 +19,8 @@ xmsense su vn vss vss sg13_lv_nmos w=10u l=2u ; pulls su low once the loop runs
 xmsu vp su vn vss sg13_lv_nmos w=1u l=1u ; start-up device, reverse biased by vn when running
 
 * source the 5 uA outputs
-xmgm igm vp vdd vdd sg13_lv_pmos w=20u l=4u ng=2
-xmcas icas vp vdd vdd sg13_lv_pmos w=20u l=4u ng=2
+xmgm vgn vp vdd vdd sg13_lv_pmos w=20u l=4u ng=2
+xmcas icn vp vdd vdd sg13_lv_pmos w=20u l=4u ng=2
 xmsrv isrv vp vdd vdd sg13_lv_pmos w=20u l=4u ng=2
 xmamp iamp vp vdd vdd sg13_lv_pmos w=20u l=4u ng=2
 xmag iag vp vdd vdd sg13_lv_pmos w=20u l=4u ng=2
@@ -36,4 +36,11 @@ xmqa iq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ; four units, 5 uA
 xmqb iq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xmqc iq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xmqe iq vq vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+
+* sink the PMOS cascode bias
+xmicp icp vn vss vss sg13_lv_nmos w=10u l=2u
+
+* M1n gate bias from a 1/40 replica at 5 uA
+xm1r vgn vgn srcr vss sg13_lv_nmos w=0.5u l=0.13u
+xrsr srcr vss vss rppd w=0.5u l=44.8u ; 40 x Rs
 .ends coord_bias

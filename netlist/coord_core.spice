@@ -1,8 +1,8 @@
 * coord_core: detector signal path
-.subckt coord_core rfin range agnd dcout vdd vss igm icas isrv iq iamp
+.subckt coord_core rfin range agnd dcout vdd vss vgn icn icp isrv iq iamp
 
-xdivider rfin gate igm range vdd vss coord_divider
-xgm gate y x igm icas isrv vdd vss coord_gm
+xdivider rfin gate vgn range vdd vss coord_divider
+xgm gate y x icn icp isrv vdd vss coord_gm
 xrectifier x a iq iamp vdd vss coord_rectifier
 xfilter a dcout agnd vss coord_ivfilter
 

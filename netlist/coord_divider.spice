@@ -1,5 +1,5 @@
 * coord_divider: range-switched input divider
-.subckt coord_divider rfin gate vbg range vdd vss
+.subckt coord_divider rfin gate vgn range vdd vss
 
 * series and fixed shunt caps, 0.75 of RFIN at the gate in the low range
 xcs rfin gate cap_cmim w=8.37u l=8.37u          ; 105 fF, sets Cin with the gate node
@@ -17,5 +17,5 @@ xinv2n range_on range_off vss vss sg13_lv_nmos w=1u l=0.13u
 xinv2p range_on range_off vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * gate bias from the M1 replica, 100 kOhm keeps the corner near 11 MHz
-xrb vbg gate vss rhigh w=0.5u l=36.8u
+xrb vgn gate vss rhigh w=0.5u l=36.8u
 .ends coord_divider
