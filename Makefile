@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coord.toml
 STAMP := build/python.stamp
 
-.PHONY: all typical test sweep sizes signoff clean
+.PHONY: all typical test sweep sizes layout signoff clean
 
 all: typical
 
@@ -31,7 +31,15 @@ build/sweep/summary.csv: scripts/sweep.py $(STAMP)
 sizes: build/sweep/summary.csv scripts/targets.csv
 	$(PYTHON) -m scripts.size
 
-signoff: $(STAMP)
+# drawn core and its picture
+layout: $(STAMP)
+	$(PYTHON) layout/coord_core.py --out build/gds
+
+doc/coord_core_layout.png: $(STAMP)
+	$(PYTHON) layout/coord_core.py --out build/gds --picture $@
+
+signoff: $(STAMP) layout
+	signoff run signoff/coord_core.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -1,5 +1,4 @@
 Coord input capacitance at 2.4 GHz
-.include $ROOT/netlist/coord_core.spice
 .include $ROOT/netlist/coord.spice
 .param rangelevel={vdd}
 

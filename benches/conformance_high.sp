@@ -1,5 +1,4 @@
 Coord conformance, high range
-.include $ROOT/netlist/coord_core.spice
 .include $ROOT/netlist/coord.spice
 .param rangelevel=0
 .param amp=0.4 freq=2.4g

@@ -1,5 +1,4 @@
 Coord conformance, low range down to 10 mV
-.include $ROOT/netlist/coord_core.spice
 .include $ROOT/netlist/coord.spice
 .param rangelevel={vdd}
 .param amp=0.2 freq=2.4g

@@ -1,5 +1,4 @@
 Coord zero-input offset
-.include $ROOT/netlist/coord_core.spice
 .include $ROOT/netlist/coord.spice
 .param rangelevel={vdd}
 

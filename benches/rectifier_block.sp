@@ -1,5 +1,4 @@
 Coord rectifier block, node capacitance and amplifier gain
-.include $ROOT/netlist/coord_core.spice
 
 * supply, bias and ground
 vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 Coord settling after 6 dB steps
-.include $ROOT/netlist/coord_core.spice
 .include $ROOT/netlist/coord.spice
 .param low=0.1 high=0.2 rangelevel={vdd}
 

@@ -14,7 +14,7 @@ from coord_measure import cycle_average, db_deviation, read_columns
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "spread_deck.sp"
 FIXTURE = ROOT / "benches" / "coord_fixture.spi"
-LEVELS_ABOVE = ("coord_core.spice", "coord.spice")
+LEVELS_ABOVE = ("coord.spice",)
 
 CARRIER = 2.4e9
 CYCLES = 20

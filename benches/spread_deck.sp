@@ -1,7 +1,6 @@
 Coord corner spread, $range range, $models models
 .include "$header"
 .include "$netlist"
-.include coord_core.spice
 .include coord.spice
 .param amp=0.2 freq=2.4g
 
