@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coord.toml
 STAMP := build/python.stamp
 
-.PHONY: all typical test sweep sizes layout signoff clean
+.PHONY: all typical test sweep sizes layout signoff crossings clean
 
 all: typical
 
@@ -41,6 +41,14 @@ doc/coord_core_layout.png: $(STAMP)
 signoff: $(STAMP) layout
 	signoff run signoff/coord_core.toml
 	signoff run $(CONFIG)
+
+# crossings of the supply, temperature and passive ranges, outside CI
+CROSSINGS := slow_cold,fast_hot_low,slow_hot_low,slow_bcs,fast_wcs
+
+crossings: $(STAMP) layout
+	signoff sim crossings/coord_crossings.toml cin agnd_loop --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim crossings/coord_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u --out build/crossings/startup
+	signoff sim crossings/coord_crossings.toml conformance_low --corner $(CROSSINGS) --out build/crossings/conformance
 
 clean:
 	rm -rf build

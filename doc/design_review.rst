@@ -1,9 +1,11 @@
 Design review
 =============
 
-The architecture plan was checked by hand. One round of hand analysis on the first plan, made before any circuit was designed, worked concrete cases through normal operation, the limits and mode changes, and the budgets, and found R1 to R9. A second reading of the plan against the specification found cases S1 to S5. Neither simulated a circuit. For R1 the one-node rectifier equation (a sinusoidal current into CN in parallel with a weak-inversion class-AB pair) was integrated numerically. The plan in *Coord architecture* carries the fixes for R1 to R9, and no requirement was eased. You will find the full working in *Coord design review of the architecture plan*.
+The architecture plan was reviewed before any circuit was designed. In the first round the specification, the plan and the locked limits were read three times, each time for one kind of failure (normal operation, limits and mode changes, and the budgets), and the budgets were recomputed by arithmetic. That round found R1 to R9. A second reading of the plan against the specification found S1 to S5. Neither round simulated a circuit. For R1 the one-node rectifier equation (a sinusoidal current into CN in parallel with a weak-inversion class-AB pair) was integrated numerically.
 
-Simulated figures below come from the schematic. If you change the architecture, the change must be reviewed in the same way before it is built.
+After the first circuit the plan was revised for a complementary current-reuse transconductor, 4:1 mirrors and a bias that tracks the signal current. The revised plan, the first circuit's netlists and the limits were read again, and concrete cases were worked by arithmetic, with the pair law and the five-point fit evaluated numerically. That round found C1 to C5. The plan in *Coord architecture* carries the fixes for every finding, and no requirement was eased. You will find the full working in *Coord design review of the architecture plan*.
+
+Simulated figures below come from the runs named in the README. If you change the architecture, the change must be reviewed in the same way before it is built.
 
 Findings
 --------

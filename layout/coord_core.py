@@ -23,6 +23,7 @@ NETLIST = ROOT / "netlist"
 TOP = "coord_core"
 LEAVES = ("coord_divider", "coord_gm", "coord_rectifier", "coord_ivfilter")
 SUPPLIES = ("vdd", "vss")
+WATCHED = ("rfin", "gate", "y", "x", "a")
 PORTS = ("rfin", "range", "agnd", "dcout", "vdd", "vss", "vgn", "icn", "icp", "isrv", "iq", "iamp")
 
 # device order along the row, by flattened instance name; unlisted devices follow in netlist order
@@ -36,6 +37,9 @@ PLACEMENT = [
     r"xfilter\..*",
 ]
 
+# devices drawn as parallel halves on either side of their cascode or partner
+SPLIT = {}
+
 # layers (layer, datatype)
 ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
 VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
@@ -47,13 +51,14 @@ METAL4_PIN, METAL4_TEXT = (50, 2), (50, 25)
 GRID = 0.005
 VIA = 0.19
 VIA_PAD = 0.29
-VERTICAL = 0.29
+VERTICAL = 0.2
 TRACK = 0.38
 SIGNAL_TRACK = 0.2
 TRACK_PITCH = 0.8
 ACCESS_PITCH = 0.6
 TILE_GAP = 2.0
-MIN_FINGER = 0.3
+MOS_GAP = 1.4
+MIN_FINGER = 0.15
 MIN_CAPACITOR = 2.5
 RESISTOR_SEGMENT = 24.0
 TIE_HEIGHT = 0.5
@@ -76,7 +81,7 @@ class LayoutError(Exception):
 
 
 def value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", text)
     if not match:
         raise LayoutError(f"cannot read the value {text!r}")
@@ -128,6 +133,24 @@ def flatten(cells, name, prefix="", mapping=None):
         else:
             raise LayoutError(f"{instance}: no layout for model {model}")
     return devices
+
+
+def split(devices):
+    """Devices of SPLIT drawn as equal parallel parts, which LVS merges back."""
+    parts = []
+    for device in devices:
+        count = SPLIT.get(device["name"], 1)
+        fingers = int(device["params"].get("ng", "1"))
+        if count == 1:
+            parts.append(device)
+            continue
+        if fingers % count:
+            raise LayoutError(f"{device['name']}: {fingers} fingers do not split into {count}")
+        width = value(device["params"]["w"]) * 1e6 / count
+        for index in range(count):
+            params = dict(device["params"], w=f"{width:g}u", ng=str(fingers // count))
+            parts.append(dict(device, name=f"{device['name']}#{index + 1}", params=params))
+    return parts
 
 
 def placed(devices):
@@ -228,36 +251,39 @@ def shapes(cell, layer):
 def draw_mos(drawing, library, device, x):
     cell = library[device["cell"]]
     drain, gate, source, body = device["nets"]
-    active = max(shapes(cell, ACTIV), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
-    height = active[3]
-    strips = [box for box in shapes(cell, METAL1) if box[1] == 0 and box[3] == height]
-    fingers = [box for box in shapes(cell, GATPOLY) if box[1] < 0 < height < box[3]]
-    width = max(active[2], 4 * ACCESS_PITCH + 0.4)
+    # Narrow devices come as a dog-bone, with 0.3 um contact pads on a thinner channel.
+    actives = shapes(cell, ACTIV)
+    height = max(box[3] for box in actives)
+    strips = shapes(cell, METAL1)
+    fingers = shapes(cell, GATPOLY)
+    width = max(max(box[2] for box in actives), 4 * ACCESS_PITCH + 0.4)
     pmos = device["pcell"] == "pmos"
     drawing.place(library, device["cell"], x, 0)
 
     # join the gate fingers above the channel and contact them
+    # A finger narrower than the drain's via pad pushes the gate contacts up to clear it.
+    top = max(height, 0.30)
     left, right = fingers[0][0], fingers[-1][2]
     if right - left < 0.4:
         middle = (left + right) / 2
         left, right = middle - 0.2, middle + 0.2
-    drawing.box(GATPOLY, x + left, height + 0.10, x + right, height + 0.53)
+    drawing.box(GATPOLY, x + left, min(height + 0.10, fingers[0][3]), x + right, top + 0.53)
     contacts = max(1, int((right - left - 0.24 + 0.18) // 0.36))
     start = (left + right) / 2 - (contacts - 1) * 0.18
     for index in range(contacts):
-        drawing.square(CONT, x + start + index * 0.36, height + 0.33, 0.16)
-    drawing.box(METAL1, x, height + 0.20, x + width, height + 0.46)
+        drawing.square(CONT, x + start + index * 0.36, top + 0.33, 0.16)
+    drawing.box(METAL1, x, top + 0.20, x + width, top + 0.46)
 
     # sources down to a bar below, drains up to a Metal2 bar across the middle
-    drain_y = height / 2
+    drain_y = (strips[0][1] + strips[0][3]) / 2
     for index, strip in enumerate(strips):
         if index % 2 == 0:
-            drawing.box(METAL1, x + strip[0], -0.50, x + strip[2], 0)
+            drawing.box(METAL1, x + strip[0], -0.55, x + strip[2], strip[1] + 0.01)
         else:
             middle = (strip[0] + strip[2]) / 2
             drawing.box(METAL1, x + middle - 0.16, drain_y - 0.145, x + middle + 0.16, drain_y + 0.145)
             drawing.square(VIA1, x + middle, drain_y, VIA)
-    drawing.box(METAL1, x, -0.50, x + width, -0.24)
+    drawing.box(METAL1, x, -0.55, x + width, -0.29)
     drawing.box(METAL2, x, drain_y - 0.10, x + width, drain_y + 0.10)
 
     # tie row below, substrate for NMOS and the well for PMOS
@@ -276,12 +302,12 @@ def draw_mos(drawing, library, device, x):
         raise LayoutError(f"{device['name']}: NMOS body on {body}, the substrate is vss")
 
     # one access a terminal, each on its own vertical
-    accesses = [(source, -0.37, 1), (drain, drain_y, 2), (gate, height + 0.33, 1), (body, (tie_top + tie_bottom) / 2, 1)]
+    accesses = [(source, -0.42, 1), (drain, drain_y, 2), (gate, top + 0.33, 1), (body, (tie_top + tie_bottom) / 2, 1)]
     for index, (net, y, bottom) in enumerate(accesses):
         access_x = x + 0.35 + index * ACCESS_PITCH
         drawing.stack(access_x, y, bottom)
         drawing.terminal(net, access_x, y, METAL3, device["name"])
-    return width, height + 0.53
+    return width, top + 0.53
 
 
 def draw_resistor(drawing, library, device, x):
@@ -455,7 +481,15 @@ def measure(gds, extracted):
             raise LayoutError(f"{extracted} has no {TOP} with the ports {' '.join(PORTS)}")
         body = text[header.end():text.index(".ends", header.end())]
         devices = len(re.findall(r"^[xX]\S*\s", body, re.MULTILINE))
-        print(f"extracted_devices = {devices}")
+        print(f"extracted_devices = {devices}", flush=True)
+
+        # sum the extracted wiring capacitance on each signal-path node
+        wiring = {}
+        for match in re.finditer(r"^[cC]\S*\s+(\S+)\s+(\S+)\s+(\S+)", body, re.MULTILINE):
+            for net in (match[1], match[2]):
+                wiring[net] = wiring.get(net, 0.0) + value(match[3])
+        for net in WATCHED:
+            print(f"wire_{net}_ff = {wiring.get(net, 0.0) * 1e15:.2f}")
     farthest, margins = rule_figures(gds)
     print(f"tie_distance_um = {farthest:.3f}")
     for name, margin in margins.items():
@@ -488,22 +522,18 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # read and order the devices
-    devices = placed(flatten(read_subcircuits(pathlib.Path(args.netlist)), TOP))
+    devices = placed(split(flatten(read_subcircuits(pathlib.Path(args.netlist)), TOP)))
     print(f"layout: {len(devices)} devices in {TOP}", flush=True)
     library = make_devices(devices, folder)
 
-    # MOS devices in the lower row, passives in the upper row, each block in columns of its own
+    # MOS devices in the lower row, passives in the upper row
     drawing = Drawing(TOP)
     tiles, terminals = [], []
     lower_x = upper_x = lower_top = 0.0
-    block = None
     for device in devices:
-        if device["name"].split(".")[0] != block:
-            block = device["name"].split(".")[0]
-            lower_x = upper_x = max(lower_x, upper_x)
         if device["pcell"] in ("nmos", "pmos"):
             width, height = draw_mos(drawing, library, device, lower_x)
-            lower_x += width + TILE_GAP
+            lower_x += width + MOS_GAP
             lower_top = max(lower_top, height)
             continue
         tile = Drawing(f"tile_{len(tiles)}")
