@@ -5,10 +5,10 @@ import os
 import pathlib
 import re
 import string
-import subprocess
 import sys
 import time
 
+from benches.simulate import BenchError, check_log, start
 from coord_measure import cycle_average, db_deviation, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -41,19 +41,6 @@ SECTIONS = {
     "hbt": ("typ", {"typ", "bcs", "wcs"}),
     "dio": ("tt", {"tt", "ss", "ff"}),
 }
-
-# log lines that void a run
-FAULT = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small"
-    r"|no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open input file"
-    r"|too (few|many) parameters for subcircuit|cannot open|could not find",
-    re.IGNORECASE | re.MULTILINE,
-)
-
-
-class BenchError(Exception):
-    pass
-
 
 def typical_header(text):
     """The header with every corner section, .temp and vdd moved to typical. Any line it does not know is an error."""
@@ -129,18 +116,6 @@ def write_deck(folder, name, range_name, header, netlist):
     return deck
 
 
-def check_log(log, temperature):
-    text = log.read_text(errors="replace")
-    faults = [line.strip() for line in text.splitlines() if FAULT.search(line)]
-    if faults:
-        raise BenchError(f"{log.name}: {faults[0]}")
-    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-    if not temperatures:
-        raise BenchError(f"{log.name}: no analysis ran")
-    if any(abs(value - temperature) > 0.01 for value in temperatures):
-        raise BenchError(f"{log.name}: ran at {sorted(temperatures)} C, expected {temperature} C")
-
-
 def level(folder, name, supply):
     data = read_columns(folder / f"{name}.txt", 4)
     if abs(data[-1, 3] - supply) > SUPPLY_TOLERANCE:
@@ -155,9 +130,7 @@ def simulate(folder, models, header, netlist, temperature, supply):
     for range_name in RANGES:
         name = f"{models}_{range_name}"
         deck = write_deck(folder, name, range_name, header, netlist)
-        log = folder / f"{name}.log"
-        with open(log, "w") as handle:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        process, log = start(folder, deck.name)
         jobs[range_name] = (name, log, process)
 
     # wait for both before judging either

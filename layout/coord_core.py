@@ -63,6 +63,7 @@ METAL4_PIN, METAL4_TEXT = (50, 2), (50, 25)
 GRID = 0.005
 VIA = 0.19
 VIA_PAD = 0.29
+AREA_PAD = 0.39
 VERTICAL = 0.2
 TRACK = 0.38
 SIGNAL_TRACK = 0.2
@@ -188,6 +189,13 @@ def variant_of(device):
         return model[-4:], {"w": params["w"], "l": params["l"], "ng": str(fingers)}, 1
     if model in ("rppd", "rhigh"):
         length = value(params["l"]) * 1e6
+        bends = int(params.get("b", "0"))
+        if bends:
+            if abs(length / GRID - round(length / GRID)) > 1e-6:
+                raise LayoutError(f"{device['name']}: a bent resistor's l of {length:g} um is off the {GRID} um grid")
+            if "ps" in params:
+                raise LayoutError(f"{device['name']}: bends are drawn at the PCell's own poly space, give no ps")
+            return model, {"w": params["w"], "l": params["l"], "b": str(bends)}, 1
         segments = max(1, math.ceil(length / RESISTOR_SEGMENT - 1e-9))
         return model, {"w": params["w"], "l": f"{round(length / segments, 2):.2f}u", "b": "0"}, segments
     return "cmim", {"w": params["w"], "l": params["l"]}, 1
@@ -231,17 +239,21 @@ class Drawing:
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def stack(self, x, y, bottom, top=3):
-        """Vias from Metal1 (bottom 1) or Metal2 (bottom 2) up to a pad on Metal3 (top 3) or Metal5 (top 5)."""
+        """Vias from Metal1 (bottom 1) or Metal2 (bottom 2) up to a pad on Metal3 (top 3) or Metal5 (top 5).
+        Pads between are long enough for the minimum area, across on the way to Metal3 and square above."""
         if bottom == 1:
             self.square(VIA1, x, y, VIA)
-            self.box(METAL2, x - 0.25, y - VIA_PAD / 2, x + 0.25, y + VIA_PAD / 2)
+            if top == 3:
+                self.box(METAL2, x - 0.25, y - VIA_PAD / 2, x + 0.25, y + VIA_PAD / 2)
+            else:
+                self.square(METAL2, x, y, AREA_PAD)
         self.square(VIA2, x, y, VIA)
         if top == 3:
             self.square(METAL3, x, y, VIA_PAD)
             return
-        self.box(METAL3, x - 0.25, y - VIA_PAD / 2, x + 0.25, y + VIA_PAD / 2)
+        self.square(METAL3, x, y, AREA_PAD)
         self.square(VIA3, x, y, VIA)
-        self.box(METAL4, x - 0.25, y - VIA_PAD / 2, x + 0.25, y + VIA_PAD / 2)
+        self.square(METAL4, x, y, AREA_PAD)
         self.square(VIA4, x, y, VIA)
         self.square(METAL5, x, y, VIA_PAD)
 
@@ -327,9 +339,20 @@ def draw_resistor(drawing, library, device, x):
     plus, minus, bulk = device["nets"]
     if bulk != "vss":
         raise LayoutError(f"{device['name']}: resistor body on {bulk}, the substrate is vss")
-    pads = sorted(shapes(cell, METAL1), key=lambda box: box[1])
-    bottom, top = pads[0], pads[-1]
+    # A bent PCell brings both ends out at the bottom when its bends are odd.
+    pads = sorted(shapes(cell, METAL1), key=lambda box: (box[1], box[0]))
+    if len(pads) != 2:
+        raise LayoutError(f"{device['name']}: expected two resistor heads, found {len(pads)}")
+    bottom, top = pads
     body = max(box[2] for box in shapes(cell, METAL1))
+    if int(device["params"].get("b", "0")):
+        drawing.place(library, device["cell"], x, 0)
+        for net, pad in zip((plus, minus), pads):
+            middle_x, middle_y = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
+            drawing.stack(x + middle_x, middle_y, 1, top=5)
+            drawing.terminal(net, x + middle_x, middle_y, METAL5, device["name"])
+        (_, _), (right, height) = cell.bounding_box()
+        return right, height
     pitch = body + 1.0
     segments = device["segments"]
     for index in range(segments):
@@ -383,8 +406,10 @@ def upper_origin(tile, channel_top):
     """Origin of an upper-row tile. A capacitor is flipped so that its plate contacts face the channel."""
     (left, bottom), (right, top) = tile.cell.bounding_box()
     if tile.mirror:
-        return channel_top + max(terminal["y"] for terminal in tile.terminals)
-    return channel_top + 0.5 - bottom
+        origin = channel_top + max(terminal["y"] for terminal in tile.terminals)
+    else:
+        origin = channel_top + 0.5 - bottom
+    return round(origin / GRID) * GRID
 
 def route(drawing, terminals, base):
     nets = {}
@@ -545,7 +570,7 @@ def main():
     for device in devices:
         if device["pcell"] in ("nmos", "pmos"):
             width, height = draw_mos(drawing, library, device, lower_x)
-            lower_x += width + MOS_GAP
+            lower_x = round((lower_x + width + MOS_GAP) / GRID) * GRID
             lower_top = max(lower_top, height)
             continue
         tile = Drawing(f"tile_{len(tiles)}")
@@ -553,7 +578,7 @@ def main():
         width, height = draw(tile, library, device, 0.0)
         tile.mirror = device["pcell"] == "cmim"
         tiles.append((tile, upper_x))
-        upper_x += width + TILE_GAP
+        upper_x = round((upper_x + width + TILE_GAP) / GRID) * GRID
     terminals += drawing.terminals
 
     # route the channel between the rows
