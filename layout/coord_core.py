@@ -28,22 +28,23 @@ PORTS = ("rfin", "range", "agnd", "dcout", "vdd", "vss", "vgn", "icn", "icp", "i
 
 # device order along each row, by flattened instance name; unlisted devices follow in netlist order
 # MOS devices fill the lower row and passives the upper one. The signal path (gate, Y, X, A) runs
-# left to right near the middle, and the servo and bias parts sit at the ends. Mirror units
-# alternate about their output device (common centroid), and each replica stands beside its copy.
+# left to right, with each node's devices above one another, and the DC-only parts (bypasses and
+# the Y reference) follow at the right. Mirror units alternate about their output device (common
+# centroid), and each replica stands beside its copy.
 PLACEMENT = [
-    r"xgm\.xservo\.xms.*", r"xgm\.xstage\.xm2nr", r"xgm\.xstage\.xm2pr",
     r"xdivider\.xinv.*", r"xdivider\.xmpd", r"xdivider\.xmsw",
     r"xgm\.xstage\.xm1n#1", r"xgm\.xstage\.xm2n", r"xgm\.xstage\.xm1n#2",
     r"xgm\.xstage\.xm1p#1", r"xgm\.xstage\.xm2p", r"xgm\.xstage\.xm1p#2",
+    r"xgm\.xservo\.xms.*", r"xgm\.xstage\.xm2nr", r"xgm\.xstage\.xm2pr",
     r"xrectifier\.xm10a", r"xrectifier\.xm10c", r"xrectifier\.xm7", r"xrectifier\.xm10b", r"xrectifier\.xm10d",
     r"xrectifier\.xm11a", r"xrectifier\.xm11c", r"xrectifier\.xm8", r"xrectifier\.xm11b", r"xrectifier\.xm11d",
     r"xrectifier\.xmar", r"xrectifier\.xma", r"xrectifier\.xmb",
     r"xrectifier\.xm6a", r"xrectifier\.xm6b", r"xrectifier\.xm12", r"xrectifier\.xm6c", r"xrectifier\.xm6d",
     r"xrectifier\.xm13a", r"xrectifier\.xm13b", r"xrectifier\.xm14", r"xrectifier\.xm13c", r"xrectifier\.xm13d",
     r"xrectifier\.xm15#1", r"xrectifier\.xm16#1", r"xrectifier\.xm16#2", r"xrectifier\.xm15#2",
-    r"xgm\.xstage\.xrcn", r"xgm\.xstage\.xrcp",
+    r"xgm\.xstage\.xrsn", r"xgm\.xstage\.xrsp", r"xgm\.xstage\.xcgp", r"xgm\.xstage\.xrgp",
     r"xdivider\.xrb", r"xdivider\.xcsw", r"xdivider\.xcs",
-    r"xgm\.xstage\.xcgp", r"xgm\.xstage\.xrgp", r"xgm\.xstage\.xc2", r"xgm\.xstage\.xcc", r"xgm\.xservo\.xrf",
+    r"xgm\.xstage\.xcc", r"xgm\.xservo\.xrf", r"xgm\.xstage\.xc2",
     r"xrectifier\.xcai", r"xrectifier\.xcaip", r"xrectifier\.xrai", r"xrectifier\.xrbp",
     r"xrectifier\.xcc7", r"xrectifier\.xcc8", r"xrectifier\.xrg7", r"xrectifier\.xrg8",
     r"xfilter\..*",
