@@ -1,14 +1,16 @@
 * coord_divider: range-switched input divider
 .subckt coord_divider rfin gate vgn range vdd vss
 
-* series and fixed shunt caps, 0.75 of RFIN at the gate in the low range
-xcs rfin gate cap_cmim w=8.37u l=8.37u          ; 105 fF, sets Cin with the gate node
-xcp gate vss cap_cmim w=2.0u l=2.0u             ; 6 fF trim, gate parasitics make up the rest of 35 fF
+* series cap, 0.59 of RFIN at the gate in the low range
+* The gate node has no shunt cap of its own, because M1n, M1p through Cgp and the wiring
+* already come to about 70 fF.
+xcs rfin gate cap_cmim w=8.16u l=8.16u          ; 100 fF, sets cin_high near 78 fF at cap wcs
 
-* switched shunt for the high range, 0.375 of RFIN
-xcsw gate bottom cap_cmim w=10.46u l=10.46u     ; 164 fF doubles the gate-node total with its parasitics
+* switched shunt for the high range, half the low-range ratio
+xcsw gate bottom cap_cmim w=11.05u l=11.05u     ; 183 fF, trimmed from the simulated gate node for 2:1
 xmsw bottom range_on vss vss sg13_lv_nmos w=8u l=0.13u ng=4   ; about 100 Ohm on, small drain cap when off
-xmpd bottom range_off vss vss sg13_lv_nmos w=0.3u l=0.13u     ; keeps the bottom plate from floating in the low range
+xmpd bottom range_off vss vss sg13_lv_nmos w=0.15u l=1u      ; holds the bottom plate in the low range
+* Keep the pull-down weak, because a strong one puts part of Csw back on the gate in the low range.
 
 * range buffer, two stages so the switch is on when RANGE is high
 xinv1n range_off range vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -1,46 +1,61 @@
-* coord_gm: degenerated transconductor with servoed load
+* coord_gm: complementary current-reuse transconductor
 .subckt coord_gm gate y x icn icp isrv vdd vss
+xstage gate y x servo icn icp vdd vss coord_gm_stage
+xservo y servo isrv vdd vss coord_gm_servo
+.ends coord_gm
 
-* input device and degeneration, Gm near 1 mS at 200 uA
-xm1 mid gate src vss sg13_lv_nmos w=20u l=0.13u ng=8    ; gm/ID about 12, gate load stays near 17 fF
-xrs src vss vss rppd w=4u l=9u                         ; 583 Ohm, 1 + gm Rs near 2.4
-xm2 y icn mid vss sg13_lv_nmos w=6u l=0.13u ng=2       ; narrow cascode keeps Y light
+* signal stage, both halves in one 200 uA branch
+.subckt coord_gm_stage gate y x servo icn icp vdd vss
 
-* cascode bias, M2 source near 0.5 V so M1 keeps its VDS at the peak
-xm2r icn icn cas_bottom vss sg13_lv_nmos w=0.15u l=0.13u  ; 1/40 of M2
-xcbc icn vss cap_cmim w=25.8u l=25.8u         ; 1 pF AC ground for the cascode gate
-xrc cas_bottom vss vss rppd w=0.5u l=192u              ; 100 kOhm, tracks the bias current
+* NMOS half, Gm near 1 mS
+xm1n mid_n gate src_n vss sg13_lv_nmos w=20u l=0.13u ng=8   ; gm/ID about 12, 17 fF on the gate node
+xrsn src_n vss vss rppd w=4u l=9u                          ; 583 Ohm, 1 + gm Rs near 2.4
+xm2n y icn mid_n vss sg13_lv_nmos w=8u l=0.13u ng=2        ; VDS(sat) near 0.1 V at the peak
 
-* main load, 180 uA mirrored from a replica branch
-xm1l load_ref gate srcl vss sg13_lv_nmos w=0.5u l=0.13u
-xrsl srcl vss vss rppd w=0.5u l=44.8u
-xmlr load_ref load_ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; short, so the load array adds little to Y
-xcbl load_ref vdd cap_cmim w=25.8u l=25.8u     ; 1 pF holds the load gates still, else Cgd feeds Y back as a 3.5 kOhm loss
-xmload1 y load_ref vdd vdd sg13_lv_pmos w=4.2u l=0.13u   ; four slices near 180 uA
-xmload2 y load_ref vdd vdd sg13_lv_pmos w=4.2u l=0.13u
-xmload3 y load_ref vdd vdd sg13_lv_pmos w=4.2u l=0.13u
-xmload4 y load_ref vdd vdd sg13_lv_pmos w=4.2u l=0.13u
+* PMOS half, AC-coupled from the gate node
+xcgp gate pgate cap_cmim w=20u l=20u                       ; 0.6 pF, 10 x the M1p gate
+xm1p mid_p pgate src_p vdd sg13_lv_pmos w=40u l=0.13u ng=16 ; widest that cin_high allows
+xrsp vdd src_p vss rppd w=4u l=9u                          ; matches Rsn
+xm2p y icp mid_p vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
-* servo trim source, about 20 uA of a 50 uA range
-xmtrim y servo vdd vdd sg13_lv_pmos w=3u l=0.5u          ; low gm keeps the servo loop slow
+* M1p gate DC from the servo
+xrgp servo pgate vss rhigh w=0.5u l=18.4u                   ; 50 kOhm, pole with Cgp above the loop crossover
 
-* servo bias, isrv diode, reference sink and tail
-xms0 isrv isrv vss vss sg13_lv_nmos w=1u l=2u
-xms1 yref isrv vss vss sg13_lv_nmos w=0.5u l=2u          ; 2.5 uA
-xms2 tail isrv vss vss sg13_lv_nmos w=0.5u l=2u          ; 2.5 uA
-xrref vdd yref vss rppd w=0.5u l=234u                  ; 120 kOhm, Y target VDD - 0.3 V
+* Miller capacitor of the servo loop
+* It splits the Y pole from the servo pole, because a grounded capacitor would need
+* hundreds of pF against the servo's 90 x gain through M1p and Y.
+xcc y servo cap_cmim w=18.3u l=18.3u                       ; 0.5 pF
 
-* servo amplifier, Y on the diode side so the loop is negative
-xrf y yf vss rhigh w=0.5u l=73.5u                      ; 200 kOhm keeps the carrier off the servo input
-xms3 diode yf tail vss sg13_lv_nmos w=1u l=1u
-xms4 servo yref tail vss sg13_lv_nmos w=1u l=1u
-xms5 diode diode vdd vdd sg13_lv_pmos w=1u l=1u
-xms6 servo diode vdd vdd sg13_lv_pmos w=1u l=1u
-xcg servo vdd cap_cmim w=40u l=40u                     ; 2.4 pF dominant pole, well below the Y pole
+* NMOS cascode bias, M1n drain near 0.35 V
+xm2nr icn icn cas_n vss sg13_lv_nmos w=0.2u l=0.13u         ; 1/40 of M2n at 5 uA
+xrcn cas_n vss vss rppd w=0.5u l=135u                      ; 70 kOhm
+xcbn icn vss cap_cmim w=25.8u l=25.8u                      ; 1 pF holds the cascode gate at 2.4 GHz
+
+* PMOS cascode bias, M1p drain near VDD - 0.35 V
+xm2pr icp icp cas_p vdd sg13_lv_pmos w=0.4u l=0.13u         ; 1/40 of M2p at 5 uA
+xrcp vdd cas_p vss rppd w=0.5u l=135u
+xcbp icp vdd cap_cmim w=25.8u l=25.8u
 
 * coupling to the rectifier node
-xc2 y x cap_cmim w=18.3u l=18.3u                       ; 0.5 pF
+xc2 y x cap_cmim w=18.3u l=18.3u                           ; 0.5 pF
+.ends coord_gm_stage
 
-* PMOS cascode bias sink, unused by this load
-xmicp icp icp vdd vdd sg13_lv_pmos w=0.5u l=2u
-.ends coord_gm
+* Y servo, holds Y at its reference by moving the M1p gate
+.subckt coord_gm_servo sense servo isrv vdd vss
+
+* Y reference at 0.52 of VDD
+* The NMOS stack has less room than the PMOS one at 1.08 V and 85 C, so Y sits above half.
+xrref1 vdd yref vss rppd w=0.5u l=716u                     ; 372 kOhm
+xrref2 yref vss vss rppd w=0.5u l=770u                     ; 400 kOhm, 1.4 uA through both
+
+* tail, a quarter of isrv
+xms0 isrv isrv vss vss sg13_lv_nmos w=2u l=2u
+xms1 tail isrv vss vss sg13_lv_nmos w=0.5u l=2u
+
+* amplifier, Y on the diode side so the loop is negative
+xrf sense yf vss rhigh w=0.5u l=73.5u                      ; 200 kOhm keeps the carrier off the pair
+xms3 diode yf tail vss sg13_lv_nmos w=1u l=2u
+xms4 servo yref tail vss sg13_lv_nmos w=1u l=2u
+xms5 diode diode vdd vdd sg13_lv_pmos w=1u l=2u
+xms6 servo diode vdd vdd sg13_lv_pmos w=1u l=2u
+.ends coord_gm_servo
