@@ -19,7 +19,7 @@ from coord_measure import (
 FULL_SCALE = 0.4
 CARRIER = 2.4e9
 CYCLES = 20
-COLUMNS = 16
+COLUMNS = 22
 
 run = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
@@ -36,11 +36,14 @@ def load(path, frequency):
         "level": data[:, 1],
         "supply": -data[:, 3],
         "x": data[:, 5],
-        "vds_m1": data[:, 7],
-        "vds_m2": data[:, 9],
-        "vsd_load": data[:, 11],
-        "agnd_error": data[:, 13],
-        "vsd_output": data[:, 15],
+        "vds_m1n": data[:, 7],
+        "vds_m2n": data[:, 9],
+        "vsd_m2p": data[:, 11],
+        "vsd_m1p": data[:, 13],
+        "agnd_error": data[:, 15],
+        "vsd_output": data[:, 17],
+        "y": data[:, 19],
+        "current_x": data[:, 21],
     }
     return time, period, columns
 
@@ -68,6 +71,8 @@ for amplitude in amplitudes:
     time, period, columns = load(runs[(CARRIER, amplitude)], CARRIER)
     levels.append(cycle_average(time, columns["level"], period, CYCLES))
     print(f"level_{amplitude * 1e3:.1f}mv = {levels[-1]:.6g}")
+    current = np.abs(columns["current_x"][window(time, period)]).max()
+    print(f"current_x_{amplitude * 1e3:.1f}mv_ua = {current * 1e6:.2f}")
 result = conformance(np.array(amplitudes), np.array(levels))
 print(f"error_db = {result['error_db']:.4f}")
 print(f"slope = {result['slope']:.6g}")
@@ -94,7 +99,10 @@ last = window(time, period)
 print(f"fullscale_db = {abs(db_deviation(levels[-1], FULL_SCALE)):.4f}")
 print(f"supply_ua = {cycle_average(time, columns['supply'], period, CYCLES) * 1e6:.3f}")
 print(f"x_dc_mv = {cycle_average(time, columns['x'], period, CYCLES) * 1e3:.2f}")
-for name in ("vds_m1", "vds_m2", "vsd_load", "vsd_output"):
+print(f"y_dc_mv = {cycle_average(time, columns['y'], period, CYCLES) * 1e3:.2f}")
+print(f"y_swing_mv = {np.ptp(columns['y'][last]) * 1e3:.1f}")
+print(f"current_x_peak_ua = {np.abs(columns['current_x'][last]).max() * 1e6:.1f}")
+for name in ("vds_m1n", "vds_m2n", "vsd_m2p", "vsd_m1p", "vsd_output"):
     print(f"{name}_min_mv = {columns[name][last].min() * 1e3:.1f}")
 
 # ground error at zero and full-scale input

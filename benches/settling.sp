@@ -12,35 +12,39 @@ rsrc rfsrc rfin 50
 .include $ROOT/benches/coord_fixture.spi
 
 .control
-save v(dcout) v(agnd)
+* Saves are given after each reset, which clears the save list.
 
 * low range, half to full scale
 alterparam low=0.1
 alterparam high=0.2
 reset
+save v(dcout) v(agnd) v(xdut.xcore.y)
 tran 10p 660n 0 10p
-wrdata low-full.txt v(dcout)-v(agnd)
+wrdata low-full.txt v(dcout)-v(agnd) v(xdut.xcore.y)
 
 * low range, bottom of the range
 alterparam low=0.02
 alterparam high=0.04
 reset
+save v(dcout) v(agnd) v(xdut.xcore.y)
 tran 10p 660n 0 10p
-wrdata low-bottom.txt v(dcout)-v(agnd)
+wrdata low-bottom.txt v(dcout)-v(agnd) v(xdut.xcore.y)
 
 * high range, half to full scale
 alterparam low=0.2
 alterparam high=0.4
 alterparam rangelevel=0
 reset
+save v(dcout) v(agnd) v(xdut.xcore.y)
 tran 10p 660n 0 10p
-wrdata high-full.txt v(dcout)-v(agnd)
+wrdata high-full.txt v(dcout)-v(agnd) v(xdut.xcore.y)
 
 * high range, bottom of the range
 alterparam low=0.04
 alterparam high=0.08
 reset
+save v(dcout) v(agnd) v(xdut.xcore.y)
 tran 10p 660n 0 10p
-wrdata high-bottom.txt v(dcout)-v(agnd)
+wrdata high-bottom.txt v(dcout)-v(agnd) v(xdut.xcore.y)
 .endc
 .end

@@ -4,6 +4,8 @@
 import os
 import pathlib
 
+import numpy as np
+
 from coord_measure import cycle_average, read_columns, settling_time
 
 CARRIER = 2.4e9
@@ -15,11 +17,22 @@ CASES = ("low-full", "low-bottom", "high-full", "high-bottom")
 run = pathlib.Path(os.environ["SIGNOFF_DIR"])
 period = 1.0 / CARRIER
 worst = 0.0
+y_low, y_high = [], []
+y_dc_low, y_dc_high = [], []
+
+
+def running_mean(time, value):
+    """One-carrier-cycle running mean of value on a uniform grid."""
+    step = period / 40
+    grid = np.arange(time[0], time[-1], step)
+    uniform = np.interp(grid, time, value)
+    return np.convolve(uniform, np.ones(40) / 40, mode="valid")
+
 
 # settle each step against the level held before the next one
 for case in CASES:
-    data = read_columns(run / f"{case}.txt", 2)
-    time, level = data[:, 0], data[:, 1]
+    data = read_columns(run / f"{case}.txt", 4)
+    time, level, y = data[:, 0], data[:, 1], data[:, 3]
     up = time <= STEP_DOWN
     down = time >= STEP_UP
     final_up = cycle_average(time[up], level[up], period, CYCLES)
@@ -31,4 +44,18 @@ for case in CASES:
     print(f"{name}_down_ns = {fall * 1e9:.2f}")
     worst = max(worst, rise, fall)
 
+    # track Y from the level held before the first step
+    steps = time >= STEP_UP - CYCLES * period
+    y_low.append(y[steps].min())
+    y_high.append(y[steps].max())
+    y_dc = running_mean(time[steps], y[steps])
+    y_dc_low.append(y_dc.min())
+    y_dc_high.append(y_dc.max())
+    print(f"{name}_y_dc_min_mv = {y_dc_low[-1] * 1e3:.1f}")
+    print(f"{name}_y_dc_max_mv = {y_dc_high[-1] * 1e3:.1f}")
+
 print(f"time_ns = {worst * 1e9:.2f}")
+print(f"y_min_mv = {min(y_low) * 1e3:.1f}")
+print(f"y_max_mv = {max(y_high) * 1e3:.1f}")
+print(f"y_dc_min_mv = {min(y_dc_low) * 1e3:.1f}")
+print(f"y_dc_max_mv = {max(y_dc_high) * 1e3:.1f}")
