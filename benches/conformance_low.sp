@@ -17,7 +17,7 @@ rsrc rfsrc rfin 50
 * zero input, for the ground error
 alterparam amp=0
 reset
-save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p) v(xdut.xcore.xgm.xstage.src_p) @r.xdut.xcore.xgm.xstage.xc2.r1[i]
+save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p) v(xdut.xcore.xgm.xstage.src_p) @r.xdut.xcore.xgm.xstage.xc2.r1[i] @n.xdut.xcore.xgm.xstage.xm1n.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xstage.xm1p.nsg13_lv_pmos[ids]
 tran 20p 60n
 wrdata zero.txt v(agnd)-v(vref) v(dcout)-v(agnd)
 
@@ -25,9 +25,9 @@ wrdata zero.txt v(agnd)-v(vref) v(dcout)-v(agnd)
 foreach a 0.02 0.0356 0.0632 0.1125 0.2
   alterparam amp=$a
   reset
-  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p) v(xdut.xcore.xgm.xstage.src_p) @r.xdut.xcore.xgm.xstage.xc2.r1[i]
+  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p) v(xdut.xcore.xgm.xstage.src_p) @r.xdut.xcore.xgm.xstage.xc2.r1[i] @n.xdut.xcore.xgm.xstage.xm1n.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xstage.xm1p.nsg13_lv_pmos[ids]
   tran 10p 220n 0 10p
-  wrdata f2.4g-{$a}.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.xgm.xstage.mid_n)-v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.y)-v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p)-v(xdut.xcore.y) v(xdut.xcore.xgm.xstage.src_p)-v(xdut.xcore.xgm.xstage.mid_p) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) @r.xdut.xcore.xgm.xstage.xc2.r1[i]
+  wrdata f2.4g-{$a}.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.xgm.xstage.mid_n)-v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.y)-v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p)-v(xdut.xcore.y) v(xdut.xcore.xgm.xstage.src_p)-v(xdut.xcore.xgm.xstage.mid_p) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) @r.xdut.xcore.xgm.xstage.xc2.r1[i] @n.xdut.xcore.xgm.xstage.xm1n.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xstage.xm1p.nsg13_lv_pmos[ids]
 end
 
 * mid amplitude at the band edges
@@ -35,9 +35,9 @@ foreach f 2.0g 2.8g
   alterparam amp=0.0632
   alterparam freq=$f
   reset
-  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p) v(xdut.xcore.xgm.xstage.src_p) @r.xdut.xcore.xgm.xstage.xc2.r1[i]
+  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p) v(xdut.xcore.xgm.xstage.src_p) @r.xdut.xcore.xgm.xstage.xc2.r1[i] @n.xdut.xcore.xgm.xstage.xm1n.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xstage.xm1p.nsg13_lv_pmos[ids]
   tran 10p 220n 0 10p
-  wrdata f{$f}-0.0632.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.xgm.xstage.mid_n)-v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.y)-v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p)-v(xdut.xcore.y) v(xdut.xcore.xgm.xstage.src_p)-v(xdut.xcore.xgm.xstage.mid_p) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) @r.xdut.xcore.xgm.xstage.xc2.r1[i]
+  wrdata f{$f}-0.0632.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.xgm.xstage.mid_n)-v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.y)-v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p)-v(xdut.xcore.y) v(xdut.xcore.xgm.xstage.src_p)-v(xdut.xcore.xgm.xstage.mid_p) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) @r.xdut.xcore.xgm.xstage.xc2.r1[i] @n.xdut.xcore.xgm.xstage.xm1n.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xstage.xm1p.nsg13_lv_pmos[ids]
 end
 .endc
 .end

@@ -19,7 +19,7 @@ from coord_measure import (
 FULL_SCALE = 0.4
 CARRIER = 2.4e9
 CYCLES = 20
-COLUMNS = 22
+COLUMNS = 26
 
 run = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
@@ -44,6 +44,8 @@ def load(path, frequency):
         "vsd_output": data[:, 17],
         "y": data[:, 19],
         "current_x": data[:, 21],
+        "m1n": data[:, 23],
+        "m1p": data[:, 25],
     }
     return time, period, columns
 
@@ -102,6 +104,11 @@ print(f"x_dc_mv = {cycle_average(time, columns['x'], period, CYCLES) * 1e3:.2f}"
 print(f"y_dc_mv = {cycle_average(time, columns['y'], period, CYCLES) * 1e3:.2f}")
 print(f"y_swing_mv = {np.ptp(columns['y'][last]) * 1e3:.1f}")
 print(f"current_x_peak_ua = {np.abs(columns['current_x'][last]).max() * 1e6:.1f}")
+for name in ("m1n", "m1p"):
+    branch = cycle_average(time, columns[name], period, CYCLES)
+    signal = np.abs(columns[name][last] - branch).max()
+    print(f"{name}_branch_ua = {branch * 1e6:.1f}")
+    print(f"{name}_signal_ratio = {signal / branch:.3f}")
 for name in ("vds_m1n", "vds_m2n", "vsd_m2p", "vsd_m1p", "vsd_output"):
     print(f"{name}_min_mv = {columns[name][last].min() * 1e3:.1f}")
 

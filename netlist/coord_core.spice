@@ -9,7 +9,7 @@ xfilter a dcout agnd vss coord_ivfilter
 * estimated wire loads until the core is drawn
 * gate: 40 um of Metal2 at 0.08 fF/um plus the Cs and Csw bottom plates
 xwgate gate vss cparasitic c=5f
-* Y: 30 um of Metal2 and C2's bottom plate over the load array
+* Y: 30 um of Metal2 between the two cascodes, C2, Cc and the servo input
 xwy y vss cparasitic c=6f
 * X: 30 um of Metal2 from C2 to the pair and the amplifier input cap
 xwx x vss cparasitic c=4f

@@ -26,14 +26,14 @@ xrgp servo pgate vss rhigh w=0.5u l=18.4u                   ; 50 kOhm, pole with
 * hundreds of pF against the servo's 90 x gain through M1p and Y.
 xcc y servo cap_cmim w=18.3u l=18.3u                       ; 0.5 pF
 
-* NMOS cascode bias, M1n drain near 0.35 V
+* NMOS cascode bias, M1n drain near 0.38 V
 xm2nr icn icn cas_n vss sg13_lv_nmos w=0.2u l=0.13u         ; 1/40 of M2n at 5 uA
-xrcn cas_n vss vss rppd w=0.5u l=135u                      ; 70 kOhm
+xrcn cas_n vss vss rppd w=0.5u l=146u                      ; 76 kOhm
 xcbn icn vss cap_cmim w=25.8u l=25.8u                      ; 1 pF holds the cascode gate at 2.4 GHz
 
-* PMOS cascode bias, M1p drain near VDD - 0.35 V
+* PMOS cascode bias, M1p drain near VDD - 0.38 V
 xm2pr icp icp cas_p vdd sg13_lv_pmos w=0.4u l=0.13u         ; 1/40 of M2p at 5 uA
-xrcp vdd cas_p vss rppd w=0.5u l=135u
+xrcp vdd cas_p vss rppd w=0.5u l=146u
 xcbp icp vdd cap_cmim w=25.8u l=25.8u
 
 * coupling to the rectifier node
