@@ -53,7 +53,7 @@ xms0 isrv isrv vss vss sg13_lv_nmos w=2u l=2u
 xms1 tail isrv vss vss sg13_lv_nmos w=0.5u l=2u
 
 * amplifier, Y on the diode side so the loop is negative
-xrf sense yf vss rhigh w=0.5u l=73.5u                      ; 200 kOhm keeps the carrier off the pair
+xrf sense yf vss rhigh w=0.5u l=36.8u                      ; 100 kOhm hides the pair gate from Y at 2.4 GHz
 xms3 diode yf tail vss sg13_lv_nmos w=1u l=2u
 xms4 servo yref tail vss sg13_lv_nmos w=1u l=2u
 xms5 diode diode vdd vdd sg13_lv_pmos w=1u l=2u
