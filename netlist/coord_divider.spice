@@ -9,8 +9,10 @@ xcs rfin gate cap_cmim w=8.16u l=8.16u          ; 100 fF, sets cin_high near 78 
 * switched shunt for the high range, half the low-range ratio
 xcsw gate bottom cap_cmim w=11.05u l=11.05u     ; 183 fF, trimmed from the simulated gate node for 2:1
 xmsw bottom range_on vss vss sg13_lv_nmos w=8u l=0.13u ng=4   ; about 100 Ohm on, small drain cap when off
-xmpd bottom range_off vss vss sg13_lv_nmos w=0.15u l=1u      ; holds the bottom plate in the low range
-* Keep the pull-down weak, because a strong one puts part of Csw back on the gate in the low range.
+
+* hold the bottom plate in the low range
+* The pull-down must stay weak, because a strong one puts part of Csw back on the gate node.
+xmpd bottom range_off vss vss sg13_lv_nmos w=0.15u l=1u
 
 * range buffer, two stages so the switch is on when RANGE is high
 xinv1n range_off range vss vss sg13_lv_nmos w=0.5u l=0.13u

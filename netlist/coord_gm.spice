@@ -13,7 +13,7 @@ xrsn src_n vss vss rppd w=4u l=9u                          ; 583 Ohm, 1 + gm Rs 
 xm2n y icn mid_n vss sg13_lv_nmos w=8u l=0.13u ng=2        ; VDS(sat) near 0.1 V at the peak
 
 * PMOS half, AC-coupled from the gate node
-xcgp gate pgate cap_cmim w=20u l=20u                       ; 0.6 pF, 10 x the M1p gate
+xcgp gate pgate cap_cmim w=20u l=20u                       ; 0.6 pF, about 16 x the M1p gate
 xm1p mid_p pgate src_p vdd sg13_lv_pmos w=40u l=0.13u ng=16 ; widest that cin_high allows
 xrsp vdd src_p vss rppd w=4u l=9u                          ; matches Rsn
 xm2p y icp mid_p vdd sg13_lv_pmos w=16u l=0.13u ng=4
@@ -22,8 +22,8 @@ xm2p y icp mid_p vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xrgp servo pgate vss rhigh w=0.5u l=18.4u                   ; 50 kOhm, pole with Cgp above the loop crossover
 
 * Miller capacitor of the servo loop
-* It splits the Y pole from the servo pole, because a grounded capacitor would need
-* hundreds of pF against the servo's 90 x gain through M1p and Y.
+* It splits the Y pole from the servo pole. A grounded capacitor at the servo output
+* would need hundreds of pF to keep the crossover below the Y pole.
 xcc y servo cap_cmim w=18.3u l=18.3u                       ; 0.5 pF
 
 * NMOS cascode bias, M1n drain near 0.38 V
