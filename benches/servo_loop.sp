@@ -1,4 +1,6 @@
 Coord Y servo loop gain by Tian's method, zero-input and peak-current bias
+* Include coord_gm's own file, because the deck opens the loop between its two halves
+* and instantiates them rather than coord_gm.
 .include $ROOT/netlist/coord_gm.spice
 .param shift=0 rangelevel=0
 
@@ -11,7 +13,7 @@ xag iag iag 0 0 sg13_lv_nmos w=2.5u l=2u
 * gate bias shifted so that M1n carries its peak current at the top amplitude
 vshift vgn_shift vgn dc {shift}
 
-* 50 Ohm source at RFIN, range from a CMOS driver (rangelevel 0 selects the low range)
+* 50 Ohm source at RFIN, RANGE held low for the low range
 vrf rfsrc 0 dc 0.6
 rsrc rfsrc rfin 50
 vrange range 0 dc {rangelevel}
