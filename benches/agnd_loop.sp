@@ -3,7 +3,7 @@ coord_agnd loop gain by Tian's method, zero and full-scale load
 vdd vdd 0 {vdd}
 
 * bias, the other outputs into their consumer diodes
-xbias vdd 0 vgn icn icp isrv iq iamp iag coord_bias
+xbias vdd 0 vgn icn icp isrv iq iamp iag vref_in coord_bias
 xcn icn icn cn_src 0 sg13_lv_nmos w=0.5u l=0.13u
 xrcn cn_src 0 0 rppd w=0.5u l=192u
 xcp icp icp vdd vdd sg13_lv_pmos w=0.5u l=2u
@@ -27,6 +27,11 @@ iload 0 a dc 0
 cnext dcout 0 0.5p
 rnext dcout agnd 1meg
 
+* copy of the filter and next stage with node A forced 0.4 V above the reference, for the full-scale load
+xfilter_fs a_fs dcout_fs vref 0 coord_ivfilter
+rnext_fs dcout_fs vref 1meg
+vfullscale a_fs vref 0.4
+
 .control
 * The AC runs are referred to by plot name (ac1 to ac4), so the order below must stay.
 
@@ -43,8 +48,11 @@ ac dec 40 10 10g
 let loop_gain = -1 / (1 - 1 / (2 * (ac1.i(vprobe) * ac2.v(agnd) - ac1.v(agnd) * ac2.i(vprobe)) + ac1.v(agnd) + ac2.i(vprobe)))
 wrdata loop_zero.dat loop_gain
 
-* full-scale load
-alter iload dc=30u
+* full-scale load, the current that holds node A 0.4 V above ground
+let load_fullscale = -op1.i(vfullscale)
+let load_fullscale_ua = load_fullscale * 1e6
+print load_fullscale_ua
+alter iload dc = $&load_fullscale
 op
 let agnd_error_full_mv = (v(agnd) - v(vref)) * 1000
 print agnd_error_full_mv

@@ -1,9 +1,11 @@
 * coord_agnd: analog ground buffer
 .subckt coord_agnd vdd vss vref agnd sense iag
 
-* derive the bias from iag in 2.5 uA units
+* derive the bias from iag in 1.25 uA units
 xmbias1 iag iag vss vss sg13_lv_nmos w=2.5u l=2u
 xmbias2 iag iag vss vss sg13_lv_nmos w=2.5u l=2u
+xmbias3 iag iag vss vss sg13_lv_nmos w=2.5u l=2u
+xmbias4 iag iag vss vss sg13_lv_nmos w=2.5u l=2u
 xmsink_pb pbias iag vss vss sg13_lv_nmos w=2.5u l=2u
 xmsink_ls gshunt iag vss vss sg13_lv_nmos w=2.5u l=2u
 xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ; weak inversion keeps VSD(sat) near 0.1 V
@@ -14,15 +16,15 @@ xmsrc_fb fdrain pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 * shift VREF up by one VGS
 * The PMOS follower keeps its well on VDD, so its body effect tracks that of xmfollow
 * and the two gate-source drops cancel across the corners.
-xmin vss vref gin vdd sg13_lv_pmos w=40u l=2u ng=4 ; weak inversion at 2.5 uA, VREF draws no DC current
+xmin vss vref gin vdd sg13_lv_pmos w=20u l=2u ng=2 ; weak inversion at 1.25 uA, VREF draws no DC current
 
-* follow back down to AGND, 5 uA held by the loop
-xmfollow fdrain gin sense vss sg13_lv_nmos w=2.5u l=1u ; VGS sized against xmin
+* follow back down to AGND, 2.5 uA held by the loop
+xmfollow fdrain gin sense vss sg13_lv_nmos w=1.25u l=1u ; VGS sized against xmin
 
 * shift the follower drain down to the shunt gate
 * Without it the shunt VGS (0.23 V at fast and zero load) would pull the follower drain
 * below AGND and the follower would leave saturation.
-xmshift vdd fdrain gshunt vss sg13_lv_nmos w=1u l=2u ; about 0.42 V at 2.5 uA
+xmshift vdd fdrain gshunt vss sg13_lv_nmos w=0.5u l=4u ; about 0.45 V at 1.25 uA
 
 * sink the follower current and 0 to 30 uA of load
 xmshunt agnd gshunt vss vss sg13_lv_nmos w=5u l=0.5u ; VGS 0.23 to 0.48 V over load and corners

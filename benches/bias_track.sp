@@ -1,0 +1,55 @@
+coord_bias tracking of M1n's transconductance and of Iq
+
+* bias and ground buffer on their own supply, consumers on the main one
+vdd vdd 0 {vdd}
+vbias_supply vdd_bias 0 {vdd}
+xbias vdd_bias 0 vgn icn icp isrv iq iamp iag vref coord_bias
+
+* consumer diodes, each behind a 0 V ammeter
+vicn icn icn_in 0
+xcn icn_in icn_in cn_src 0 sg13_lv_nmos w=0.5u l=0.13u
+xrcn cn_src 0 0 rppd w=0.5u l=192u
+vicp icp_in icp 0
+xcp icp_in icp_in vdd vdd sg13_lv_pmos w=0.5u l=2u
+visrv isrv isrv_in 0
+xsrv isrv_in isrv_in 0 0 sg13_lv_nmos w=1u l=2u
+viq iq iq_in 0
+xqn iq_in iq_in q_mid 0 sg13_lv_nmos w=2u l=0.13u
+xqp q_mid 0 0 vdd sg13_lv_pmos w=2u l=0.13u
+viamp iamp iamp_in 0
+xamp iamp_in iamp_in 0 0 sg13_lv_nmos w=0.5u l=0.13u
+
+* ground buffer at zero load
+vref vref_src 0 0.45
+rref vref_src vref 1k
+xagnd vdd_bias 0 vref agnd agnd iag coord_agnd
+
+* M1n with Rsn, gate from vgn through the divider resistor
+xrgate vgn gate_dc 0 rhigh w=0.5u l=36.8u
+vgate gate gate_dc dc 0 ac 1
+vdrain vdd drain 0
+xm1 drain gate src 0 sg13_lv_nmos w=20u l=0.13u ng=8
+xrs src 0 0 rppd w=4u l=9u
+
+.control
+save all @n.xm1.nsg13_lv_nmos[gm] @n.xm1.nsg13_lv_nmos[ids] @n.xbias.xmrep.nsg13_lv_nmos[gm] @n.xbias.xmrep.nsg13_lv_nmos[ids] @n.xbias.xmn1.nsg13_lv_nmos[ids] @n.xbias.xmp2.nsg13_lv_pmos[ids] @n.xbias.xmsu.nsg13_lv_nmos[ids] @n.xbias.xmsu_rep.nsg13_lv_nmos[ids]
+op
+let id_m1_ua = @n.xm1.nsg13_lv_nmos[ids] * 1e6
+let gm_m1_ms = @n.xm1.nsg13_lv_nmos[gm] * 1e3
+let rs_ohm = v(src) / @n.xm1.nsg13_lv_nmos[ids]
+let gm_rs = @n.xm1.nsg13_lv_nmos[gm] * rs_ohm
+let iq_ua = i(viq) * 1e6
+let overhead_ua = -i(vbias_supply) * 1e6 + i(vicp) * 1e6
+let vgn_v = v(vgn)
+let agnd_error_mv = (v(agnd) - 0.45) * 1000
+print id_m1_ua gm_m1_ms rs_ohm gm_rs iq_ua overhead_ua vgn_v agnd_error_mv
+let rep_gm_r = @n.xbias.xmrep.nsg13_lv_nmos[gm] * v(xbias.srep) / @n.xbias.xmrep.nsg13_lv_nmos[ids]
+let rep_ua = @n.xbias.xmrep.nsg13_lv_nmos[ids] * 1e6
+print rep_gm_r rep_ua
+print @n.xbias.xmn1.nsg13_lv_nmos[ids] @n.xbias.xmp2.nsg13_lv_pmos[ids] @n.xbias.xmsu.nsg13_lv_nmos[ids] @n.xbias.xmsu_rep.nsg13_lv_nmos[ids] v(xbias.vn) v(xbias.vp) v(xbias.su) v(xbias.su_rep) v(icn) v(isrv)
+print i(vicn) i(vicp) i(visrv) i(viamp) v(xbias.vr) v(xbias.ogate) v(iq) v(xbias.nrep)
+ac lin 1 1k 1k
+let gm_eff_ms = real(i(vdrain)) * 1e3
+print gm_eff_ms
+.endc
+.end
