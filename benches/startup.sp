@@ -18,22 +18,28 @@ viag iag iag_in 0
 xag iag_in iag_in vss vss sg13_lv_nmos w=2u l=2u
 .ends bias_loads
 
+* reference from its 1 kOhm source, present before the supply
+vref_source vref_src 0 0.45
+rref vref_src vref 1k
+
 * ramped supply
 vramp vdd_ramp 0 pwl(0 0 {ramp} {vdd})
-xramp vdd_ramp 0 vgn_r icn_r icp_r isrv_r iq_r iamp_r iag_r coord_bias
+xramp vdd_ramp 0 vgn_r icn_r icp_r isrv_r iq_r iamp_r iag_r vref coord_bias
 xloads_r vgn_r icn_r icp_r isrv_r iq_r iamp_r iag_r vdd_ramp 0 bias_loads
 
 * forced start, loop gates held near the running state for the operating point
 vforce vdd_force 0 {vdd}
-xforce vdd_force 0 vgn_f icn_f icp_f isrv_f iq_f iamp_f iag_f coord_bias
+xforce vdd_force 0 vgn_f icn_f icp_f isrv_f iq_f iamp_f iag_f vref coord_bias
 xloads_f vgn_f icn_f icp_f isrv_f iq_f iamp_f iag_f vdd_force 0 bias_loads
-.ic v(xforce.vn)=0.25 v(xforce.vp)=0.65
+.ic v(xforce.vn)=0.25 v(xforce.vp)=0.65 v(vgn_f)=0.63 v(xforce.nrep)=0.57
 
 .tran {min(ramp / 200, 50n)} {ramp + 10u}
 
 .control
 save @n.xramp.xmn1.nsg13_lv_nmos[ids] @n.xramp.xmp1.nsg13_lv_pmos[ids]
 save @n.xforce.xmn1.nsg13_lv_nmos[ids] @n.xforce.xmp1.nsg13_lv_pmos[ids]
+save @n.xramp.xmrep.nsg13_lv_nmos[ids] @n.xramp.xmsu_rep.nsg13_lv_nmos[ids]
+save @n.xforce.xmrep.nsg13_lv_nmos[ids] @n.xforce.xmsu_rep.nsg13_lv_nmos[ids]
 save v(vdd_ramp) i(v.xloads_r.vicn) i(v.xloads_f.vicn) i(v.xloads_r.viq)
 run
 
@@ -42,8 +48,13 @@ let iref_r = @n.xramp.xmn1.nsg13_lv_nmos[ids]
 let isu_r = iref_r - abs(@n.xramp.xmp1.nsg13_lv_pmos[ids])
 let iref_f = @n.xforce.xmn1.nsg13_lv_nmos[ids]
 let isu_f = iref_f - abs(@n.xforce.xmp1.nsg13_lv_pmos[ids])
+* the replica loop that sets M1n's gate, and its own start-up device
+let irep_r = @n.xramp.xmrep.nsg13_lv_nmos[ids]
+let isurep_r = @n.xramp.xmsu_rep.nsg13_lv_nmos[ids]
+let irep_f = @n.xforce.xmrep.nsg13_lv_nmos[ids]
+let isurep_f = @n.xforce.xmsu_rep.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat iref_r isu_r iref_f isu_f v(vdd_ramp) i(v.xloads_r.vicn) i(v.xloads_r.viq)
+wrdata startup.dat iref_r isu_r iref_f isu_f v(vdd_ramp) i(v.xloads_r.vicn) i(v.xloads_r.viq) irep_r isurep_r irep_f isurep_f
 .endc
 .end

@@ -18,7 +18,7 @@ xmpu su vn vdd vdd sg13_lv_pmos w=0.15u l=10u ; weak pull-up, throttled by vn on
 xmsense su vn vss vss sg13_lv_nmos w=10u l=2u ; pulls su low once the loop runs
 xmsu vp su vn vss sg13_lv_nmos w=1u l=1u ; start-up device, reverse biased by vn when running
 
-* source the 5 uA outputs
+* source the outputs
 xmcas icn vp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 ; twice xmp1
 xmsrv isrv vp vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xmamp iamp vp vdd vdd sg13_lv_pmos w=40u l=4u ng=4
@@ -39,7 +39,7 @@ xmpdense_b vgn nrep vdd vdd sg13_lv_pmos w=2u l=2u
 
 * start the replica loop
 xmpu_rep su_rep vn vdd vdd sg13_lv_pmos w=0.15u l=10u
-xmsense_rep su_rep vgn vss vss sg13_lv_nmos w=1u l=2u
+xmsense_rep su_rep vgn vss vss sg13_lv_nmos w=0.5u l=0.13u ; short, so it holds off until vgn nears its running level
 xmsu_rep nrep su_rep vgn vss sg13_lv_nmos w=0.5u l=1u
 
 * force VREF across an rppd, so Iq goes as 1/Rs
