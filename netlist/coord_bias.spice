@@ -43,7 +43,7 @@ xmsense_rep su_rep vgn vss vss sg13_lv_nmos w=0.5u l=0.13u ; short, so it holds 
 xmsu_rep nrep su_rep vgn vss sg13_lv_nmos w=0.5u l=1u
 
 * force VREF across an rppd, so Iq goes as 1/Rs
-xmtail tail vn vss vss sg13_lv_nmos w=5u l=2u ; 1.25 uA
+xmtail tail vn vss vss sg13_lv_nmos w=2.5u l=2u ; 0.65 uA
 xmin_ref ogate vref tail vss sg13_lv_nmos w=10u l=2u
 xmin_fb dfb vr tail vss sg13_lv_nmos w=10u l=2u
 xmload_ref ogate dfb vdd vdd sg13_lv_pmos w=4u l=2u
