@@ -2,16 +2,16 @@
 .subckt coord_bias vdd vss vgn icn icp isrv iq iamp iag vref
 
 * set the reference with a 1:4 beta multiplier
-xmn1 vn vn vss vss sg13_lv_nmos w=10u l=2u ; weak inversion at 2.5 uA, L of 2 um holds DIBL down
+xmn1 vn vn vss vss sg13_lv_nmos w=10u l=2u ; weak inversion at 1.25 uA, L of 2 um holds DIBL down
 xmn2a vp vn ns vss sg13_lv_nmos w=10u l=2u
 xmn2b vp vn ns vss sg13_lv_nmos w=10u l=2u
 xmn2c vp vn ns vss sg13_lv_nmos w=10u l=2u
 xmn2d vp vn ns vss sg13_lv_nmos w=10u l=2u
-xrb ns vss vss rppd w=1u l=92u ; sets 2.5 uA
+xrb ns vss vss rppd w=1u l=175u ; sets 1.25 uA
 
 * mirror it at the top
-xmp1 vn vp vdd vdd sg13_lv_pmos w=20u l=4u ng=2 ; long for output resistance
-xmp2 vp vp vdd vdd sg13_lv_pmos w=20u l=4u ng=2
+xmp1 vn vp vdd vdd sg13_lv_pmos w=10u l=2u
+xmp2 vp vp vdd vdd sg13_lv_pmos w=10u l=2u
 
 * start the loop
 xmpu su vn vdd vdd sg13_lv_pmos w=0.15u l=10u ; weak pull-up, throttled by vn once running
@@ -19,13 +19,13 @@ xmsense su vn vss vss sg13_lv_nmos w=10u l=2u ; pulls su low once the loop runs
 xmsu vp su vn vss sg13_lv_nmos w=1u l=1u ; start-up device, reverse biased by vn when running
 
 * source the outputs
-xmcas icn vp vdd vdd sg13_lv_pmos w=40u l=4u ng=4 ; twice xmp1
-xmsrv isrv vp vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xmamp iamp vp vdd vdd sg13_lv_pmos w=40u l=4u ng=4
-xmag iag vp vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xmcas icn vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ; four times xmp1
+xmsrv isrv vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xmamp iamp vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xmag iag vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 
 * sink the PMOS cascode bias
-xmicp icp vn vss vss sg13_lv_nmos w=15u l=2u ; DIBL at its higher VDS makes up the rest of 5 uA
+xmicp icp vn vss vss sg13_lv_nmos w=22u l=2u ; DIBL at its higher VDS makes up the rest of 5 uA
 
 * set M1n's gate from a constant-gm loop of short devices
 * xmrep is a 1/40 copy of M1n with 40 x Rsn, and xmdense runs at about 3.3 times its density,
@@ -43,12 +43,12 @@ xmsense_rep su_rep vgn vss vss sg13_lv_nmos w=0.5u l=0.13u ; short, so it holds 
 xmsu_rep nrep su_rep vgn vss sg13_lv_nmos w=0.5u l=1u
 
 * force VREF across an rppd, so Iq goes as 1/Rs
-xmtail tail vn vss vss sg13_lv_nmos w=2.5u l=2u ; 0.65 uA
+xmtail tail vn vss vss sg13_lv_nmos w=5u l=2u ; 0.65 uA
 xmin_ref ogate vref tail vss sg13_lv_nmos w=10u l=2u
 xmin_fb dfb vr tail vss sg13_lv_nmos w=10u l=2u
 xmload_ref ogate dfb vdd vdd sg13_lv_pmos w=4u l=2u
 xmload_fb dfb dfb vdd vdd sg13_lv_pmos w=4u l=2u
-xccomp ogate vdd cap_cmim w=20u l=20u ; 0.6 pF
+xccomp ogate vdd cap_cmim w=26u l=26u ; 1 pF
 xmvi vr ogate vdd vdd sg13_lv_pmos w=20u l=4u ng=2
 xriq vr vss vss rppd w=0.5u l=577u ; 300 kOhm, 1.5 uA
 xmiq_a iq ogate vdd vdd sg13_lv_pmos w=20u l=4u ng=2
