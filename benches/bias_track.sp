@@ -51,5 +51,12 @@ print i(vicn) i(vicp) i(visrv) i(viamp) v(xbias.vr) v(xbias.ogate) v(iq) v(xbias
 ac lin 1 1k 1k
 let gm_eff_ms = real(i(vdrain)) * 1e3
 print gm_eff_ms
+
+* Iq again with the consumer chain 0.2 V lower, as the rectifier's larger bias devices will be
+alter viq dc = -0.2
+op
+let iq_low_chain_ua = i(viq) * 1e6
+let iq_pin_v = v(iq)
+print iq_low_chain_ua iq_pin_v
 .endc
 .end

@@ -49,8 +49,8 @@ xmin_fb dfb vr tail vss sg13_lv_nmos w=10u l=2u
 xmload_ref ogate dfb vdd vdd sg13_lv_pmos w=4u l=2u
 xmload_fb dfb dfb vdd vdd sg13_lv_pmos w=4u l=2u
 xccomp ogate vdd cap_cmim w=26u l=26u ; 1 pF
-xmvi vr ogate vdd vdd sg13_lv_pmos w=20u l=4u ng=2
+xmvi vr ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4 ; deep weak inversion, so the Iq copies saturate near 0.1 V
 xriq vr vss vss rppd w=0.5u l=577u ; 300 kOhm, 1.5 uA
-xmiq_a iq ogate vdd vdd sg13_lv_pmos w=20u l=4u ng=2
-xmiq_b iq ogate vdd vdd sg13_lv_pmos w=20u l=4u ng=2
+xmiq_a iq ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xmiq_b iq ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 .ends coord_bias
