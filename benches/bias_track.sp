@@ -25,9 +25,12 @@ rref vref_src vref 1k
 xagnd vdd_bias 0 vref agnd agnd iag coord_agnd
 
 * M1n with Rsn, gate from vgn through the divider resistor
+* The drain is held at 0.4 V, near its level under the cascode, because DIBL at 0.13 um
+* moves the current by several percent between 0.4 V and VDD.
 xrgate vgn gate_dc 0 rhigh w=0.5u l=36.8u
 vgate gate gate_dc dc 0 ac 1
-vdrain vdd drain 0
+vdrain drain_level drain 0
+vdrain_level drain_level 0 0.4
 xm1 drain gate src 0 sg13_lv_nmos w=20u l=0.13u ng=8
 xrs src 0 0 rppd w=4u l=9u
 

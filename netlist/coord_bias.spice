@@ -28,14 +28,16 @@ xmag iag vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xmicp icp vn vss vss sg13_lv_nmos w=22u l=2u ; DIBL at its higher VDS makes up the rest of 5 uA
 
 * set M1n's gate from a constant-gm loop of short devices
-* xmrep is a 1/40 copy of M1n with 40 x Rsn, and xmdense runs at about 3.3 times its density,
-* so the loop holds gm Rs of xmrep, and with it that of M1n, at every corner.
-xmrep nrep vgn srep vss sg13_lv_nmos w=0.5u l=0.13u
-xrrep srep vss vss rppd w=0.5u l=44.8u ; 40 x Rsn
-xmdense vgn vgn vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmprep nrep nrep vdd vdd sg13_lv_pmos w=2u l=2u
-xmpdense_a vgn nrep vdd vdd sg13_lv_pmos w=2u l=2u
-xmpdense_b vgn nrep vdd vdd sg13_lv_pmos w=2u l=2u
+* xmrep is a 1/80 copy of M1n with 80 x Rsn, and xmdense has its size and four times its current.
+* M1n, on the same gate voltage, then keeps gm Rs near 1.5 at every corner.
+xmrep nrep vgn srep vss sg13_lv_nmos w=0.25u l=0.13u ; narrowest width that still matches M1n over the corners
+xrrep srep vss vss rppd w=0.25u l=44.8u ; 80 x Rsn
+xmdense vgn vgn vss vss sg13_lv_nmos w=0.25u l=0.13u ; same width as xmrep, so narrow-width shifts cancel
+xmprep nrep nrep vdd vdd sg13_lv_pmos w=2u l=4u
+xmpdense_a vgn nrep vdd vdd sg13_lv_pmos w=2u l=4u
+xmpdense_b vgn nrep vdd vdd sg13_lv_pmos w=2u l=4u
+xmpdense_c vgn nrep vdd vdd sg13_lv_pmos w=2u l=4u
+xmpdense_d vgn nrep vdd vdd sg13_lv_pmos w=2u l=4u
 
 * start the replica loop
 xmpu_rep su_rep vn vdd vdd sg13_lv_pmos w=0.15u l=10u
