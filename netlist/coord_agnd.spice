@@ -14,19 +14,19 @@ xmsrc_fa fdrain pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xmsrc_fb fdrain pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 
 * shift VREF up by one VGS
-* The PMOS follower keeps its well on VDD, so its body effect tracks that of xmfollow
-* and the two gate-source drops cancel across the corners.
-xmin vss vref gin vdd sg13_lv_pmos w=20u l=2u ng=2 ; weak inversion at 1.25 uA, VREF draws no DC current
+* xmin sits in its own well, tied to its source, so its drop does not move with VDD. Its
+* inversion level matches that of xmfollow, so the two drops also track over temperature.
+xmin vss vref gin gin sg13_lv_pmos w=8u l=4u ; weak inversion at 1.25 uA, VREF draws no DC current
 
 * follow back down to AGND, 2.5 uA held by the loop
-xmfollow fdrain gin sense vss sg13_lv_nmos w=1.25u l=1u ; VGS sized against xmin
+xmfollow fdrain gin sense vss sg13_lv_nmos w=0.625u l=0.5u ; L of 0.5 um raises Vth to cancel the body effect offset
 
 * shift the follower drain down to the shunt gate
 * Without it the shunt VGS (0.23 V at fast and zero load) would pull the follower drain
 * below AGND and the follower would leave saturation.
 xmshift vdd fdrain gshunt vss sg13_lv_nmos w=0.5u l=4u ; about 0.45 V at 1.25 uA
 
-* sink the follower current and 0 to 30 uA of load
+* sink the follower current and the full-scale R3 current
 xmshunt agnd gshunt vss vss sg13_lv_nmos w=5u l=0.5u ; VGS 0.23 to 0.48 V over load and corners
 
 * set the dominant pole at the follower drain
