@@ -19,7 +19,7 @@ xmsrc_fb fdrain pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xmin vss vref gin gin sg13_lv_pmos w=8u l=4u ; weak inversion at 1.25 uA, VREF draws no DC current
 
 * follow back down to AGND, 2.5 uA held by the loop
-xmfollow fdrain gin sense vss sg13_lv_nmos w=0.625u l=0.5u ; L of 0.5 um raises Vth to cancel the body effect offset
+xmfollow fdrain gin sense vss sg13_lv_nmos w=0.625u l=0.5u ; short L raises Vth, which centres AGND on VREF
 
 * shift the follower drain down to the shunt gate
 * Without it the shunt VGS (0.23 V at fast and zero load) would pull the follower drain
