@@ -16,6 +16,9 @@ viamp iamp iamp_in 0
 xamp iamp_in iamp_in vss vss sg13_lv_nmos w=0.5u l=0.13u
 viag iag iag_in 0
 xag iag_in iag_in vss vss sg13_lv_nmos w=2u l=2u
+xrgate vgn gate vss rhigh w=0.5u l=36.8u
+xm1n vdd gate m1_src vss sg13_lv_nmos w=20u l=0.13u ng=8
+xrsn m1_src vss vss rppd w=4u l=9u
 .ends bias_loads
 
 * reference from its 1 kOhm source, present before the supply
@@ -31,7 +34,7 @@ xloads_r vgn_r icn_r icp_r isrv_r iq_r iamp_r iag_r vdd_ramp 0 bias_loads
 vforce vdd_force 0 {vdd}
 xforce vdd_force 0 vgn_f icn_f icp_f isrv_f iq_f iamp_f iag_f vref coord_bias
 xloads_f vgn_f icn_f icp_f isrv_f iq_f iamp_f iag_f vdd_force 0 bias_loads
-.ic v(xforce.vn)=0.25 v(xforce.vp)=0.65 v(vgn_f)=0.63 v(xforce.nrep)=0.57
+.ic v(xforce.vn)=0.22 v(xforce.vp)=0.77 v(vgn_f)=0.67 v(xforce.nrep)=0.53
 
 .tran {min(ramp / 200, 50n)} {ramp + 10u}
 
