@@ -35,25 +35,35 @@ xm1 drain gate src 0 sg13_lv_nmos w=20u l=0.13u ng=8
 xrs src 0 0 rppd w=4u l=9u
 
 .control
-save all @n.xm1.nsg13_lv_nmos[gm] @n.xm1.nsg13_lv_nmos[ids] @n.xbias.xmrep.nsg13_lv_nmos[gm] @n.xbias.xmrep.nsg13_lv_nmos[ids] @n.xbias.xmn1.nsg13_lv_nmos[ids] @n.xbias.xmp2.nsg13_lv_pmos[ids] @n.xbias.xmsu.nsg13_lv_nmos[ids] @n.xbias.xmsu_rep.nsg13_lv_nmos[ids]
+save all @n.xm1.nsg13_lv_nmos[gm] @n.xm1.nsg13_lv_nmos[ids] @n.xbias.xmrep.nsg13_lv_nmos[ids] @n.xbias.xmn1.nsg13_lv_nmos[ids]
 op
+
+* M1n at the gate voltage from vgn
 let id_m1_ua = @n.xm1.nsg13_lv_nmos[ids] * 1e6
 let gm_m1_ms = @n.xm1.nsg13_lv_nmos[gm] * 1e3
 let rs_ohm = v(src) / @n.xm1.nsg13_lv_nmos[ids]
 let gm_rs = @n.xm1.nsg13_lv_nmos[gm] * rs_ohm
-let iq_ua = i(viq) * 1e6
-let overhead_ua = -i(vbias_supply) * 1e6 + i(vicp) * 1e6
 let vgn_v = v(vgn)
+let replica_ua = @n.xbias.xmrep.nsg13_lv_nmos[ids] * 1e6
+print id_m1_ua gm_m1_ms rs_ohm gm_rs vgn_v replica_ua
+
+* outputs, reference and supply
+let reference_ua = @n.xbias.xmn1.nsg13_lv_nmos[ids] * 1e6
+let iq_ua = i(viq) * 1e6
+let icn_ua = i(vicn) * 1e6
+let icp_ua = i(vicp) * 1e6
+let isrv_ua = i(visrv) * 1e6
+let iamp_ua = i(viamp) * 1e6
+let overhead_ua = -i(vbias_supply) * 1e6 + icp_ua
+let overhead_without_iq_ua = overhead_ua - iq_ua
 let agnd_error_mv = (v(agnd) - 0.45) * 1000
-print id_m1_ua gm_m1_ms rs_ohm gm_rs iq_ua overhead_ua vgn_v agnd_error_mv
-let rep_gm_r = @n.xbias.xmrep.nsg13_lv_nmos[gm] * v(xbias.srep) / @n.xbias.xmrep.nsg13_lv_nmos[ids]
-let rep_ua = @n.xbias.xmrep.nsg13_lv_nmos[ids] * 1e6
-print rep_gm_r rep_ua
-print @n.xbias.xmn1.nsg13_lv_nmos[ids] @n.xbias.xmp2.nsg13_lv_pmos[ids] @n.xbias.xmsu.nsg13_lv_nmos[ids] @n.xbias.xmsu_rep.nsg13_lv_nmos[ids] v(xbias.vn) v(xbias.vp) v(xbias.su) v(xbias.su_rep) v(icn) v(isrv)
-print i(vicn) i(vicp) i(visrv) i(viamp) v(xbias.vr) v(xbias.ogate) v(iq) v(xbias.nrep)
+print reference_ua iq_ua icn_ua icp_ua isrv_ua iamp_ua overhead_ua overhead_without_iq_ua agnd_error_mv
+
+* transconductance of the degenerated stage, body effect included
 ac lin 1 1k 1k
-let gm_eff_ms = real(i(vdrain)) * 1e3
-print gm_eff_ms
+let gm_stage_ms = real(i(vdrain)) * 1e3
+let gm_stage_rs = gm_stage_ms * 1e-3 * op1.rs_ohm
+print gm_stage_ms gm_stage_rs
 
 * Iq again with the consumer chain 0.2 V lower, as the rectifier's larger bias devices will be
 alter viq dc = -0.2
