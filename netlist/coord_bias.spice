@@ -30,7 +30,8 @@ xmicp icp vn vss vss sg13_lv_nmos w=22u l=2u ; DIBL at its higher VDS makes up t
 * set M1n's gate from a constant-gm loop of short devices
 * xmrep is a 1/80 copy of M1n with 80 x Rsn, and xmdense has its size and four times its current.
 * M1n, on the same gate voltage, then keeps gm Rs near 1.5 at every corner.
-xmrep nrep vgn srep vss sg13_lv_nmos w=0.25u l=0.13u ; narrowest width that still matches M1n over the corners
+* The loop devices are small, so their mismatch moves M1n's current by about 23% sigma.
+xmrep nrep vgn srep vss sg13_lv_nmos w=0.25u l=0.13u ; 1/80 keeps the loop near 11 uA
 xrrep srep vss vss rppd w=0.25u l=44.8u ; 80 x Rsn
 xmdense vgn vgn vss vss sg13_lv_nmos w=0.25u l=0.13u ; same width as xmrep, so narrow-width shifts cancel
 xmprep nrep nrep vdd vdd sg13_lv_pmos w=2u l=4u
