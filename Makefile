@@ -13,8 +13,8 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	mkdir -p build && touch $@
 
-# whole detector at typical, both ranges
-typical: $(STAMP)
+# whole detector at typical, both ranges, on the extracted core
+typical: $(STAMP) layout
 	signoff sim $(CONFIG) conformance_low --corner tt
 	signoff sim $(CONFIG) conformance_high --corner tt
 	$(PYTHON) -m scripts.transfer doc/transfer.png
