@@ -10,13 +10,23 @@ rsrc rfsrc rfin 50
 * supply, detector, RANGE driver, reference and next stage
 .include $ROOT/benches/coord_fixture.spi
 
+* devices and nodes inside the core, found by their nets (benches/probe_deck.py)
+* probes in xdut.xcore
+* probe c2 cap_cmim plus=y minus=x
+* probe m1n sg13_lv_nmos g=gate s=xgm_xstage_src_n
+* probe m1p sg13_lv_pmos g=xgm_xstage_pgate s=xgm_xstage_src_p
+* node src_n xgm_xstage_src_n
+* node mid_n xgm_xstage_mid_n
+* node mid_p xgm_xstage_mid_p
+* node src_p xgm_xstage_src_p
+
 .control
 * Saves are given after each reset, which drops the device currents from the save list.
 
 * zero input, for the ground error
 alterparam amp=0
 reset
-save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p) v(xdut.xcore.xgm.xstage.src_p) @r.xdut.xcore.xgm.xstage.xc2.r1[i] @n.xdut.xcore.xgm.xstage.xm1n.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xstage.xm1p.nsg13_lv_pmos[ids]
+save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(%src_n%) v(%mid_n%) v(%mid_p%) v(%src_p%) %c2:save% %m1n:save% %m1p:save%
 tran 20p 60n
 wrdata zero.txt v(agnd)-v(vref) v(dcout)-v(agnd)
 
@@ -24,9 +34,9 @@ wrdata zero.txt v(agnd)-v(vref) v(dcout)-v(agnd)
 foreach a 0.02 0.0356 0.0632 0.1125 0.2
   alterparam amp=$a
   reset
-  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p) v(xdut.xcore.xgm.xstage.src_p) @r.xdut.xcore.xgm.xstage.xc2.r1[i] @n.xdut.xcore.xgm.xstage.xm1n.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xstage.xm1p.nsg13_lv_pmos[ids]
+  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(%src_n%) v(%mid_n%) v(%mid_p%) v(%src_p%) %c2:save% %m1n:save% %m1p:save%
   tran 10p 220n 0 10p
-  wrdata f2.4g-{$a}.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.xgm.xstage.mid_n)-v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.y)-v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p)-v(xdut.xcore.y) v(xdut.xcore.xgm.xstage.src_p)-v(xdut.xcore.xgm.xstage.mid_p) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) @r.xdut.xcore.xgm.xstage.xc2.r1[i] @n.xdut.xcore.xgm.xstage.xm1n.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xstage.xm1p.nsg13_lv_pmos[ids]
+  wrdata f2.4g-{$a}.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(%mid_n%)-v(%src_n%) v(xdut.xcore.y)-v(%mid_n%) v(%mid_p%)-v(xdut.xcore.y) v(%src_p%)-v(%mid_p%) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) %c2% %m1n% %m1p%
 end
 
 * mid amplitude at the band edges
@@ -34,9 +44,9 @@ foreach f 2.0g 2.8g
   alterparam amp=0.0632
   alterparam freq=$f
   reset
-  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p) v(xdut.xcore.xgm.xstage.src_p) @r.xdut.xcore.xgm.xstage.xc2.r1[i] @n.xdut.xcore.xgm.xstage.xm1n.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xstage.xm1p.nsg13_lv_pmos[ids]
+  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(%src_n%) v(%mid_n%) v(%mid_p%) v(%src_p%) %c2:save% %m1n:save% %m1p:save%
   tran 10p 220n 0 10p
-  wrdata f{$f}-0.0632.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.xgm.xstage.mid_n)-v(xdut.xcore.xgm.xstage.src_n) v(xdut.xcore.y)-v(xdut.xcore.xgm.xstage.mid_n) v(xdut.xcore.xgm.xstage.mid_p)-v(xdut.xcore.y) v(xdut.xcore.xgm.xstage.src_p)-v(xdut.xcore.xgm.xstage.mid_p) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) @r.xdut.xcore.xgm.xstage.xc2.r1[i] @n.xdut.xcore.xgm.xstage.xm1n.nsg13_lv_nmos[ids] @n.xdut.xcore.xgm.xstage.xm1p.nsg13_lv_pmos[ids]
+  wrdata f{$f}-0.0632.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(%mid_n%)-v(%src_n%) v(xdut.xcore.y)-v(%mid_n%) v(%mid_p%)-v(xdut.xcore.y) v(%src_p%)-v(%mid_p%) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) %c2% %m1n% %m1p%
 end
 .endc
 .end

@@ -1,13 +1,19 @@
 Coord Y servo loop gain by Tian's method, zero-input and peak-current bias
-* Include coord_gm's own file, because the deck opens the loop between its two halves
-* and instantiates them rather than coord_gm.
+* Include the core's block files, because the deck opens the loop between coord_gm's two
+* halves and the drawn core is simulated flat elsewhere. The wire loads below are the
+* wire_*_ff figures of the layout_rules bench (signoff/coord_core.toml).
 .include $ROOT/netlist/coord_gm.spice
+.include $ROOT/netlist/coord_divider.spice
+.include $ROOT/netlist/coord_rectifier.spice
+.include $ROOT/netlist/coord_ivfilter.spice
 .param shift=0 rangelevel=0
 
 vdd vdd 0 {vdd}
 
 * bias, the outputs that no block here takes into their consumer diodes
-xbias vdd 0 vgn icn icp isrv iq iamp iag coord_bias
+xbias vdd 0 vgn icn icp isrv iq iamp iag vref coord_bias
+vrefsrc refsrc 0 0.45
+rref refsrc vref 1k
 xag iag iag 0 0 sg13_lv_nmos w=2.5u l=2u
 
 * gate bias shifted so that M1n carries its peak current at the top amplitude
@@ -31,6 +37,14 @@ xfilter a dcout agnd 0 coord_ivfilter
 vagnd agnd 0 dc 0.45
 cnext dcout 0 0.5p
 rnext dcout agnd 1meg
+
+* wiring of the drawn core
+xwgate gate 0 cparasitic c=26f
+xwy y 0 cparasitic c=32f
+xwx x 0 cparasitic c=27f
+xwa a 0 cparasitic c=23f
+xwservo servo 0 cparasitic c=30f
+xwpgate xstage.pgate 0 cparasitic c=25f
 
 .control
 save all @n.xstage.xm1n.nsg13_lv_nmos[ids]

@@ -23,7 +23,7 @@ NETLIST = ROOT / "netlist"
 TOP = "coord_core"
 LEAVES = ("coord_divider", "coord_gm", "coord_rectifier", "coord_ivfilter")
 SUPPLIES = ("vdd", "vss")
-WATCHED = ("rfin", "gate", "y", "x", "a")
+WATCHED = ("rfin", "gate", "y", "x", "a", "xgm_servo", "xgm_xstage_pgate")
 PORTS = ("rfin", "range", "agnd", "dcout", "vdd", "vss", "vgn", "icn", "icp", "isrv", "iq", "iamp")
 
 # device order along each row, by flattened instance name; unlisted devices follow in netlist order

@@ -21,5 +21,5 @@ xinv2n range_on range_off vss vss sg13_lv_nmos w=1u l=0.13u
 xinv2p range_on range_off vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * gate bias from the M1 replica, 100 kOhm keeps the corner near 11 MHz
-xrb vgn gate vss rhigh w=0.5u l=36.8u
+xrb vgn gate vss rhigh w=0.5u l=18.035u b=1
 .ends coord_divider

@@ -27,13 +27,14 @@ xrgp servo pgate vss rhigh w=0.5u l=18.4u                   ; 50 kOhm, pole with
 xcc y servo cap_cmim w=18.3u l=18.3u                       ; 0.5 pF
 
 * NMOS cascode bias, M1n drain near 0.38 V
+* Long resistors are bent (l a segment, b bends), so that each is drawn and extracted as one device.
 xm2nr icn icn cas_n vss sg13_lv_nmos w=0.2u l=0.13u         ; 1/40 of M2n at 5 uA
-xrcn cas_n vss vss rppd w=0.5u l=146u                      ; 76 kOhm
+xrcn cas_n vss vss rppd w=0.5u l=23.725u b=5                      ; 76 kOhm
 xcbn icn vss cap_cmim w=25.8u l=25.8u                      ; 1 pF holds the cascode gate at 2.4 GHz
 
 * PMOS cascode bias, M1p drain near VDD - 0.38 V
 xm2pr icp icp cas_p vdd sg13_lv_pmos w=0.4u l=0.13u         ; 1/40 of M2p at 5 uA
-xrcp vdd cas_p vss rppd w=0.5u l=146u
+xrcp vdd cas_p vss rppd w=0.5u l=23.725u b=5
 xcbp icp vdd cap_cmim w=25.8u l=25.8u
 
 * coupling to the rectifier node
@@ -45,15 +46,15 @@ xc2 y x cap_cmim w=18.3u l=18.3u                           ; 0.5 pF
 
 * Y reference at 0.52 of VDD
 * The NMOS stack has less room than the PMOS one at 1.08 V and 85 C, so Y sits above half.
-xrref1 vdd yref vss rppd w=0.5u l=716u                     ; 372 kOhm
-xrref2 yref vss vss rppd w=0.5u l=770u                     ; 400 kOhm, 1.4 uA through both
+xrref1 vdd yref vss rppd w=0.5u l=23.165u b=29                     ; 372 kOhm
+xrref2 yref vss vss rppd w=0.5u l=23.36u b=31                     ; 400 kOhm, 1.4 uA through both
 
 * tail, a quarter of isrv
 xms0 isrv isrv vss vss sg13_lv_nmos w=2u l=2u
 xms1 tail isrv vss vss sg13_lv_nmos w=0.5u l=2u
 
 * amplifier, Y on the diode side so the loop is negative
-xrf sense yf vss rhigh w=0.5u l=36.8u                      ; 100 kOhm hides the pair gate from Y at 2.4 GHz
+xrf sense yf vss rhigh w=0.5u l=18.035u b=1                      ; 100 kOhm hides the pair gate from Y at 2.4 GHz
 xms3 diode yf tail vss sg13_lv_nmos w=1u l=2u
 xms4 servo yref tail vss sg13_lv_nmos w=1u l=2u
 xms5 diode diode vdd vdd sg13_lv_pmos w=1u l=2u
