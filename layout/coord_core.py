@@ -69,7 +69,7 @@ VERTICAL = 0.2
 TRACK = 0.38
 SIGNAL_TRACK = 0.2
 TRACK_PITCH = 0.8
-ACCESS_PITCH = 0.6
+ACCESS_PITCH = 1.0
 TILE_GAP = 2.0
 MOS_GAP = 1.4
 MIN_FINGER = 0.15
@@ -421,7 +421,10 @@ def route(drawing, terminals, base):
         raise LayoutError(f"ports with no device: {missing}")
 
     # assign tracks by the left-edge rule
-    spans = sorted((min(t["x"] for t in terms) - 0.6, max(t["x"] for t in terms) + 0.6, net) for net, terms in nets.items())
+    # The signal-path nets go first, onto the tracks nearest the MOS row, to keep their verticals short.
+    spans = sorted((net not in WATCHED, min(t["x"] for t in terms) - 0.6, max(t["x"] for t in terms) + 0.6, net)
+                   for net, terms in nets.items())
+    spans = [span[1:] for span in spans]
     tracks, assignment = [], {}
     for start, end, net in spans:
         for index, last in enumerate(tracks):
