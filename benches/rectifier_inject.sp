@@ -1,0 +1,71 @@
+Coord rectifier path with an injected current and a set Iq
+.include $ROOT/netlist/coord_core.spice
+.param ipk=150u
+
+* supply, bias and ground buffer from its 1 kOhm reference
+vdd vdd 0 {vdd}
+xbias vdd 0 vgn icn icp isrv iq_unused iamp iag coord_bias
+vrefsrc refsrc 0 0.45
+rref refsrc vref 1k
+xagnd vdd 0 vref agnd agnd iag coord_agnd
+
+* quiet 50 Ohm source at 0.6 V, low range
+vrf rfsrc 0 0.6
+rsrc rfsrc rfin 50
+vrange range 0 0
+
+* Iq from the bench, iqset comes from --at; the bias generator's own iq goes to a dummy load
+iiq vdd iq {iqset}
+xiqload iq_unused 0 0 rppd w=0.5u l=20u
+
+* carrier current into Y in place of the transconductor's, 15 to 150 uA over the five points
+iinj 0 xcore.y dc 0 sin(0 {ipk} 2.4g)
+
+* signal path and next stage
+xcore rfin range agnd dcout vdd 0 vgn icn icp isrv iq iamp coord_core
+cnext dcout 0 0.5p
+rnext dcout agnd 1meg
+
+* small-signal current into X, zero in the transients
+ix 0 xcore.x dc 0 ac 1
+
+.control
+save v(xcore.x) v(xcore.xrectifier.ampout)
+
+* node capacitance at X and amplifier gain, zero input
+op
+let x_dc_mv = v(xcore.x) * 1000
+let amp_supply_ua = (@n.xcore.xrectifier.xma.nsg13_lv_nmos[ids] + @n.xcore.xrectifier.xmar.nsg13_lv_nmos[ids]) * 1e6
+print x_dc_mv amp_supply_ua
+ac lin 5 2.0g 2.8g
+let admittance = 1 / v(xcore.x)
+let cn = imag(admittance) / (2 * pi * frequency) * 1e15
+let gain = v(xcore.xrectifier.ampout) / v(xcore.x)
+let gain_magnitude = mag(gain)
+let gain_phase = ph(gain) * 180 / pi
+meas ac cn_x_ff find cn at=2.4g
+meas ac amp_gain_2g8 find gain_magnitude at=2.8g
+meas ac amp_phase_deg find gain_phase at=2.8g
+let cn_effective_ff = cn_x_ff / (1 + amp_gain_2g8)
+print cn_effective_ff
+
+* pair current at zero input
+alterparam ipk=0
+reset
+save v(xcore.x) @n.xcore.xrectifier.xm7.nsg13_lv_nmos[ids] @n.xcore.xrectifier.xm8.nsg13_lv_pmos[ids]
+tran 10p 60n 40n 10p
+wrdata zero.txt @n.xcore.xrectifier.xm7.nsg13_lv_nmos[ids] @n.xcore.xrectifier.xm8.nsg13_lv_pmos[ids] v(xcore.x)
+
+* five amplitudes at 2.4 GHz, last 50 ns kept
+foreach a 0.02 0.0356 0.0632 0.1125 0.2
+  let ipk = $a * 7.5e-4
+  alterparam ipk=$&ipk
+  reset
+  save v(xcore.x) v(xcore.y) v(dcout) v(agnd) i(vdd) @r.xcore.xgm.xc2.r1[i] @n.xcore.xgm.xm1.nsg13_lv_nmos[ids]
+  save @n.xcore.xrectifier.xm7.nsg13_lv_nmos[ids] @n.xcore.xrectifier.xm8.nsg13_lv_pmos[ids]
+  tran 10p 150n 100n 10p
+  let injected = $a * 7.5e-4 * sin(2 * pi * 2.4e9 * time)
+  wrdata path-{$a}.txt @r.xcore.xgm.xc2.r1[i] injected @n.xcore.xrectifier.xm7.nsg13_lv_nmos[ids] @n.xcore.xrectifier.xm8.nsg13_lv_pmos[ids] v(xcore.x) v(xcore.y) v(dcout)-v(agnd) i(vdd)
+end
+.endc
+.end
