@@ -11,15 +11,22 @@ rsrc rfsrc rfin 50
 .include $ROOT/benches/coord_fixture.spi
 
 .control
-save v(dcout) v(agnd) v(xdut.xcore.x)
+save v(dcout) v(agnd) v(xdut.xcore.x) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xrectifier.xm6a.nsg13_lv_pmos[ids] @n.xdut.xcore.xrectifier.xm6b.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xrectifier.xm6c.nsg13_lv_pmos[ids] @n.xdut.xcore.xrectifier.xm6d.nsg13_lv_pmos[ids]
 
 * short transient from the operating point, no carrier
 tran 100p 100n
 meas tran dcout_end find v(dcout) at=100n
 meas tran agnd_end find v(agnd) at=100n
 meas tran x_dc_v find v(xdut.xcore.x) at=100n
+meas tran iref_end find @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] at=100n
+let m6 = @n.xdut.xcore.xrectifier.xm6a.nsg13_lv_pmos[ids] + @n.xdut.xcore.xrectifier.xm6b.nsg13_lv_pmos[ids] + @n.xdut.xcore.xrectifier.xm6c.nsg13_lv_pmos[ids] + @n.xdut.xcore.xrectifier.xm6d.nsg13_lv_pmos[ids]
+meas tran im6_end find m6 at=100n
 let zero_input_mv = (dcout_end - agnd_end) * 1000
 let x_dc_mv = x_dc_v * 1000
-print zero_input_mv x_dc_mv
+let iref_ua = iref_end * 1e6
+let im6_ua = abs(im6_end) * 1e6
+print zero_input_mv x_dc_mv iref_ua im6_ua
 .endc
 .end
