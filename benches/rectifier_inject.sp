@@ -1,4 +1,6 @@
 Coord rectifier path with an injected current and a set Iq
+* Run in place of rectifier_path, for example at tt over Iq:
+* signoff sim signoff/coord.toml rectifier_path -D path_deck=rectifier_inject --at iqset=2u,3u,4u,5u,6u --corner tt -j 2
 .include $ROOT/netlist/coord_core.spice
 .param ipk=150u
 

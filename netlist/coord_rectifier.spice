@@ -1,42 +1,50 @@
 * coord_rectifier: regulated class-AB full-wave rectifier
 .subckt coord_rectifier x a iq iamp vdd vss
 
-* pair bias chain tied to ground, X sits at VSG8 at Iq of 5 uA
-xm10 iq iq b vss sg13_lv_nmos w=2u l=0.2u          ; replica of M7, L above minimum lowers the chain
-xm11 b vss vss vdd sg13_lv_pmos w=3u l=0.13u            ; replica of M8
+* pair bias chain tied to ground, X sits at VSG8
+* M10 and M11 are 2 x 2 series-parallel copies of M7 and M8. W/L is the pair's, the area is four times it, and
+* the lower half runs at low VDS, so the pair carries about 1.2 x iq at tt.
+xm10a iq iq b10 vss sg13_lv_nmos w=4u l=0.2u ng=2
+xm10b iq iq b10 vss sg13_lv_nmos w=4u l=0.2u ng=2
+xm10c b10 iq b vss sg13_lv_nmos w=4u l=0.2u ng=2
+xm10d b10 iq b vss sg13_lv_nmos w=4u l=0.2u ng=2
+xm11a b vss b11 vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm11b b vss b11 vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm11c b11 vss vss vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm11d b11 vss vss vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * class-AB pair on X, gates AC-coupled from the amplifier
-xm7 d6 g7 x vss sg13_lv_nmos w=2u l=0.2u
-xm8 d13 g8 x vdd sg13_lv_pmos w=3u l=0.13u
-xrg7 iq g7 vss rhigh w=0.5u l=36.8u                    ; 100 kOhm, short to keep its body off the gate
+xm7 d6 g7 x vss sg13_lv_nmos w=4u l=0.2u ng=2           ; 150 uA peak with under 0.25 V of extra gate drive
+xm8 d13 g8 x vdd sg13_lv_pmos w=6u l=0.13u ng=2         ; a wider pair loads the amplifier more than it saves at X
+xrg7 iq g7 vss rhigh w=0.5u l=36.8u                     ; 100 kOhm, short to keep its body off the gate
 xrg8 vss g8 vss rhigh w=0.5u l=36.8u
-xcc7 ampout g7 cap_cmim w=5.8u l=5.8u                   ; 50 fF, 10 x the pair gate
+xcc7 ampout g7 cap_cmim w=5.8u l=5.8u                   ; 50 fF
 xcc8 ampout g8 cap_cmim w=5.8u l=5.8u
 
-* inverting amplifier from X, 80 uA
-xmar iamp iamp vss vss sg13_lv_nmos w=0.5u l=0.13u        ; 1/16 of Ma at 5 uA
+* inverting amplifier from X, NMOS and PMOS halves share one 75 uA branch
+xmar iamp iamp vss vss sg13_lv_nmos w=0.36u l=0.13u      ; Ma runs near 14 x iamp with its higher VDS
 xrai iamp ampin vss rhigh w=0.5u l=36.8u                ; 100 kOhm
-xcai x ampin cap_cmim w=11.6u l=11.6u                   ; 200 fF, 10 x the amplifier input
-xma ampout ampin vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; gm near 1 mS
-xra vdd ampout vss rppd w=1u l=28.8u                    ; 7.5 kOhm, output near 0.6 V
+xcai x ampin cap_cmim w=11.6u l=11.6u                   ; 200 fF, 10 x the Ma gate
+xma ampout ampin vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmb ampout ampinp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xcaip x ampinp cap_cmim w=8u l=8u                       ; 96 fF, 10 x the Mb gate
 
-* straight half, M6 four units to two
-xm6a d6 d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xm6b d6 d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xm6c d6 d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xm6d d6 d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xm12a a d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xm12b a d6 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+* Mb is a diode below about 16 MHz, so the output sits at VDD - VSGb with no replica of its own.
+xrbp ampout ampinp vss rhigh w=0.5u l=36.8u
 
-* inverted half, M13 four units to two, then M15 to M16 one to one
-xm13a d13 d13 vss vss sg13_lv_nmos w=5u l=1u
-xm13b d13 d13 vss vss sg13_lv_nmos w=5u l=1u
-xm13c d13 d13 vss vss sg13_lv_nmos w=5u l=1u
-xm13d d13 d13 vss vss sg13_lv_nmos w=5u l=1u
-xm14a d15 d13 vss vss sg13_lv_nmos w=5u l=1u
-xm14b d15 d13 vss vss sg13_lv_nmos w=5u l=1u
-xm15a d15 d15 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xm15b d15 d15 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xm16a a d15 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xm16b a d15 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+* straight half, M6 four units to one
+xm6a d6 d6 vdd vdd sg13_lv_pmos w=20u l=1u ng=4         ; wide for VDS7 at the 200 uA peak
+xm6b d6 d6 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xm6c d6 d6 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xm6d d6 d6 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xm12 a d6 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+
+* inverted half, M13 four units to one, then M15 to M16 one to one
+xm13a d13 d13 vss vss sg13_lv_nmos w=10u l=1u ng=2      ; wide for VSD8 at the 200 uA peak
+xm13b d13 d13 vss vss sg13_lv_nmos w=10u l=1u ng=2
+xm13c d13 d13 vss vss sg13_lv_nmos w=10u l=1u ng=2
+xm13d d13 d13 vss vss sg13_lv_nmos w=10u l=1u ng=2
+xm14 d15 d13 vss vss sg13_lv_nmos w=10u l=1u ng=2
+xm15 d15 d15 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xm16 a d15 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 .ends coord_rectifier
