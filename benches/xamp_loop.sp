@@ -24,13 +24,13 @@ rnext dcout agnd 1meg
 * DC current into X stands for the signal peak
 ix 0 x dc 0
 
-* Shift the conducting device's gate so that X stays at its zero-input level, as it does at the carrier peak.
+* Shift the conducting device's gate, within 1.5 V, so that X stays at its zero-input level as it does at the carrier peak.
 * The shift passes a 0.16 uHz low-pass, so it holds the bias and is absent from the loop.
 vxref xref 0 dc 0.5
 vgain7 gain7 0 dc 0
 vgain8 gain8 0 dc 0
-bshift7 shift7 0 v = v(gain7) * (v(xref) - v(x))
-bshift8 shift8 0 v = v(gain8) * (v(xref) - v(x))
+bshift7 shift7 0 v = max(-1.5, min(1.5, v(gain7) * (v(xref) - v(x))))
+bshift8 shift8 0 v = max(-1.5, min(1.5, v(gain8) * (v(xref) - v(x))))
 rhold7 shift7 held7 1meg
 chold7 held7 0 1
 rhold8 shift8 held8 1meg

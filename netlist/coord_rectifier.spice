@@ -33,11 +33,11 @@ xcaip x ampinp cap_cmim w=8u l=8u                       ; 96 fF, 10 x the Mb gat
 xrbp ampout ampinp vss rhigh w=0.5u l=36.8u
 
 * straight half, M6 four units to one
-xm6a d6 d6 vdd vdd sg13_lv_pmos w=20u l=1u ng=4         ; wide for VDS7 at the 200 uA peak
-xm6b d6 d6 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xm6c d6 d6 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xm6d d6 d6 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xm12 a d6 vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xm6a d6 d6 vdd vdd sg13_lv_pmos w=40u l=1u ng=8         ; wide for VDS7 at the 200 uA peak, slow corner
+xm6b d6 d6 vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+xm6c d6 d6 vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+xm6d d6 d6 vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+xm12 a d6 vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 
 * inverted half, M13 four units to one, then M15 to M16 one to one
 xm13a d13 d13 vss vss sg13_lv_nmos w=10u l=1u ng=2      ; wide for VSD8 at the 200 uA peak
