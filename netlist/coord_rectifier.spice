@@ -14,7 +14,7 @@ xm11c b11 vss vss vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xm11d b11 vss vss vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * class-AB pair on X, gates AC-coupled from the amplifier
-xm7 d6 g7 x vss sg13_lv_nmos w=4u l=0.2u ng=2           ; 150 uA peak with under 0.25 V of extra gate drive
+xm7 d6 g7 x vss sg13_lv_nmos w=4u l=0.2u ng=2           ; 150 uA peak with under 0.4 V of extra gate drive
 xm8 d13 g8 x vdd sg13_lv_pmos w=6u l=0.13u ng=2         ; a wider pair loads the amplifier more than it saves at X
 xrg7 iq g7 vss rhigh w=0.5u l=36.8u                     ; 100 kOhm, short to keep its body off the gate
 xrg8 vss g8 vss rhigh w=0.5u l=36.8u
