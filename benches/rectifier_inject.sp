@@ -1,7 +1,6 @@
 Coord rectifier path with an injected current and a set Iq
 * Run in place of rectifier_path, for example at tt over Iq:
 * signoff sim signoff/coord.toml rectifier_path -D path_deck=rectifier_inject --at iqset=2u,3u,4u,5u,6u --corner tt -j 2
-.include $ROOT/netlist/coord_core.spice
 .param ipk=150u
 
 * supply, bias and ground buffer from its 1 kOhm reference
@@ -31,18 +30,30 @@ rnext dcout agnd 1meg
 * small-signal current into X, zero in the transients
 ix 0 xcore.x dc 0 ac 1
 
+* devices and nodes inside the core, found by their nets (benches/probe_deck.py)
+* The transconductor's current is the sum of both halves, M1n's drain current and M1p's.
+* probes in xcore
+* probe c2 cap_cmim plus=y minus=x
+* probe gm sg13_lv_nmos g=gate s=xgm_xstage_src_n
+* probe gmp sg13_lv_pmos g=xgm_xstage_pgate s=xgm_xstage_src_p
+* probe m7 sg13_lv_nmos g=xrectifier_g7 s=x
+* probe m8 sg13_lv_pmos g=xrectifier_g8 s=x
+* probe ma sg13_lv_nmos g=xrectifier_ampin d=xrectifier_ampout
+* probe mar sg13_lv_nmos g=iamp d=iamp
+* node ampout xrectifier_ampout
+
 .control
-save v(xcore.x) v(xcore.xrectifier.ampout)
+save v(xcore.x) v(%ampout%)
 
 * node capacitance at X and amplifier gain, zero input
 op
 let x_dc_mv = v(xcore.x) * 1000
-let amp_supply_ua = (@n.xcore.xrectifier.xma.nsg13_lv_nmos[ids] + @n.xcore.xrectifier.xmar.nsg13_lv_nmos[ids]) * 1e6
+let amp_supply_ua = (%ma% + %mar%) * 1e6
 print x_dc_mv amp_supply_ua
 ac lin 5 2.0g 2.8g
 let admittance = 1 / v(xcore.x)
 let cn = imag(admittance) / (2 * pi * frequency) * 1e15
-let gain = v(xcore.xrectifier.ampout) / v(xcore.x)
+let gain = v(%ampout%) / v(xcore.x)
 let gain_magnitude = mag(gain)
 let gain_phase = ph(gain) * 180 / pi
 meas ac cn_x_ff find cn at=2.4g
@@ -54,20 +65,20 @@ print cn_effective_ff
 * pair current at zero input
 alterparam ipk=0
 reset
-save v(xcore.x) @n.xcore.xrectifier.xm7.nsg13_lv_nmos[ids] @n.xcore.xrectifier.xm8.nsg13_lv_pmos[ids]
+save v(xcore.x) %m7:save% %m8:save%
 tran 10p 60n 40n 10p
-wrdata zero.txt @n.xcore.xrectifier.xm7.nsg13_lv_nmos[ids] @n.xcore.xrectifier.xm8.nsg13_lv_pmos[ids] v(xcore.x)
+wrdata zero.txt %m7% %m8% v(xcore.x)
 
 * five amplitudes at 2.4 GHz, last 50 ns kept
 foreach a 0.02 0.0356 0.0632 0.1125 0.2
   let ipk = $a * 7.5e-4
   alterparam ipk=$&ipk
   reset
-  save v(xcore.x) v(xcore.y) v(dcout) v(agnd) i(vdd) @r.xcore.xgm.xc2.r1[i] @n.xcore.xgm.xm1.nsg13_lv_nmos[ids]
-  save @n.xcore.xrectifier.xm7.nsg13_lv_nmos[ids] @n.xcore.xrectifier.xm8.nsg13_lv_pmos[ids]
+  save v(xcore.x) v(xcore.y) v(dcout) v(agnd) i(vdd) %c2:save% %gm:save% %gmp:save%
+  save %m7:save% %m8:save%
   tran 10p 150n 100n 10p
   let injected = $a * 7.5e-4 * sin(2 * pi * 2.4e9 * time)
-  wrdata path-{$a}.txt @r.xcore.xgm.xc2.r1[i] injected @n.xcore.xrectifier.xm7.nsg13_lv_nmos[ids] @n.xcore.xrectifier.xm8.nsg13_lv_pmos[ids] v(xcore.x) v(xcore.y) v(dcout)-v(agnd) i(vdd)
+  wrdata path-{$a}.txt %c2% injected %m7% %m8% v(xcore.x) v(xcore.y) v(dcout)-v(agnd) i(vdd)
 end
 .endc
 .end

@@ -4,29 +4,24 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from coord_measure import read_columns
+from benches.simulate import BenchError, run
+from coord_measure import crossing_margins, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "xamp_loop.sp"
 CASES = ("0", "150u", "-150u", "200u", "-200u")
+CORE_CELL = ".subckt coord_core"
+BLOCKS = ("coord_gm.spice", "coord_ivfilter.spice")
 COUPLING = ("xcc7", "xcc8")
 GATE_RETURNS = {"xrg7": ("iq", "g7return"), "xrg8": ("vss", "g8return")}
 
-FAULT = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small"
-    r"|no such command|^\s*undefined parameter|unable to open input file|too (few|many) parameters for subcircuit"
-    r"|cannot open|could not find",
-    re.IGNORECASE | re.MULTILINE,
-)
-
-
 def opened_rectifier(netlist):
-    """coord_rectifier with the coupling caps on a port of their own and the gate bias returns brought out."""
+    """coord_rectifier with the coupling caps on a port of their own and the gate bias returns brought out.
+    The drawn core is extracted flat, so the rectifier and the blocks around it come from their own files."""
     match = re.search(r"^\.subckt\s+coord_rectifier\s+([^\n]*)\n(.*?)^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         sys.exit("coord_rectifier not found in the netlist")
@@ -69,42 +64,28 @@ def loop_gain(folder, case):
     return frequency, -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
-def margins(frequency, gain):
-    """Phase margin at every unity crossing of |T|, in degrees, with its frequency."""
-    magnitude = np.abs(gain)
-    found = []
-    for index in np.flatnonzero((magnitude[:-1] >= 1) != (magnitude[1:] >= 1)):
-        log_magnitude = np.log(magnitude[index : index + 2])
-        fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
-        log_frequency = np.log(frequency[index : index + 2])
-        crossing = float(np.exp(log_frequency[0] + fraction * (log_frequency[1] - log_frequency[0])))
-        phase = gain[index] + fraction * (gain[index + 1] - gain[index])
-        found.append((180.0 - abs(np.degrees(np.angle(phase))), crossing))
-    return found
-
-
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist_path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    netlist = netlist_path.read_text()
+    if CORE_CELL not in netlist_path.read_text():
+        sys.exit(f"{netlist_path} has no {CORE_CELL}")
+    blocks = "".join(f".include {ROOT / 'netlist' / name}\n" for name in BLOCKS)
     body = BODY.read_text().splitlines()
 
     # assemble the deck
     deck = folder / "xamp_loop.sp"
     deck.write_text(
-        body[0] + "\n" + header + f"\n.include {netlist_path}\n"
-        + opened_rectifier(netlist) + "\n".join(body[1:]) + "\n"
+        body[0] + "\n" + header + f"\n.include {netlist_path}\n" + blocks
+        + opened_rectifier((ROOT / "netlist" / "coord_rectifier.spice").read_text()) + "\n".join(body[1:]) + "\n"
     )
     print(f"wrote {deck.name}", file=sys.stderr)
 
     # run it
-    log = folder / "xamp_loop.log"
-    with open(log, "w") as handle:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if code or FAULT.search(text):
-        sys.exit(f"{log}: ngspice failed (exit {code})")
+    try:
+        run(folder, deck.name, float(os.environ["SIGNOFF_TEMP"]))
+    except BenchError as error:
+        sys.exit(f"xamp_loop: {error}")
     print(f"ran {deck.name}", file=sys.stderr)
 
     # bias of each case, X should stay at its zero-input level
@@ -120,7 +101,7 @@ def main():
     worst = None
     for case in CASES:
         frequency, gain = loop_gain(folder, case)
-        found = margins(frequency, gain)
+        found = crossing_margins(frequency, gain)
         label = case.replace("-", "m")
         peaking = 20 * np.log10(np.max(np.abs(1 / (1 + gain))))
         print(f"peak_gain_{label} = {np.max(np.abs(gain)):.4g}")

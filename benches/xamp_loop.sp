@@ -2,14 +2,17 @@ Coord X amplifier local loop, zero input and peak-current bias
 
 * supply, bias and ground
 vdd vdd 0 {vdd}
-xbias vdd 0 vgn icn icp isrv iq iamp iag coord_bias
+xbias vdd 0 vgn icn icp isrv iq iamp iag vref coord_bias
+vrefsrc refsrc 0 0.45
+rref refsrc vref 1k
 xagnd iag 0 0 rppd w=0.5u l=5u
 vagnd agnd 0 0.45
 
 * transconductor with its gate held at the bias, so Y loads X through C2
 xgm vgn y x icn icp isrv vdd 0 coord_gm
-xwy y 0 cparasitic c=6f
-xwx x 0 cparasitic c=4f
+* wiring of the drawn core, the wire_*_ff figures of the layout_rules bench
+xwy y 0 cparasitic c=32f
+xwx x 0 cparasitic c=27f
 
 * rectifier with its loop opened between the amplifier output and the pair's coupling caps
 xrectifier x a iq iamp vdd 0 ampout ampload g7return g8return coord_rectifier_open

@@ -6,11 +6,12 @@ from coord_measure.linearity import (
     line_fit,
     worst_db_deviation,
 )
-from coord_measure.loop import phase_margin
+from coord_measure.loop import crossing_margins, phase_margin
 from coord_measure.waveform import cycle_average, read_columns, settling_time
 
 __all__ = [
     "conformance",
+    "crossing_margins",
     "cycle_average",
     "db_deviation",
     "line_fit",

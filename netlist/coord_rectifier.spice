@@ -16,21 +16,21 @@ xm11d b11 vss vss vdd sg13_lv_pmos w=6u l=0.13u ng=2
 * class-AB pair on X, gates AC-coupled from the amplifier
 xm7 d6 g7 x vss sg13_lv_nmos w=4u l=0.2u ng=2           ; 150 uA peak with under 0.4 V of extra gate drive
 xm8 d13 g8 x vdd sg13_lv_pmos w=6u l=0.13u ng=2         ; a wider pair loads the amplifier more than it saves at X
-xrg7 iq g7 vss rhigh w=0.5u l=36.8u                     ; 100 kOhm, short to keep its body off the gate
-xrg8 vss g8 vss rhigh w=0.5u l=36.8u
+xrg7 iq g7 vss rhigh w=0.5u l=18.035u b=1                     ; 100 kOhm, short to keep its body off the gate
+xrg8 vss g8 vss rhigh w=0.5u l=18.035u b=1
 xcc7 ampout g7 cap_cmim w=5.8u l=5.8u                   ; 50 fF
 xcc8 ampout g8 cap_cmim w=5.8u l=5.8u
 
 * inverting amplifier from X, NMOS and PMOS halves share one 75 uA branch
 xmar iamp iamp vss vss sg13_lv_nmos w=0.36u l=0.13u      ; Ma runs near 14 x iamp with its higher VDS
-xrai iamp ampin vss rhigh w=0.5u l=36.8u                ; 100 kOhm
+xrai iamp ampin vss rhigh w=0.5u l=18.035u b=1                ; 100 kOhm
 xcai x ampin cap_cmim w=11.6u l=11.6u                   ; 200 fF, 10 x the Ma gate
 xma ampout ampin vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmb ampout ampinp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xcaip x ampinp cap_cmim w=8u l=8u                       ; 96 fF, 10 x the Mb gate
 
 * Mb is a diode below about 16 MHz, so the output sits at VDD - VSGb with no replica of its own.
-xrbp ampout ampinp vss rhigh w=0.5u l=36.8u
+xrbp ampout ampinp vss rhigh w=0.5u l=18.035u b=1
 
 * straight half, M6 four units to one
 xm6a d6 d6 vdd vdd sg13_lv_pmos w=40u l=1u ng=8         ; wide for VDS7 at the 200 uA peak, slow corner

@@ -7,6 +7,7 @@ import pytest
 
 from coord_measure import (
     conformance,
+    crossing_margins,
     cycle_average,
     db_deviation,
     line_fit,
@@ -419,3 +420,66 @@ def test_phase_margin_rejects_bad_input(case):
         freq = freq - 2e3
     with pytest.raises(ValueError):
         phase_margin(freq, loop)
+
+
+# crossing_margins
+
+def band_pass_loop(freq, gain, low, high):
+    # AC-coupled loop: a zero at DC, a pole at low and two poles at high
+    s = 1j * freq
+    return gain * (s / low) / (1 + s / low) / (1 + s / high) ** 2
+
+
+def test_crossing_margins_band_pass_loop():
+    # With a mid-band gain g of sqrt(2), the low crossing is at low / sqrt(g^2 - 1) = low, where
+    # the zero leads by 90 degrees and the pole lags by 45, so the margin is 180 - 45. The high
+    # crossing is where (f / high)^2 = g - 1, with 2 atan(sqrt(g - 1)) of lag.
+    freq = np.logspace(3, 12, 9001)
+    loop = band_pass_loop(freq, math.sqrt(2), 1e4, 1e9)
+    found = crossing_margins(freq, loop)
+    assert len(found) == 2
+    (low_margin, low_freq), (high_margin, high_freq) = found
+    ratio = math.sqrt(math.sqrt(2) - 1)
+    assert low_freq == pytest.approx(1e4, rel=2e-3)
+    assert low_margin == pytest.approx(135.0, abs=0.1)
+    assert high_freq == pytest.approx(1e9 * ratio, rel=2e-3)
+    assert high_margin == pytest.approx(180.0 - 2 * math.degrees(math.atan(ratio)), abs=0.1)
+
+
+def test_crossing_margins_keeps_frequency_order():
+    freq = np.array([1.0, 10.0, 100.0, 1000.0])
+    magnitude = np.array([0.1, 10.0, 10.0, 0.1])
+    phase = np.radians([80.0, 20.0, -60.0, -150.0])
+    found = crossing_margins(freq, magnitude * np.exp(1j * phase))
+    assert [item[1] for item in found] == pytest.approx([math.sqrt(10.0), math.sqrt(1e5)], rel=1e-9)
+    assert found[0][0] == pytest.approx(130.0, rel=1e-9)
+    assert found[1][0] == pytest.approx(75.0, rel=1e-9)
+    assert min(found)[0] == pytest.approx(75.0)
+
+    # the same loop reflected in frequency puts the worse margin first
+    reverse = crossing_margins(freq, (magnitude * np.exp(1j * phase))[::-1])
+    assert reverse[0][0] == pytest.approx(75.0, rel=1e-9)
+    assert min(reverse)[0] == pytest.approx(75.0)
+
+
+def test_crossing_margins_none_when_below_unity():
+    freq = np.logspace(3, 10, 71)
+    assert crossing_margins(freq, two_pole_loop(freq, 0.5, 1e6, 100e6)) == []
+
+
+@pytest.mark.parametrize("case", ["nan", "decreasing", "length", "negative-freq", "zero"])
+def test_crossing_margins_rejects_bad_input(case):
+    freq = np.logspace(3, 10, 71)
+    loop = band_pass_loop(freq, 10.0, 1e4, 1e9)
+    if case == "nan":
+        loop[10] = np.nan
+    elif case == "decreasing":
+        freq = freq[::-1]
+    elif case == "length":
+        freq = freq[1:]
+    elif case == "negative-freq":
+        freq = freq - 2e3
+    elif case == "zero":
+        loop[5] = 0
+    with pytest.raises(ValueError):
+        crossing_margins(freq, loop)
