@@ -9,10 +9,12 @@ rsrc rfsrc rfin 50
 * supply, detector, RANGE driver, reference and next stage
 .include $ROOT/benches/coord_fixture.spi
 
+* the M6 diode units inside the core, found by their nets (benches/probe_deck.py)
+* probes in xdut.xcore
+* probe m6 sg13_lv_pmos g=xrectifier_d6 d=xrectifier_d6 s=vdd
+
 .control
-save v(dcout) v(agnd) v(xdut.xcore.x) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xrectifier.xm6a.nsg13_lv_pmos[ids] @n.xdut.xcore.xrectifier.xm6b.nsg13_lv_pmos[ids]
-save @n.xdut.xcore.xrectifier.xm6c.nsg13_lv_pmos[ids] @n.xdut.xcore.xrectifier.xm6d.nsg13_lv_pmos[ids]
+save v(dcout) v(agnd) v(xdut.xcore.x) @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] %m6:save%
 
 * short transient from the operating point, no carrier
 tran 100p 100n
@@ -20,7 +22,7 @@ meas tran dcout_end find v(dcout) at=100n
 meas tran agnd_end find v(agnd) at=100n
 meas tran x_dc_v find v(xdut.xcore.x) at=100n
 meas tran iref_end find @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] at=100n
-let m6 = @n.xdut.xcore.xrectifier.xm6a.nsg13_lv_pmos[ids] + @n.xdut.xcore.xrectifier.xm6b.nsg13_lv_pmos[ids] + @n.xdut.xcore.xrectifier.xm6c.nsg13_lv_pmos[ids] + @n.xdut.xcore.xrectifier.xm6d.nsg13_lv_pmos[ids]
+let m6 = %m6%
 meas tran im6_end find m6 at=100n
 let zero_input_mv = (dcout_end - agnd_end) * 1000
 let x_dc_mv = x_dc_v * 1000
