@@ -1,4 +1,6 @@
 coord_agnd loop gain by Tian's method, zero and full-scale load
+* coord_ivfilter comes from its own file, because the drawn core is simulated flat
+.include $ROOT/netlist/coord_ivfilter.spice
 
 vdd vdd 0 {vdd}
 

@@ -37,16 +37,16 @@ PLACEMENT = [
     r"xgm\.xstage\.xm1p#1", r"xgm\.xstage\.xm2p", r"xgm\.xstage\.xm1p#2",
     r"xgm\.xservo\.xms.*", r"xgm\.xstage\.xm2nr", r"xgm\.xstage\.xm2pr",
     r"xrectifier\.xm10a", r"xrectifier\.xm10c", r"xrectifier\.xm7", r"xrectifier\.xm10b", r"xrectifier\.xm10d",
-    r"xrectifier\.xm11a", r"xrectifier\.xm11c", r"xrectifier\.xm8", r"xrectifier\.xm11b", r"xrectifier\.xm11d",
     r"xrectifier\.xmar", r"xrectifier\.xma", r"xrectifier\.xmb",
+    r"xrectifier\.xm11a", r"xrectifier\.xm11c", r"xrectifier\.xm8", r"xrectifier\.xm11b", r"xrectifier\.xm11d",
     r"xrectifier\.xm6a", r"xrectifier\.xm6b", r"xrectifier\.xm12", r"xrectifier\.xm6c", r"xrectifier\.xm6d",
     r"xrectifier\.xm13a", r"xrectifier\.xm13b", r"xrectifier\.xm14", r"xrectifier\.xm13c", r"xrectifier\.xm13d",
     r"xrectifier\.xm15#1", r"xrectifier\.xm16#1", r"xrectifier\.xm16#2", r"xrectifier\.xm15#2",
     r"xgm\.xstage\.xrsn", r"xgm\.xstage\.xrsp", r"xgm\.xstage\.xcgp", r"xgm\.xstage\.xrgp",
     r"xdivider\.xrb", r"xdivider\.xcsw", r"xdivider\.xcs",
     r"xgm\.xstage\.xcc", r"xgm\.xservo\.xrf", r"xgm\.xstage\.xc2",
-    r"xrectifier\.xcai", r"xrectifier\.xcaip", r"xrectifier\.xrai", r"xrectifier\.xrbp",
-    r"xrectifier\.xcc7", r"xrectifier\.xcc8", r"xrectifier\.xrg7", r"xrectifier\.xrg8",
+    r"xrectifier\.xrg7", r"xrectifier\.xcc7", r"xrectifier\.xcai", r"xrectifier\.xrai",
+    r"xrectifier\.xrbp", r"xrectifier\.xcaip", r"xrectifier\.xcc8", r"xrectifier\.xrg8",
     r"xfilter\..*",
 ]
 
@@ -69,7 +69,7 @@ VERTICAL = 0.2
 TRACK = 0.38
 SIGNAL_TRACK = 0.2
 TRACK_PITCH = 0.8
-ACCESS_PITCH = 1.0
+ACCESS_PITCH = 0.6
 TILE_GAP = 2.0
 MOS_GAP = 1.4
 MIN_FINGER = 0.15
@@ -327,7 +327,8 @@ def draw_mos(drawing, library, device, x):
         raise LayoutError(f"{device['name']}: NMOS body on {body}, the substrate is vss")
 
     # one access a terminal, each on its own vertical
-    accesses = [(source, -0.42, 1), (drain, drain_y, 2), (gate, top + 0.33, 1), (body, (tie_top + tie_bottom) / 2, 1)]
+    # Drain and gate stand at opposite ends, so that their verticals do not couple.
+    accesses = [(drain, drain_y, 2), (source, -0.42, 1), (body, (tie_top + tie_bottom) / 2, 1), (gate, top + 0.33, 1)]
     for index, (net, y, bottom) in enumerate(accesses):
         access_x = x + 0.35 + index * ACCESS_PITCH
         drawing.stack(access_x, y, bottom)
