@@ -36,19 +36,22 @@ PLACEMENT = [
     r"xgm\.xstage\.xm1n#1", r"xgm\.xstage\.xm2n", r"xgm\.xstage\.xm1n#2",
     r"xgm\.xstage\.xm1p#1", r"xgm\.xstage\.xm2p", r"xgm\.xstage\.xm1p#2",
     r"xgm\.xservo\.xms.*", r"xgm\.xstage\.xm2nr", r"xgm\.xstage\.xm2pr",
-    r"xrectifier\.xm10a", r"xrectifier\.xm10c", r"xrectifier\.xm7", r"xrectifier\.xm10b", r"xrectifier\.xm10d",
-    r"xrectifier\.xmar", r"xrectifier\.xma", r"xrectifier\.xmb",
-    r"xrectifier\.xm11a", r"xrectifier\.xm11c", r"xrectifier\.xm8", r"xrectifier\.xm11b", r"xrectifier\.xm11d",
+    r"xrectifier\.xm10a", r"xrectifier\.xm10c", r"xrectifier\.xm10b", r"xrectifier\.xm10d", r"xrectifier\.xmar",
+    r"xrectifier\.xm7", r"xrectifier\.xma", r"xrectifier\.xmb", r"xrectifier\.xm8",
+    r"xrectifier\.xm11a", r"xrectifier\.xm11c", r"xrectifier\.xm11b", r"xrectifier\.xm11d",
     r"xrectifier\.xm6a", r"xrectifier\.xm6b", r"xrectifier\.xm12", r"xrectifier\.xm6c", r"xrectifier\.xm6d",
     r"xrectifier\.xm13a", r"xrectifier\.xm13b", r"xrectifier\.xm14", r"xrectifier\.xm13c", r"xrectifier\.xm13d",
     r"xrectifier\.xm15#1", r"xrectifier\.xm16#1", r"xrectifier\.xm16#2", r"xrectifier\.xm15#2",
     r"xgm\.xstage\.xrsn", r"xgm\.xstage\.xrsp", r"xgm\.xstage\.xcgp", r"xgm\.xstage\.xrgp",
     r"xdivider\.xrb", r"xdivider\.xcsw", r"xdivider\.xcs",
     r"xgm\.xstage\.xcc", r"xgm\.xservo\.xrf", r"xgm\.xstage\.xc2",
-    r"xrectifier\.xrg7", r"xrectifier\.xcc7", r"xrectifier\.xcai", r"xrectifier\.xrai",
-    r"xrectifier\.xrbp", r"xrectifier\.xcaip", r"xrectifier\.xcc8", r"xrectifier\.xrg8",
+    r"xrectifier\.xcai", r"xrectifier\.xrai", r"xrectifier\.xrg7", r"xrectifier\.xcc7",
+    r"xrectifier\.xrbp", r"xrectifier\.xcc8", r"xrectifier\.xrg8", r"xrectifier\.xcaip",
     r"xfilter\..*",
 ]
+
+# upper-row devices that start no further left than a lower-row device
+ANCHORS = {"xrectifier.xcai": "xrectifier.xm7", "xrectifier.xrbp": "xrectifier.xma"}
 
 # devices drawn as parallel halves on either side of their cascode or partner
 SPLIT = {"xgm.xstage.xm1n": 2, "xgm.xstage.xm1p": 2, "xrectifier.xm15": 2, "xrectifier.xm16": 2}
@@ -69,6 +72,7 @@ VERTICAL = 0.2
 TRACK = 0.38
 SIGNAL_TRACK = 0.2
 TRACK_PITCH = 0.8
+LONG_NET = 120.0
 ACCESS_PITCH = 0.6
 TILE_GAP = 2.0
 MOS_GAP = 1.4
@@ -422,20 +426,26 @@ def route(drawing, terminals, base):
         raise LayoutError(f"ports with no device: {missing}")
 
     # assign tracks by the left-edge rule
-    # The signal-path nets go first, onto the tracks nearest the MOS row, to keep their verticals short.
-    spans = sorted((net not in WATCHED, min(t["x"] for t in terms) - 0.6, max(t["x"] for t in terms) + 0.6, net)
-                   for net, terms in nets.items())
-    spans = [span[1:] for span in spans]
+    # The signal-path nets take the tracks nearest the MOS row, to keep their verticals short, and
+    # nets that run most of the row's length (supplies, bias lines) take tracks above all local ones.
+    spans = [(min(t["x"] for t in terms) - 0.6, max(t["x"] for t in terms) + 0.6, net) for net, terms in nets.items()]
+    classes = [
+        [span for span in spans if span[2] in WATCHED],
+        [span for span in spans if span[2] not in WATCHED and span[1] - span[0] <= LONG_NET],
+        [span for span in spans if span[2] not in WATCHED and span[1] - span[0] > LONG_NET],
+    ]
     tracks, assignment = [], {}
-    for start, end, net in spans:
-        for index, last in enumerate(tracks):
-            if last + 1.0 < start:
-                tracks[index] = end
-                assignment[net] = index
-                break
-        else:
-            tracks.append(end)
-            assignment[net] = len(tracks) - 1
+    for group in classes:
+        floor = len(tracks) if group is classes[2] else 0
+        for start, end, net in sorted(group):
+            for index in range(floor, len(tracks)):
+                if tracks[index] + 1.0 < start:
+                    tracks[index] = end
+                    assignment[net] = index
+                    break
+            else:
+                tracks.append(end)
+                assignment[net] = len(tracks) - 1
 
     # draw each track, its verticals and its pin
     for start, end, net in spans:
@@ -570,10 +580,11 @@ def main():
 
     # MOS devices in the lower row, passives in the upper row
     drawing = Drawing(TOP)
-    tiles, terminals = [], []
+    tiles, terminals, lower_at = [], [], {}
     lower_x = upper_x = lower_top = 0.0
     for device in devices:
         if device["pcell"] in ("nmos", "pmos"):
+            lower_at[device["name"]] = lower_x
             width, height = draw_mos(drawing, library, device, lower_x)
             lower_x = round((lower_x + width + MOS_GAP) / GRID) * GRID
             lower_top = max(lower_top, height)
@@ -582,6 +593,8 @@ def main():
         draw = draw_resistor if device["pcell"] in ("rppd", "rhigh") else draw_capacitor
         width, height = draw(tile, library, device, 0.0)
         tile.mirror = device["pcell"] == "cmim"
+        if device["name"] in ANCHORS:
+            upper_x = max(upper_x, lower_at[ANCHORS[device["name"]]])
         tiles.append((tile, upper_x))
         upper_x = round((upper_x + width + TILE_GAP) / GRID) * GRID
     terminals += drawing.terminals
