@@ -46,7 +46,7 @@ signoff: $(STAMP) layout
 CROSSINGS := slow_cold,fast_hot_low,slow_hot_low,slow_bcs,fast_wcs
 
 crossings: $(STAMP) layout
-	signoff sim crossings/coord_crossings.toml cin agnd_loop --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim crossings/coord_crossings.toml cin servo_loop xamp_loop rectifier_path bias_track agnd_loop --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim crossings/coord_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u --out build/crossings/startup
 	signoff sim crossings/coord_crossings.toml conformance_low --corner $(CROSSINGS) --out build/crossings/conformance
 
