@@ -13,9 +13,9 @@ igm vdd vgn 5u
 xm1r vgn vgn srcr 0 sg13_lv_nmos w=2.5u l=0.13u
 xrsr srcr 0 0 rppd w=0.5u l=11.2u
 
-* ground, RANGE low for the high range, next stage
+* ground, RANGE high for the high range, next stage
 vagnd agnd 0 0.45
-vrange range 0 0
+vrange range 0 {vdd}
 cnext dcout 0 0.5p
 rnext dcout agnd 1meg
 

@@ -23,21 +23,21 @@ Findings
      - Counted device by device, CN (cascode and load drains on Y, the plates of C2, the pair and wires) is 25 to 35 fF rather than 10 fF. The one-node equation then gives 1.5 to 3 dB of conformance error and 1 to 2.5 dB of flatness error at 27 C.
      - high
      - An inverting amplifier from X drives the AC-coupled gates of the pair (gain magnitude 2.5 or more at 2.8 GHz, 80 uA or less), so CN acts as CN/(1 + A). The load and cascode gates carry 1 pF bypass capacitors, because in simulation the Cgd of the PMOS load fed Y back into its own gate and appeared as a 3.5 kOhm loss at Y.
-     - Rows ``conformance_*`` and ``flatness_*`` of ``conformance_low`` and ``conformance_high``, and ``benches/rectifier_block.sp``, which prints CN at X and the amplifier gain at 2.8 GHz (figures in ``doc/design_notes.rst``). At tt, conformance is still about 2.6 dB against 1.0 dB, and flatness is met at tt (0.8 dB) but reaches 2.5 dB at slow, so these rows are pending.
+     - Rows ``conformance_*`` and ``flatness_*`` of ``conformance_low`` and ``conformance_high``, and ``benches/rectifier_path.sp``, which prints CN at X, the amplifier gain at 2.8 GHz and the delivered fraction on the extracted core (figures in ``doc/design_notes.rst``). At tt, conformance is still about 2.6 dB against 1.0 dB, and flatness is met at tt (0.8 dB) but reaches 2.5 dB at slow, so these rows are pending.
    * - R2
      - At ss, 1.08 V and -40 C with the top amplitude, Rs drops 0.23 V at the 420 uA peak while Y dips with X. The stack needs 1.12 to 1.22 V from a 1.08 V rail, so M1 and M2 enter triode every cycle and the top of each range compresses.
      - high
      - A PMOS current-source load, with Y held near VDD - 0.3 V by a servo made of a trim source and a slow amplifier. Headroom is budgeted at the signal peak.
-     - The conformance benches print ``vds_m1_min_mv``, ``vds_m2_min_mv`` and ``vsd_load_min_mv`` at the top amplitude at every corner.
+     - The conformance benches print the smallest VDS of both stacks at the top amplitude at every corner (finding C1 replaces this fix).
    * - R3
      - A pair inside the capacitance budget carries the 180 uA peak in strong inversion with about 0.4 V of overdrive, so X and Y would swing about 0.45 V and leave every window.
      - high
      - The X amplifier moves the swing to the gates of the pair, and the pair is sized with that gate swing budgeted.
-     - ``benches/rectifier_block.sp``, and ``x_dc_mv`` from the conformance benches.
+     - ``benches/rectifier_path.sp``, and ``x_dc_mv`` and ``y_swing_mv`` from the conformance benches.
    * - R4
      - An Iq source, M10, M11 and an Iq sink in series set the current but not the level. A 3% mismatch between source and sink moves X by about 0.1 V of a 0.17 V window, differently for each seed.
      - high
-     - The chain is tied to ground. The gate and drain of M11 are at VSS, M10 sits on M11, and one 1 uA PMOS source from coord_bias feeds them, so the DC level of X is VSG8 at Iq.
+     - The chain is tied to ground. The gate and drain of M11 are at VSS, M10 sits on M11, and the Iq source of coord_bias (VREF over an rppd resistor, 3 uA at tt) feeds them, so the DC level of X is VSG8 at Iq.
      - The offset bench prints ``x_dc_mv`` for each of its 30 seeds.
    * - R5
      - The NMOS bottom-plate switch must be on in the high range. Driven through one inverter, it swaps the ranges (-6 dB in the low range, M1 cut off in the high range).
@@ -68,7 +68,7 @@ Findings
      - No configuration requires DRC, LVS or extraction of the drawn core, so a swapped mirror or 15 fF of extra wire on X and Y would pass every row.
      - high
      - A configuration of kind analog for coord_core with its layout, DRC, LVS and extraction, judging conformance, flatness and input capacitance on the extracted netlist.
-     - Not built, because coord_core has no layout yet. Listed in ``signoff/pending``.
+     - signoff/coord_core.toml holds coord_core's DRC, LVS and extraction with the rows ``core_cin_high``, ``tie_distance`` and ``wide_line_space``, and signoff/coord.toml simulates the extracted core in every whole-detector bench. The planted fault tests/faults/no_well_tie.patch must fail LVS.
    * - S2
      - At fast, 85 C and zero load the follower collapses, because the shunt gate sits on the drain of the follower. AGND can then be 100 mV off VREF while every row passes.
      - high
@@ -83,23 +83,39 @@ Findings
      - Transconductor headroom is worst hot at 1.08 V, because the constant-gm bias current rises with temperature while PMOS mobility falls. No corner covers 85 C at 1.08 V.
      - medium
      - The stack is budgeted at 85 C and 1.08 V, and the crossings are run (fast and hot at low supply, and slow and cold).
-     - The crossing runs are not made yet. Listed in ``signoff/pending``.
+     - ``make crossings`` runs each block's shortest bench and conformance_low at slow and cold, fast and hot at 1.08 V, slow and hot at 1.08 V, and passives against transistors. The design notes keep the table.
    * - S5
      - Neither the Y servo nor the X amplifier loop has a stability check. The servo loop has two low poles, and its phase margin is estimated at about 22 degrees.
      - medium
      - Loop-gain benches for both loops at zero-input and peak-current bias at every corner, held to 45 degrees, with compensation where needed. The servo uses a trim device of low gm and a 2.4 pF dominant pole, so its crossing sits below the Y pole.
-     - Neither loop bench exists yet. Listed in ``signoff/pending``.
+     - Rows ``servo_loop_phase_margin`` and ``xamp_loop_phase_margin`` at every corner. The servo now uses a Miller capacitor (finding C2).
+   * - C1
+     - Each stack holds its Rs drop at I0 + ip, not at I0. With the constant-gm bias at 85 C and 0.28 V of Y swing, the stacks need 1.22 V at 1.08 V and 85 C, and 1.10 V at the slow corner.
+     - high
+     - The stacks are budgeted at Rs (I0 + ip) at 85 C, Y's reference sits at 0.52 of VDD for equal margin, and M1n's current follows 1/Rs rather than the reference.
+     - The conformance benches print ``vds_m1n_min_mv``, ``vds_m2n_min_mv``, ``vsd_m2p_min_mv``, ``vsd_m1p_min_mv`` and ``y_swing_mv`` at every corner, and ``make crossings`` runs conformance_low at 1.08 V and 85 C (slow_hot_low and fast_hot_low).
+   * - C2
+     - Y sees only two cascoded drains and C2, so its pole is near 3 MHz. A servo driving M1p directly crosses near 18 MHz with about 9 degrees.
+     - high
+     - A 0.5 pF Miller capacitor from Y to the servo output splits the poles, and Rgp's pole sits above the crossover.
+     - Row ``servo_loop_phase_margin`` (bench servo_loop, zero-input and peak-current bias, C2 into the real rectifier, Rgp and Cgp in place) at every corner. The settling bench prints ``y_min_mv`` and ``y_max_mv``.
+   * - C3
+     - With equal drive on both gates the rectified current is the mean of sqrt(i^2 + 4 Iq^2) minus 2 Iq, so Iq of 5 uA gives an efficiency ratio of 0.50 and 0.85 dB from the law alone.
+     - high
+     - Iq of about 3 uA at tt from VREF over an rppd resistor, so that it follows 1/Rs, and the dead zone brought down first with a current-reuse X amplifier.
+     - Bench rectifier_path at every corner, and the Iq sweep of rectifier_inject from 2 to 6 uA at tt and fast, recorded in the design notes.
+   * - C4
+     - A short-channel reference would vary by about 36% sigma and move the zero-input output by about 15 mV sigma through Iq.
+     - high
+     - The beta multiplier stays long (10/2 um), Iq comes from VREF over 300 kOhm, M10 and M11 are four times the pair's area, and M1n's gate comes from a separate short loop.
+     - Row ``offset`` with 30 seeds. The offset bench prints ``iref_ua`` and ``im6_ua`` for each seed.
+   * - C5
+     - M1p at M1n's gm/ID adds about 36 fF to the gate node through Cgp, so cin_high reaches about 82 fF at cap wcs with a 0.62 ratio.
+     - medium
+     - Cp is removed, and Cs and Csw are trimmed on the extracted gate node (90 fF and 209 fF), which lowers the low-range ratio to about 0.49.
+     - Rows ``cin_low`` and ``cin_high`` at every corner on the extracted core, with M1p at 40 um, and row ``core_cin_high`` of signoff/coord_core.toml.
 
 State of the coverage
 ---------------------
 
-The covering runs for R1 to R8, S2 and S3 exist and run on the schematic. These are the two conformance benches, the rectifier block bench, the offset, startup, cin and settling benches, and the planted start-up fault. The README records the run time of each bench for R9. At tt the input capacitance rows (33 fF and 69 fF) and the ground tracking rows (16.8 mV) pass.
-
-The following items stand in ``signoff/pending``. They are still run and printed, and no release is cut while any of them remains.
-
-* Rows ``conformance_*`` (R1), which still miss at tt, and ``flatness_*``, which miss at slow.
-* The extracted coord_core configuration with DRC, LVS and extraction (S1), which waits for the layout.
-* The crossing runs at 85 C and 1.08 V and at slow and cold (S4).
-* The loop-gain benches for the Y servo and the X amplifier (S5).
-
-A row must be removed from ``signoff/pending`` once nothing fails under it.
+COVERAGE_TBD

@@ -25,7 +25,10 @@ def levels(bench, layout):
     points = []
     for path in sorted(folder.glob("f2.4g-*.txt")):
         amplitude = float(re.fullmatch(r"f2\.4g-([\d.]+)\.txt", path.name).group(1))
-        data = read_columns(path, 16)
+        # the conformance decks write the level first, after the time scale
+        with open(path) as handle:
+            columns = len(handle.readline().split())
+        data = read_columns(path, columns)
         points.append((amplitude, cycle_average(data[:, 0], data[:, 1], 1 / CARRIER)))
     if len(points) != 5:
         sys.exit(f"{folder}: expected five 2.4 GHz runs, found {len(points)}")
@@ -53,7 +56,7 @@ def main():
 
     axis.set_xlabel("RFIN amplitude (mV peak)")
     axis.set_ylabel("V(DCOUT) - V(AGND) (mV)")
-    axis.set_title(f"Coord at tt, 2.4 GHz, schematic ({source})", fontsize=9)
+    axis.set_title(f"Coord at tt, 2.4 GHz, extracted core ({source})", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend()
     figure.tight_layout()
