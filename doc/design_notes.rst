@@ -20,7 +20,7 @@ Divider
    Cs (90 fF) in series, no fixed shunt, and Csw (209 fF) switched to ground by an NMOS bottom-plate switch in the high range. The gate node is about 95 fF on the extracted core, so the low-range ratio is 0.49 and the high-range ratio 0.25 at tt (bench cin). Cs and Csw were trimmed on the extracted gate node, so that cin_high stays under 80 fF at slow and the ranges stay 2:1 at tt.
 
 Rectifier
-   The pair M7 (4/0.2 um) and M8 (6/0.13 um) sits on X with AC-coupled gates. Its bias replicas M10 and M11 are each a 2 x 2 series-parallel copy of the pair device, so their area is four times the pair's. The X amplifier is a current-reuse stage (Ma 4/0.13 um, Mb 6/0.13 um) on about 80 uA, driven from X through 200 fF and 96 fF. The mirrors are 4:1 (M6 four units into M12, M13 four units into M14), and M15 into M16 is 1:1. R3 is a 51 kOhm rppd, set from the extracted full scale, and R4 and C3 (5 kOhm, 50 fF) take the carrier ripple off DCOUT.
+   The pair M7 (4/0.2 um) and M8 (6/0.13 um) sits on X with AC-coupled gates. Its bias replicas M10 and M11 are each a 2 x 2 series-parallel copy of the pair device, so their area is four times the pair's. The X amplifier is a current-reuse stage (Ma 4/0.13 um, Mb 6/0.13 um) on about 80 uA, driven from X through 200 fF and 96 fF. The mirrors are 4:1 (M6 four units into M12, M13 four units into M14), and M15 into M16 is 1:1. R3 is a 58.5 kOhm rppd, set from the extracted full scale, and R4 and C3 (5 kOhm, 50 fF) take the carrier ripple off DCOUT.
 
 Bias
    The long 1:4 beta multiplier (10/2 um, 1.25 uA) with its start-up device stays. A short constant-gm loop of two equal 0.25/0.13 um copies of M1n's finger at a 4:1 current ratio, with an rppd of 80 Rsn, sets vgn, so that gm Rs of M1n is 1.50, 1.53 and 1.49 at tt, slow and fast (bench bias_track). Iq comes from an OTA that forces VREF across a 300 kOhm rppd, so it follows 1/Rs. The ground buffer runs on 1.25 uA units, and its level-shift PMOS sits in a well of its own.
@@ -69,3 +69,236 @@ Pair chain out of room at slow (open)
 
 Earlier failures
    The first circuit met open bias pins, resistor lengths off by two, the Y servo at its rail, loss at Y from the load's own gate, signal current lost in the rectifier-node capacitance, ranges not 2:1, clipping that hid the expansion and the offset traded for conformance. Each was fixed in that circuit, and the PMOS load they concern is gone.
+
+Drawn core
+----------
+
+``make layout`` runs layout/coord_core.py, which reads the core's four cell netlists, asks KLayout for one kit PCell a device variant (layout/devices.py), and draws coord_core with gdstk into build/gds/coord_core.gds. MOS devices stand in a lower row, each with its own tie row beneath it (a substrate tie under NMOS and a well tie under PMOS), and the resistors and MIM capacitors stand in an upper row. Every terminal rises on its own vertical (Metal3 from the lower row, Metal5 from the upper one) to one horizontal Metal4 track a net in the channel between the rows. The order of each row is the PLACEMENT list of the script. Mirror units alternate about their output device (M6 units about M12, M13 units about M14, M15 and M16 as ABBA halves), M7 and M8 stand between their bias replicas M10 and M11, and M1n and M1p are drawn as two halves on either side of their cascodes, which LVS merges back.
+
+The layout_rules bench of signoff/coord_core.toml measures the drawn GDS with the script's own code: the farthest N+ point outside a well from a substrate tie is 5.8 um (LU.b, 20 um), and the smallest space beside a wide line is 0.08 um above its rule (Metal1 and Metal5 have wide lines, Metal2 to Metal4 and TopMetal2 none). It also prints the extracted wiring of the signal-path nodes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - rfin
+     - gate
+     - Y
+     - X
+     - A
+     - servo output
+     - M1p gate
+   * - Wiring (fF)
+     - 3.5
+     - 26.5
+     - 31.6
+     - 28.8
+     - 21.6
+     - 22.1
+     - 22.2
+
+The loop benches (servo_loop, xamp_loop) carry these loads, rounded, as bench capacitors on the block schematics.
+
+Block figures
+-------------
+
+Sign-off, extracted core (rectifier_path, low range, top amplitude 200 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CN at X (fF)
+     - Amplifier gain at 2.8 GHz
+     - CN / (1 + A) (fF)
+     - Delivered fraction
+     - Efficiency ratio
+     - X swing (mV pp)
+   * - tt
+     - 101
+     - 1.41
+     - 42
+     - 0.51
+     - 0.10
+     - 168
+   * - slow
+     - 108
+     - 1.18
+     - 50
+     - 0.49
+     - 0.09
+     - 155
+   * - fast
+     - 100
+     - 1.66
+     - 38
+     - 0.48
+     - 0.11
+     - 168
+
+On the schematic with the old transconductor the same rectifier gave an amplifier gain of 3.40, CN / (1 + A) of 12.7 fF and an efficiency ratio of 0.23 at tt (schematic bench). The delivered fraction is now flat within 0.18 dB over the range, because the X impedance no longer moves with amplitude, but only half of the transconductor's current reaches X.
+
+Headroom at the top amplitude, low range (sign-off and crossing, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1n (mV)
+     - M2n (mV)
+     - M2p (mV)
+     - M1p (mV)
+     - Output mirrors (mV)
+     - Y swing (mV pp)
+   * - tt
+     - 174
+     - 165
+     - 182
+     - 148
+     - 347
+     - 184
+   * - slow
+     - 88
+     - 206
+     - 216
+     - 81
+     - 445
+     - 170
+   * - fast
+     - 258
+     - 137
+     - 156
+     - 217
+     - 384
+     - 184
+   * - 1.08 V, 85 C, ff
+     - 184
+     - 113
+     - 126
+     - 162
+     - 287
+     - 168
+   * - 1.08 V, 85 C, ss
+     - 139
+     - 142
+     - 173
+     - 115
+     - 364
+     - 161
+
+The Y servo keeps 82 to 84 degrees at every corner and crossing (row servo_loop_phase_margin), and Y's DC moves 595 to 637 mV through the 6 dB steps at tt (settling). The X amplifier's local loop keeps 54 to 84 degrees at the three corners and 50 degrees at fast_wcs, with up to 3.5 dB of peaking (xamp_loop).
+
+The Iq sweep of the rectifier with an injected current (15 to 150 uA into Y, schematic bench ``signoff sim signoff/coord.toml rectifier_path -D path_deck=rectifier_inject --at iqset=2u,3u,4u,5u,6u``, before the new transconductor was merged) gave efficiency ratios of 0.27, 0.28, 0.28, 0.27 and 0.26 at tt and 0.25, 0.26, 0.25, 0.23 and 0.22 at fast for 2 to 6 uA. The bottom-amplitude efficiency stays at 0.2 to 0.25 for any Iq, so the loss at the bottom is capacitive current at X, not the pair law.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench and conformance_low once at five crossings of the ranges (crossings/coord_crossings.toml, extracted core). Passives against transistors means ss with bcs passives at 1.08 V and -40 C, and ff with wcs passives at 1.32 V and 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - cin_high (fF)
+     - Servo margin (deg)
+     - X loop margin (deg)
+     - Iq (uA)
+     - AGND error (mV)
+     - Start-up (us)
+     - conformance_low (dB)
+     - Full scale (dB)
+   * - slow_cold (ss, 1.08 V, -40 C, wcs)
+     - 78.7
+     - 84.3
+     - 83.6
+     - 0.46
+     - -10.8
+     - 1.30
+     - 4.97
+     - 6.37
+   * - fast_hot_low (ff, 1.08 V, 85 C, bcs)
+     - 66.2
+     - 83.0
+     - 61.1
+     - 3.33
+     - 5.3
+     - 0.32
+     - 4.79
+     - 1.51
+   * - slow_hot_low (ss, 1.08 V, 85 C, wcs)
+     - 78.4
+     - 84.5
+     - 86.9
+     - 2.24
+     - -7.6
+     - 1.05
+     - 4.80
+     - 3.49
+   * - slow_bcs (ss, 1.08 V, -40 C, bcs)
+     - 66.3
+     - 83.8
+     - 91.0
+     - 0.47
+     - -10.1
+     - 1.22
+     - 4.94
+     - 7.27
+   * - fast_wcs (ff, 1.32 V, 85 C, wcs)
+     - 78.9
+     - 82.7
+     - 49.7
+     - 2.74
+     - 3.7
+     - 0.16
+     - 4.80
+     - 1.39
+
+Every block works at every crossing except the pair's bias chain at the cold ss crossings, where Iq falls to 0.46 uA. That case fails the same rows as the slow corner and stands in signoff/pending under crossings. cin_high keeps 1.1 fF of margin at fast_wcs.
+
+Simulation cost
+---------------
+
+A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core and 35 s on the schematic (the same deck run both ways at tt). The whole ``signoff run signoff/coord.toml`` took 25 minutes on 8 cores, with the settling bench (four 660 ns transients, about 15 minutes a corner) the longest single job.
+
+Attempts by row
+---------------
+
+conformance_low and conformance_high (limit 1 dB)
+   1. First cut (Iq 1 uA, 4:1 mirrors): 4.86 dB at tt (bench).
+   2. Iq 5 uA, pair 3/0.3 um and 4/0.13 um, R3 for an unclipped full scale: 3.02 dB at tt (bench).
+   3. Lighter Y, amplifier input capacitor 200 fF, pair 2/0.2 um and 3/0.13 um: 2.63 dB at tt, 3.16 dB at fast (sign-off, schematic).
+   4. Current-reuse transconductor with the old rectifier: 0.97 dB at tt, 1.25 dB at slow, 1.45 dB at fast (schematic bench).
+   5. Current-reuse transconductor, new rectifier and bias, extracted core: 4.81 dB at tt, 4.97 dB at slow, 4.74 dB at fast (sign-off). The extracted wiring at X and on the amplifier's nodes is the cause (see the design failures).
+
+flatness_low and flatness_high (limit 1 dB)
+   1. First cut: 2.33 dB at tt (bench).
+   2. As conformance attempt 3: 0.81 dB at tt, 2.53 dB at slow (sign-off, schematic).
+   3. As conformance attempt 5: 1.04 dB at tt, 1.56 dB at slow, 0.88 dB at fast (sign-off).
+
+offset (limit 3 mV sigma)
+   1. Iq 1 uA, pair 2/0.13 um: 4.94 mV (sign-off, schematic).
+   2. Iq 5 uA, R3 14.3 kOhm: 5.88 mV (sign-off, schematic).
+   3. New rectifier with M10 and M11 at four times the pair's area, Iq 5 uA, old transconductor: 5.61 mV (schematic bench).
+   4. Extracted core, Iq 3 uA, R3 58.5 kOhm: 9.02 mV, with a zero-input level of 145 mV (sign-off).
+
+spread_low and spread_high, fullscale_low_corners and fullscale_high_corners
+   1. First cut: 5.3 and 8.5 dB spread at slow, full scale 5.3 dB low at slow.
+   2. First circuit: 4.4 and 5.8 dB spread at slow, full scale 4.4 dB low at slow (sign-off, schematic).
+   3. gm Rs loop for M1n and Iq from VREF, old transconductor and rectifier: 3.51 and 4.20 dB at slow, 0.31 and 0.99 dB at fast (schematic bench spread).
+   4. Extracted core: 6.26 and 8.19 dB at slow, 1.63 and 2.33 dB at fast, full scale 6.37 dB low at slow (sign-off). Iq falls to about 0.5 uA at slow, where the pair chain leaves its source no room.
+
+settling (limit 100 ns)
+   1. First circuit: 45 ns at slow (sign-off, schematic).
+   2. Extracted core with R3 58.5 kOhm: 83 ns at tt, 109 ns at slow, 72 ns at fast (sign-off). R3 had to rise for full scale, and with the 0.5 pF next stage it sets a pole near 35 ns. R4 at 1 kOhm would save only about 6%.
+
+xamp_gain (limit 2.5 at 2.8 GHz)
+   1. First circuit: 2.76 at slow (sign-off, schematic with estimated wire loads).
+   2. Current-reuse amplifier, extracted core: 1.41 at tt, 1.18 at slow (sign-off).
+   3. Ma and Mb twice as wide at the same current: 1.65 at tt (bench rectifier_path).
+   4. Ma and Mb 2.5 times as wide at 170 uA: 2.59 at tt, with the supply at 449 uA against 450 (bench rectifier_path). Not kept, because slow falls about 15% below tt and the supply has no margin left.
+
+conformance_low_10mv (stretch)
+   1. First circuit: 5.7 to 6.3 dB (sign-off, schematic).
+   2. Extracted core: 8.1 to 8.3 dB (sign-off).
+
+No row has three attempts that show it to be out of reach, because each attempt on the extracted core was limited by the one-row layout. A compact placement is the next step for every open row.

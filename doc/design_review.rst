@@ -23,11 +23,11 @@ Findings
      - Counted device by device, CN (cascode and load drains on Y, the plates of C2, the pair and wires) is 25 to 35 fF rather than 10 fF. The one-node equation then gives 1.5 to 3 dB of conformance error and 1 to 2.5 dB of flatness error at 27 C.
      - high
      - An inverting amplifier from X drives the AC-coupled gates of the pair (gain magnitude 2.5 or more at 2.8 GHz, 80 uA or less), so CN acts as CN/(1 + A). The load and cascode gates carry 1 pF bypass capacitors, because in simulation the Cgd of the PMOS load fed Y back into its own gate and appeared as a 3.5 kOhm loss at Y.
-     - Rows ``conformance_*`` and ``flatness_*`` of ``conformance_low`` and ``conformance_high``, and ``benches/rectifier_path.sp``, which prints CN at X, the amplifier gain at 2.8 GHz and the delivered fraction on the extracted core (figures in ``doc/design_notes.rst``). At tt, conformance is still about 2.6 dB against 1.0 dB, and flatness is met at tt (0.8 dB) but reaches 2.5 dB at slow, so these rows are pending.
+     - Rows ``conformance_*`` and ``flatness_*`` of ``conformance_low`` and ``conformance_high``, and ``benches/rectifier_path.sp``, which prints CN at X, the amplifier gain at 2.8 GHz and the delivered fraction on the extracted core (figures in ``doc/design_notes.rst``). On the extracted core conformance is 4.7 to 5.0 dB and flatness 0.9 to 1.6 dB, so these rows are pending.
    * - R2
      - At ss, 1.08 V and -40 C with the top amplitude, Rs drops 0.23 V at the 420 uA peak while Y dips with X. The stack needs 1.12 to 1.22 V from a 1.08 V rail, so M1 and M2 enter triode every cycle and the top of each range compresses.
      - high
-     - A PMOS current-source load, with Y held near VDD - 0.3 V by a servo made of a trim source and a slow amplifier. Headroom is budgeted at the signal peak.
+     - First a PMOS current-source load with a servo on Y, now the complementary half of C1. Headroom is budgeted at the signal peak.
      - The conformance benches print the smallest VDS of both stacks at the top amplitude at every corner (finding C1 replaces this fix).
    * - R3
      - A pair inside the capacitance budget carries the 180 uA peak in strong inversion with about 0.4 V of overdrive, so X and Y would swing about 0.45 V and leave every window.
@@ -53,7 +53,7 @@ Findings
      - With M1 at 240 uA the gate carries about 23 fF, which makes the low-range gate node about 38 fF and the high-range Cin about 78 fF at cap wcs, against 80 fF.
      - medium
      - M1 runs at 200 uA. The gate node is held to 36 fF or less all-in, because Cin(high) is 1.875 times the low-range gate node times the MIM factor.
-     - Rows ``cin_low`` and ``cin_high`` at every corner. At tt they give 33 fF and 69 fF.
+     - Rows ``cin_low`` and ``cin_high`` at every corner. On the extracted core they give 53.1 fF and 78.7 fF at slow.
    * - R8
      - R3 set for an ideal 2/pi ignores the rectifier efficiency (about 0.93) and the 1 MOhm load, which puts full scale at 0.366 V (-0.78 dB).
      - medium
@@ -73,7 +73,7 @@ Findings
      - At fast, 85 C and zero load the follower collapses, because the shunt gate sits on the drain of the follower. AGND can then be 100 mV off VREF while every row passes.
      - high
      - A level shift between the follower drain and the shunt gate in coord_agnd. Rows ``agnd_tracking_low`` and ``agnd_tracking_high`` hold ``agnd_error_mv``, the worst abs(AGND - VREF) at zero and full-scale input, to 30 mV at every corner.
-     - The conformance benches print ``agnd_error_mv``. Fixed, with 16.8 mV at tt.
+     - The conformance benches print ``agnd_error_mv``. Fixed, with 10.3 mV at slow on the extracted core.
    * - S3
      - Settling is tested only from half to full scale, where the mirrors are fastest. Between 20 and 40 mV each mirror pole (gm/C) adds about 25 ns, and settling reaches about 120 ns against 100 ns.
      - medium
@@ -118,4 +118,15 @@ Findings
 State of the coverage
 ---------------------
 
-COVERAGE_TBD
+Every finding has its covering run, and all of them ran in the sign-off named in the README, on the extracted core. The crossing runs of S4 and C1 were made once with ``make crossings`` and are tabled in the design notes.
+
+These rows stand in ``signoff/pending``. They are still run and printed, and no release is cut while any of them remains.
+
+* Rows ``conformance_*`` and ``flatness_*`` (R1, C3): the extracted wiring at X and on the X amplifier's nodes leaves CN / (1 + A) at about 42 fF, so the rectifier passes 2 to 4% of its current at the bottom amplitude.
+* Row ``xamp_gain`` (R1): 1.2 to 1.7 on the extracted core, for the same cause.
+* Rows ``spread_*`` and ``fullscale_*_corners`` (C1, C3): Iq falls to about 0.5 uA at slow, because the pair's bias chain leaves the Iq source no room at 1.08 V.
+* Row ``offset`` (C4): 9.0 mV sigma, with R3 raised to 58.5 kOhm for full scale.
+* Row ``settling`` (S3): 109 ns at slow, with the output pole that R3 now sets.
+* Row ``model_agreement``, which waits for the model.
+
+A row must be removed from ``signoff/pending`` once nothing fails under it.

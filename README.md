@@ -1,29 +1,32 @@
 # Coord
 
-Coord is a current-mode RF amplitude detector for built-in self-test and gain calibration of a 2.4 GHz transceiver on IHP SG13G2. You place it next to an LNA or a PA driver output, and it gives a DC voltage above analog ground that grows with the carrier's peak amplitude, 0.4 V at the top of either of two pin-selected ranges (20 to 200 mV and 40 to 400 mV peak). It runs from one 1.2 V rail with sg13_lv MOS devices, rppd and rhigh resistors and cap_cmim capacitors. The rectification is done in current mode at the first stage: a degenerated, cascoded transconductor drives a class-AB pair in weak inversion whose gates are driven by a local inverting amplifier, so that the pair's source node moves little.
+Coord is a current-mode RF amplitude detector for built-in self-test and gain calibration of a 2.4 GHz transceiver on IHP SG13G2. You place it next to an LNA or a PA driver output, and it gives a DC voltage above analog ground that grows with the carrier's peak amplitude, 0.4 V at the top of either of two pin-selected ranges (20 to 200 mV and 40 to 400 mV peak). It runs from one 1.2 V rail with sg13_lv MOS devices, rppd and rhigh resistors and cap_cmim capacitors. The rectification is done in current mode at the first stage: a complementary, degenerated and cascoded transconductor drives a class-AB pair in weak inversion whose gates are driven by a local inverting amplifier, so that the pair's source node moves little.
 
-This is the first cut. Every block is transistors and the detector works at the typical corner, but most rows of the specification are still open over corners, and nothing is drawn yet. The list of open items is signoff/pending.
+The signal path (coord_core) is drawn and extracted, and every whole-detector row is judged on the extracted core. The core is clean in DRC and LVS. Most rows of the specification are still open: on the extracted core the wiring of the one-row layout loads every signal node with 20 to 33 fF, so the X amplifier loses half its gain and only half of the transconductor's current reaches the pair. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
 
 ## Block diagram
 
 ```
  RANGE -> [2 inverters] -> switch gate (on in the high range)
 
- RFIN -Cs-+- gate -> [M1 + Rs] -> [M2 cascode] -Y- [PMOS load + trim, Y servo]
-          |                                       |
-       Cp, Csw (switched)                         C2 (0.5 pF)
-                                                  |
-                         +---------------------- X
-                         |                        |
-                  [amplifier, -2.9] --> AC-coupled gates of M7 (N) and M8 (P)
+                        +--Cgp--> [M1p + Rsp] -> [M2p cascode] --+
+                        |                                        |
+ RFIN -Cs-+-- gate -----+-------> [M1n + Rsn] -> [M2n cascode] -+-- Y -- [Y servo, Miller Cc -> M1p gate DC]
+          |                                                      |
+        Csw (switched)                                          C2 (0.5 pF)
+                                                                 |
+                         +-------------------------------------- X
+                         |                                       |
+                  [current-reuse amplifier] --> AC-coupled gates of M7 (N) and M8 (P)
                                            |                  |
-                              M6 -> M12 (4:2)      M13 -> M14 (4:2) -> M15 -> M16
+                            M6 -> M12 (4:1)      M13 -> M14 (4:1) -> M15 -> M16
                                            \                  /
                                             +---- node A ----+-- R3 --> AGND
                                                   node A -- R4 --+-- DCOUT
                                                                  C3 to AGND
 
- VREF -> [flipped voltage follower] -> AGND     [beta multiplier + start-up] -> bias currents
+ VREF -> [flipped voltage follower] -> AGND
+ VREF -> [OTA over rppd] -> Iq        [beta multiplier + start-up, gm Rs loop for M1n] -> bias currents
 ```
 
 ## Ports
@@ -34,86 +37,100 @@ This is the first cut. Every block is transistors and the detector works at the 
 | VSS | ground | ground and substrate |
 | RFIN | input | carrier, AC-coupled inside; 20 to 200 mV or 40 to 400 mV peak |
 | RANGE | input | CMOS level, static during a measurement; low selects the low range |
-| VREF | input | reference for AGND, 0.45 V nominal, may come from a 1 kOhm source |
+| VREF | input | reference for AGND and Iq, 0.45 V nominal, may come from a 1 kOhm source |
 | AGND | output | analog ground, equal to VREF within 30 mV |
 | DCOUT | output | AGND plus 0 to 0.4 V; rated for 0.5 pF to VSS and 1 MOhm to AGND |
 
 ## Results
 
-Figures come from `signoff run signoff/coord.toml` of 2026-12-24, started 00:18 UTC, on the schematic (no layout exists yet). The worst corner is given; every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples.
+Figures come from `signoff run signoff/coord.toml` of 2026-12-24, started 04:37 UTC, on the extracted core (coord_bias and coord_agnd stay schematic), and from `signoff run signoff/coord_core.toml` of the same day, 05:17 UTC, for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples.
 
 | Row | Figure | Limit | Corner | View | Met |
 |---|---|---|---|---|---|
-| conformance_low | 3.16 dB | at most 1 dB | fast | schematic | no |
-| conformance_high | 3.03 dB | at most 1 dB | fast | schematic | no |
-| conformance_low_10mv (stretch) | 6.34 dB | at most 1 dB | fast | schematic | no |
-| flatness_low | 2.53 dB | at most 1 dB | slow | schematic | no |
-| flatness_high | 2.56 dB | at most 1 dB | slow | schematic | no |
-| spread_low | 4.38 dB | at most 1.5 dB | slow | schematic | no |
-| spread_high | 5.80 dB | at most 1.5 dB | slow | schematic | no |
-| settling | 45.1 ns | at most 100 ns | slow | schematic | yes |
-| offset | 5.88 mV | at most 3 mV | tt | schematic | no |
-| supply_low | 440.7 uA | at most 450 uA | tt | schematic | yes |
-| supply_high | 441.9 uA | at most 450 uA | tt | schematic | yes |
-| cin_low | 33.5 fF | at most 80 fF | tt | schematic | yes |
-| cin_high | 75.4 fF | at most 80 fF | slow | schematic | yes |
-| fullscale_low_typical | 0.04 dB | at most 0.5 dB | tt | schematic | yes |
-| fullscale_high_typical | 0.08 dB | at most 0.5 dB | tt | schematic | yes |
-| fullscale_low_corners | 4.42 dB | at most 2 dB | slow | schematic | no |
-| fullscale_high_corners | 4.43 dB | at most 2 dB | slow | schematic | no |
-| agnd_phase_margin | 68.3 deg | at least 45 deg | slow | schematic | yes |
-| bias_startup | 1.35 us | at most 5 us | slow, 1 us ramp | schematic | yes |
+| conformance_low | 4.97 dB | at most 1 dB | slow | extracted | no |
+| conformance_high | 4.98 dB | at most 1 dB | slow | extracted | no |
+| conformance_low_10mv (stretch) | 8.34 dB | at most 1 dB | slow | extracted | no |
+| flatness_low | 1.56 dB | at most 1 dB | slow | extracted | no |
+| flatness_high | 1.51 dB | at most 1 dB | slow | extracted | no |
+| spread_low | 6.26 dB | at most 1.5 dB | slow | extracted | no |
+| spread_high | 8.19 dB | at most 1.5 dB | slow | extracted | no |
+| settling | 109.4 ns | at most 100 ns | slow | extracted | no |
+| offset | 9.02 mV | at most 3 mV | tt | extracted | no |
+| supply_low | 351.9 uA | at most 450 uA | tt | extracted | yes |
+| supply_high | 353.0 uA | at most 450 uA | tt | extracted | yes |
+| cin_low | 53.1 fF | at most 80 fF | slow | extracted | yes |
+| cin_high | 78.7 fF | at most 80 fF | slow | extracted | yes |
+| fullscale_low_typical | 0.11 dB | at most 0.5 dB | tt | extracted | yes |
+| fullscale_high_typical | 0.12 dB | at most 0.5 dB | tt | extracted | yes |
+| fullscale_low_corners | 6.37 dB | at most 2 dB | slow | extracted | no |
+| fullscale_high_corners | 6.17 dB | at most 2 dB | slow | extracted | no |
+| agnd_phase_margin | 75.3 deg | at least 45 deg | slow | schematic (coord_agnd) | yes |
+| bias_startup | 1.30 us | at most 5 us | slow, 1 us ramp | schematic (coord_bias) | yes |
 | model_agreement | not measured | at most 0.5 dB | | model | no, the model is not built |
-| agnd_tracking_low (project) | 16.8 mV | at most 30 mV | tt | schematic | yes |
-| agnd_tracking_high (project) | 16.9 mV | at most 30 mV | tt | schematic | yes |
-| xamp_gain (project) | 2.76 | at least 2.5 | slow | schematic | yes |
+| agnd_tracking_low (project) | 10.3 mV | at most 30 mV | slow | extracted | yes |
+| agnd_tracking_high (project) | 10.3 mV | at most 30 mV | slow | extracted | yes |
+| xamp_gain (project) | 1.18 | at least 2.5 | slow | extracted | no |
+| servo_loop_phase_margin (project) | 82.4 deg | at least 45 deg | fast | schematic blocks with extracted wire loads | yes |
+| xamp_loop_phase_margin (project) | 54.3 deg | at least 45 deg | fast | schematic blocks with extracted wire loads | yes |
+| core_cin_high (coord_core) | 78.7 fF | at most 80 fF | slow | extracted | yes |
+| tie_distance (coord_core) | 5.8 um | at most 20 um | | layout | yes |
+| wide_line_space (coord_core) | 0.08 um | at least 0 um | | layout | yes |
 
-The same run planted the start-up fault (tests/faults/no_startup.patch), and bias_startup failed with it, as it must. At typical the detector gives 0.398 V at 200 mV in the low range and 0.404 V at 400 mV in the high range, with a zero-input level of 72 mV. doc/transfer.png shows the transfer curve at typical from the same run, and doc/design_notes.rst explains what limits each open row.
+settling and xamp_gain were met on the schematic before the core was drawn (45 ns and 2.76 at slow, with estimated wire loads), and they miss on the extracted core. The same runs planted the start-up fault (tests/faults/no_startup.patch), which fails bias_startup at slow, and the layout fault (tests/faults/no_well_tie.patch), which fails LVS, as they must. coord_core is clean in the kit's KLayout DRC and in LVS, covers 17,743 um2 and carries 857 fF of extracted wiring in all. At typical the detector gives 0.395 V at 200 mV in the low range and 0.405 V at 400 mV in the high range, on a zero-input level of 145 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row.
 
 ![Transfer curve at typical](doc/transfer.png)
 
+![coord_core layout: MOS devices below, resistors and MIM capacitors above, Metal4 channel between](doc/coord_core_layout.png)
+
 ## Using the project
 
-You need the sign-off tool `signoff`, ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and make. Set up the Python side once, then run the main job, which simulates the whole detector at typical in both ranges, prints the output at the five test amplitudes with the conformance, and writes doc/transfer.png:
+You need the sign-off tool `signoff`, ngspice, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and make. The first make target that needs Python installs the packages of requirements.txt (numpy, scipy, matplotlib, pytest, gdstk and klayout). The main job draws the core, simulates the whole detector at typical in both ranges on the extracted core, prints the output at the five test amplitudes with the conformance, and writes doc/transfer.png:
 
-    make setup
     make typical
 
 Run the tests of the measurement code with:
 
     make test
 
-`make sweep` builds the gm/ID tables in build/sweep, `make sizes` prints the device sizes from them, and `make signoff` runs the whole sign-off.
+| Target | What it does |
+|---|---|
+| `make layout` | draws coord_core into build/gds/coord_core.gds (layout/coord_core.py, device cells from layout/devices.py) |
+| `make doc/coord_core_layout.png` | redraws the layout picture |
+| `make sweep`, `make sizes` | gm/ID tables in build/sweep, and the device sizes from them |
+| `make signoff` | the whole sign-off of both configurations |
+| `make crossings` | the crossing runs outside CI (crossings/coord_crossings.toml), into build/crossings |
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and the project needs it: it runs every bench at each corner and holds each figure to the specification's limits in signoff/coord.limits.toml, which is an unchanged copy of the locked limits. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the state of this first cut. CI (.ci/run) installs what it uses, runs `make sweep` and `make test`, then `signoff run` on each configuration in signoff/.
+`signoff` is the project's sign-off tool and the project needs it. signoff/coord.toml (kind models) runs every bench at each corner on the extracted core and holds each figure to the specification's limits in signoff/coord.limits.toml, which is an unchanged copy of the locked limits. signoff/coord_core.toml (kind analog) holds the drawn core's DRC, LVS and extraction, its input capacitance, and the layout script's own figures for LU.b and the wide-line spacing rules. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs what it uses, runs `make sweep`, `make layout` and `make test`, then `signoff run` on each configuration in signoff/.
 
+Inner nodes and device currents of the core are read through benches/probe_deck.py, which names a device by its nets, because the extracted core is flat and its devices are renumbered. The loop benches (servo_loop, xamp_loop) open a loop inside a block, so they simulate the block files with the extracted wire loads added as bench capacitors.
 ## Bench run times
 
-Wall time of each bench at each corner in the run named above, with the corners and benches running in parallel on 8 cores. The whole spec check took 9.9 minutes and the planted fault 4 s. A CI run adds the package installs, the sweep and the tests; a clean-clone run of .ci/run took 9.8 minutes in all.
+Wall time of each bench at each corner in the coord.toml run named above, with the corners and benches running in parallel on 8 cores. The whole run took 25.0 minutes, the drawn core's configuration (DRC, LVS, extraction, its rows and the layout fault) 15 s. A carrier transient of 220 ns takes about 70 s on the extracted core against 35 s on the schematic. CI_TIME_TBD
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conformance_low | 231 s | 222 s | 232 s |
-| conformance_high | 239 s | 247 s | 224 s |
-| conformance_stretch | 157 s | 158 s | 163 s |
-| settling | 349 s | 364 s | 354 s |
-| spread | 36 s | 71 s | 65 s |
-| offset (30 samples at tt) | 2 s each | | |
-| cin | 1 s | 1 s | 1 s |
-| rectifier_block | under 1 s | under 1 s | under 1 s |
-| agnd_loop | 2 s | 2 s | 1 s |
-| startup (both ramps) | 6 s | 5 s | 4 s |
+| conformance_low | 559 s | 533 s | 536 s |
+| conformance_high | 543 s | 554 s | 518 s |
+| conformance_stretch | 365 s | 375 s | 440 s |
+| settling | 957 s | 937 s | 902 s |
+| spread | 81 s | 202 s | 212 s |
+| rectifier_path | 275 s | 275 s | 259 s |
+| offset (30 samples at tt) | 7 s each | | |
+| cin, agnd_loop, servo_loop, xamp_loop | 2 to 7 s | 2 to 7 s | 2 to 7 s |
+| startup (both ramps) | 10 s | 10 s | 10 s |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one subcircuit a block: coord_divider, coord_gm, coord_rectifier, coord_ivfilter, coord_core, coord_bias, coord_agnd, coord |
-| benches/ | ngspice decks and their Python post scripts, and the spread command |
-| coord_measure/ | the measurements: cycle average, line fit and conformance, dB deviation, settling time, phase margin |
+| layout/ | the core's layout script, its KLayout device and picture helpers |
+| benches/ | ngspice decks, their Python post scripts, and the command benches (probe decks, spread, loop benches) |
+| coord_measure/ | the measurements: cycle average, line fit and conformance, dB deviation, settling time, phase margins |
 | scripts/ | gm/ID sweep, sizing and the transfer plot |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| crossings/ | the crossing configuration that `make crossings` runs outside CI |
 | tests/ | known-answer tests of the measurements, and planted faults |
 | doc/ | design review, design notes and plots |
