@@ -5,6 +5,16 @@ import numpy as np
 from coord_measure.checks import finite_array, same_length, strictly_increasing
 
 
+def _loop_input(freq_hz, loop_gain):
+    freq_hz = finite_array(freq_hz, "freq_hz")
+    loop_gain = finite_array(loop_gain, "loop_gain", dtype=complex)
+    same_length(freq_hz, loop_gain, "freq_hz", "loop_gain")
+    strictly_increasing(freq_hz, "freq_hz")
+    if freq_hz[0] <= 0:
+        raise ValueError(f"freq_hz must be positive, starts at {freq_hz[0]:.6g}")
+    return freq_hz, loop_gain
+
+
 def phase_margin(freq_hz, loop_gain):
     """Phase margin in degrees at the first frequency where |T| falls through 1.
 
@@ -12,12 +22,7 @@ def phase_margin(freq_hz, loop_gain):
     so its real part is positive at the lowest frequency. The crossing is
     interpolated in log |T| against log f and the unwrapped phase follows it.
     """
-    freq_hz = finite_array(freq_hz, "freq_hz")
-    loop_gain = finite_array(loop_gain, "loop_gain", dtype=complex)
-    same_length(freq_hz, loop_gain, "freq_hz", "loop_gain")
-    strictly_increasing(freq_hz, "freq_hz")
-    if freq_hz[0] <= 0:
-        raise ValueError(f"freq_hz must be positive, starts at {freq_hz[0]:.6g}")
+    freq_hz, loop_gain = _loop_input(freq_hz, loop_gain)
     if loop_gain[0].real <= 0:
         raise ValueError(
             f"loop gain {loop_gain[0]:.6g} at the lowest frequency has no positive real part"
@@ -50,12 +55,7 @@ def crossing_margins(freq_hz, loop_gain):
     the magnitude of T's wrapped phase, with the crossing and the phase both interpolated
     in log |T| against log f.
     """
-    freq_hz = finite_array(freq_hz, "freq_hz")
-    loop_gain = finite_array(loop_gain, "loop_gain", dtype=complex)
-    same_length(freq_hz, loop_gain, "freq_hz", "loop_gain")
-    strictly_increasing(freq_hz, "freq_hz")
-    if freq_hz[0] <= 0:
-        raise ValueError(f"freq_hz must be positive, starts at {freq_hz[0]:.6g}")
+    freq_hz, loop_gain = _loop_input(freq_hz, loop_gain)
     magnitude = np.abs(loop_gain)
     if np.any(magnitude == 0):
         raise ValueError("loop gain is zero at some frequency")
