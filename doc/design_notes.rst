@@ -14,7 +14,7 @@ Blocks
 ------
 
 Transconductor
-   M1n (20/0.13 um, 8 fingers) with Rsn (583 Ohm rppd) and cascode M2n, and M1p (40/0.13 um, 16 fingers) with Rsp and cascode M2p, share one branch of 190 uA at tt. M1p's gate is AC-coupled from the gate node through Cgp (0.6 pF) and takes its DC from the Y servo through Rgp (50 kOhm rhigh). The servo compares Y with an rppd divider at 0.52 of VDD, because the NMOS stack has less room than the PMOS one at 1.08 V and 85 C. It is compensated by a 0.5 pF Miller capacitor from Y to its output, since a grounded capacitor would need hundreds of picofarads against the gain of about 90 through M1p into Y. The cascode gates are set by 1/40 replicas over 76 kOhm rppd resistors with 1 pF bypasses.
+   M1n (20/0.13 um, 8 fingers) with Rsn (583 Ohm rppd) and cascode M2n, and M1p (40/0.13 um, 16 fingers) with Rsp and cascode M2p, share one branch of 190 uA at tt. M1p's gate is AC-coupled from the gate node through Cgp (0.6 pF) and takes its DC from the Y servo through Rgp (50 kOhm rhigh). The servo compares Y with an rppd divider at 0.52 of VDD, because the NMOS stack has less room than the PMOS one at 1.08 V and 85 C. It is compensated by a 0.5 pF Miller capacitor from Y to its output, since a grounded capacitor would need hundreds of picofarads against the gain of about 90 through M1p into Y. The cascode gates are set by 1/40 replicas over 76 kOhm rppd resistors with 1 pF bypasses. Each half's peak signal current is at most 0.53 of the branch current at slow (conformance_low), inside the 0.6 of the plan. Y still swings 184 mV peak to peak at the top amplitude against the plan's 150 mV, because C2 ties it to X, whose swing the amplifier holds down less on the extracted core.
 
 Divider
    Cs (90 fF) in series, no fixed shunt, and Csw (209 fF) switched to ground by an NMOS bottom-plate switch in the high range. The gate node is about 95 fF on the extracted core, so the low-range ratio is 0.49 and the high-range ratio 0.25 at tt (bench cin). Cs and Csw were trimmed on the extracted gate node, so that cin_high stays under 80 fF at slow and the ranges stay 2:1 at tt.
