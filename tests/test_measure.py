@@ -27,6 +27,22 @@ def write_text(tmp_path, text, name="wave.txt"):
     return path
 
 
+def garbled_loop(freq, loop, case):
+    """A loop-gain record spoiled in one of the ways both loop measurements must refuse."""
+    freq, loop = freq.copy(), loop.copy()
+    if case == "nan":
+        loop[10] = np.nan
+    elif case == "decreasing":
+        freq = freq[::-1]
+    elif case == "length":
+        freq = freq[1:]
+    elif case == "negative-freq":
+        freq = freq - 2e3
+    else:
+        raise AssertionError(f"unknown case {case}")
+    return freq, loop
+
+
 def two_pole_loop(freq, gain, first_pole, second_pole):
     return gain / ((1 + 1j * freq / first_pole) * (1 + 1j * freq / second_pole))
 
@@ -410,14 +426,8 @@ def test_phase_margin_rejects_bad_input(case):
         loop = loop * np.where(freq < 1e4, 1e-4, 1.0)
     elif case == "inverted":
         loop = -loop
-    elif case == "nan":
-        loop[10] = np.nan
-    elif case == "decreasing":
-        freq = freq[::-1]
-    elif case == "length":
-        freq = freq[1:]
-    elif case == "negative-freq":
-        freq = freq - 2e3
+    else:
+        freq, loop = garbled_loop(freq, loop, case)
     with pytest.raises(ValueError):
         phase_margin(freq, loop)
 
@@ -471,15 +481,9 @@ def test_crossing_margins_none_when_below_unity():
 def test_crossing_margins_rejects_bad_input(case):
     freq = np.logspace(3, 10, 71)
     loop = band_pass_loop(freq, 10.0, 1e4, 1e9)
-    if case == "nan":
-        loop[10] = np.nan
-    elif case == "decreasing":
-        freq = freq[::-1]
-    elif case == "length":
-        freq = freq[1:]
-    elif case == "negative-freq":
-        freq = freq - 2e3
-    elif case == "zero":
+    if case == "zero":
         loop[5] = 0
+    else:
+        freq, loop = garbled_loop(freq, loop, case)
     with pytest.raises(ValueError):
         crossing_margins(freq, loop)
