@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coord.toml
 STAMP := build/python.stamp
 
-.PHONY: all typical test sweep sizes layout signoff crossings clean
+.PHONY: all typical test sweep sizes layout signoff crossings model model-fits sweep-amplitude sweep-temperature datasheet-curves clean
 
 all: typical
 
@@ -49,6 +49,33 @@ crossings: $(STAMP) layout
 	signoff sim crossings/coord_crossings.toml cin servo_loop xamp_loop rectifier_path bias_track agnd_loop --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim crossings/coord_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u --out build/crossings/startup
 	signoff sim crossings/coord_crossings.toml conformance_low --corner $(CROSSINGS) --out build/crossings/conformance
+
+# behavioural model
+MODEL := build/model/coord.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/coord.va
+	mkdir -p build/model
+	openvaf model/coord.va -o $@
+
+# model fits at each corner's process and supply, at -40, 27 and 85 C, outside CI
+FITS := tt_m40,tt_27,tt_85,slow_m40,slow_27,slow_85,fast_m40,fast_27,fast_85
+
+model-fits: $(STAMP) layout
+	signoff sim sweeps/coord_model.toml model --corner $(FITS) --out build/model/fits
+
+# fine sweeps on the model
+sweep-amplitude: model-fits $(MODEL)
+	$(PYTHON) -m scripts.model_sweep amplitude
+
+sweep-temperature: model-fits $(MODEL)
+	$(PYTHON) -m scripts.model_sweep temperature
+
+# datasheet curves and tables of the extracted core, from the last sign-off run
+datasheet-curves: $(STAMP)
+	$(PYTHON) -m scripts.datasheet_curves build/signoff/coord
+	$(PYTHON) -m scripts.datasheet_table build/signoff/coord doc/characteristics.rst doc/model_parameters.rst
 
 clean:
 	rm -rf build

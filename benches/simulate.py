@@ -1,8 +1,12 @@
 """ngspice runs for the command benches."""
 
+import os
 import pathlib
 import re
 import subprocess
+
+# One OpenMP thread that sleeps while idle: spinning threads slow runs side by side about ten times.
+QUIET_THREADS = {"OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "passive"}
 
 # log lines that void a run
 FAULT = re.compile(
@@ -36,7 +40,8 @@ def start(folder, deck):
     """Start ngspice on a deck in folder. Returns the process and its log path."""
     log = folder / (pathlib.Path(deck).stem + ".log")
     with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                   env={**os.environ, **QUIET_THREADS})
     return process, log
 
 

@@ -67,6 +67,21 @@ The pair could not carry the peak at X's level
 Pair chain out of room at slow (open)
    VGS10 plus VSG11 is 1.065 V at 1.08 V and -40 C, so the Iq source has no headroom and Iq falls to about 1 uA in the whole detector at slow. The chain needs a lower threshold sum or the pair a bias that does not stack two thresholds below VDD.
 
+Cascode channel current short of the current into Y
+   The model bench first took the transconductor's current as the channel currents of M2n and M2p and the rectifier's law from a current injected into Y. The model came out 0.8 dB low at the top of each range at tt, because the channel currents leave out the cascodes' charge currents and run 5% below the current that actually reaches Y. The bench now fits the transconductor to the current through C2 into X and the rectifier against the C2 current of its own runs, so that both sides of the split are read at one place (0.18 dB at tt).
+
+Square-law rectifier fit at slow
+   A rectifier law that rose as the square of the current and then saturated missed the slow corner by up to 1 dB, because there the output grows a little faster than the square (local exponent 2.0 to 2.15). A log-quadratic efficiency law, kept below 1, fits every corner within 0.1 dB at 2.4 GHz, and the band edges are the same law with the current scaled.
+
+Injection runs not yet settled
+   At slow the current into A still rose by 1% between 30 and 40 ns of an injection run. The injection runs now last 80 ns, and their change over the last 20 ns is under 0.4%.
+
+Model operating point at zero input
+   The first model failed its operating point, because the square root of a zero mean square has no derivative. A floor that stands for 1 uV keeps both roots smooth.
+
+Efficiency overflow far outside the fit
+   The known-answer tests found that the efficiency law overflowed for a huge q and returned 0 and then NaN. It is now taken in logs, in the model and in the fit.
+
 Earlier failures
    The first circuit met open bias pins, resistor lengths off by two, the Y servo at its rail, loss at Y from the load's own gate, signal current lost in the rectifier-node capacitance, ranges not 2:1, clipping that hid the expansion and the offset traded for conformance. Each was fixed in that circuit, and the PMOS load they concern is gone.
 
