@@ -5,7 +5,7 @@ from scipy.integrate import trapezoid
 from scipy.optimize import least_squares
 
 from coord_measure.checks import finite_array, finite_scalar, same_length
-from coord_measure.waveform import _waveform
+from coord_measure.waveform import last_cycles
 
 
 def _positive(array, name):
@@ -16,25 +16,14 @@ def _positive(array, name):
 
 def fundamental(time, value, frequency, cycles=10):
     """Peak amplitude of the component of value at frequency, over the last whole cycles."""
-    time, value = _waveform(time, value)
     frequency = finite_scalar(frequency, "frequency")
     if frequency <= 0:
         raise ValueError(f"frequency must be positive, got {frequency}")
-    count = finite_scalar(cycles, "cycles")
-    if isinstance(cycles, bool) or not count.is_integer() or count < 1:
-        raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
-
-    # Place the window of whole cycles at the end of the record
-    span = cycles / frequency
-    start = time[-1] - span
-    if start < time[0] - 1e-9 * span:
-        raise ValueError(f"record spans {time[-1] - time[0]:.6g} s, shorter than {cycles} cycles")
-    first = np.searchsorted(time, start, side="left")
-    segment_time = np.concatenate(([start], time[first:]))
-    segment_value = np.concatenate(([np.interp(start, time, value)], value[first:]))
+    segment_time, segment_value = last_cycles(time, value, 1 / frequency, cycles)
 
     # Project on the carrier
     phasor = np.exp(-2j * np.pi * frequency * segment_time)
+    span = segment_time[-1] - segment_time[0]
     component = 2 * trapezoid(segment_value * phasor, segment_time) / span
     return float(abs(component))
 

@@ -53,8 +53,8 @@ def _waveform(time, value):
     return time, value
 
 
-def cycle_average(time, value, period, cycles=20):
-    """Mean of value over the last whole cycles of period ending at the last sample."""
+def last_cycles(time, value, period, cycles):
+    """The record's last whole cycles of period, as (time, value) from an interpolated first sample."""
     time, value = _waveform(time, value)
     period = finite_scalar(period, "period")
     if period <= 0:
@@ -74,11 +74,17 @@ def cycle_average(time, value, period, cycles=20):
         )
     start = max(start, time[0])
 
-    # Integrate from the interpolated start sample
+    # Start from the interpolated first sample
     first = np.searchsorted(time, start, side="right")
     segment_time = np.concatenate(([start], time[first:]))
     segment_value = np.concatenate(([np.interp(start, time, value)], value[first:]))
-    return float(trapezoid(segment_value, segment_time) / (end - start))
+    return segment_time, segment_value
+
+
+def cycle_average(time, value, period, cycles=20):
+    """Mean of value over the last whole cycles of period ending at the last sample."""
+    segment_time, segment_value = last_cycles(time, value, period, cycles)
+    return float(trapezoid(segment_value, segment_time) / (segment_time[-1] - segment_time[0]))
 
 
 def settling_time(time, value, step_time, final, band=0.1):

@@ -270,6 +270,21 @@ Crossings
 
 Every block works at every crossing except the pair's bias chain at the cold ss crossings, where Iq falls to 0.46 uA. That case fails the same rows as the slow corner and stands in signoff/pending under crossings. cin_high keeps 1.1 fF of margin at fast_wcs.
 
+Behavioural model
+-----------------
+
+The model bench (benches/model.py) fits model/coord.va at the corner it runs at from 34 runs of the extracted core: the divider's AC ratio and input admittance in each range, the output impedance at A with the next stage, eight transient runs of the transconductor against gate amplitude (40 ns, the last ten cycles read), fifteen runs with a current injected into Y (80 ns), and the whole detector at the ten test amplitudes (220 ns). The transconductor's share that reaches X is read as the current through C2 over the current of M1n and M1p, and its compression is fitted to the C2 current, because the share rises from 0.49 to 0.55 as the transconductor compresses at tt. The rectifier is read against the C2 current of the injection runs, and its efficiency is a log-quadratic law in that current. The fits of the sign-off run (sign-off):
+
+=====  ==========  =====================  =====================  ================  ==========
+Corner Agreement   Transconductor fit     Rectifier fit, 2.4 GHz Band-edge fits    Output fit
+=====  ==========  =====================  =====================  ================  ==========
+tt     0.18 dB     0.15 dB                0.02 dB                0.07, 0.05 dB     0.79 dB
+slow   0.32 dB     0.03 dB                0.10 dB                0.19, 0.13 dB     0.95 dB
+fast   0.10 dB     0.60 dB                0.005 dB               0.07, 0.07 dB     0.70 dB
+=====  ==========  =====================  =====================  ================  ==========
+
+The worst agreement is at the top of the high range at every corner, where the model sits 0.1 to 0.3 dB below the core, a bias that the injection runs do not show. The output fit misses by up to 0.95 dB near 10 MHz because the core's output has a second pole there, which matters to settling and not to the levels. With the range buffer's planted fault the bench reads range_step of -5.99 dB at slow (sign-off, fault run). The bench takes about 21 minutes of one thread a corner, most of it in the ten core runs, and about 4 minutes of wall time on 8 workers when it runs alone.
+
 Simulation cost
 ---------------
 
@@ -315,5 +330,10 @@ xamp_gain (limit 2.5 at 2.8 GHz)
 conformance_low_10mv (stretch)
    1. First circuit: 5.7 to 6.3 dB (sign-off, schematic).
    2. Extracted core: 8.1 to 8.3 dB (sign-off).
+
+model_agreement (limit 0.5 dB)
+   1. Transconductor read at the cascodes' channel currents, rectifier against the injected current: 0.83 dB at tt (bench).
+   2. Both read at the C2 current, square-law rectifier with a dead zone: 0.14 dB at tt, 0.91 dB at slow (bench).
+   3. Log-quadratic efficiency law, 80 ns injection runs: 0.18, 0.32 and 0.10 dB at tt, slow and fast (sign-off). Met.
 
 No row has three attempts that show it to be out of reach, because each attempt on the extracted core was limited by the one-row layout. A compact placement is the next step for every open row.

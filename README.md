@@ -2,7 +2,9 @@
 
 Coord is a current-mode RF amplitude detector for built-in self-test and gain calibration of a 2.4 GHz transceiver on IHP SG13G2. You place it next to an LNA or a PA driver output, and it gives a DC voltage above analog ground that grows with the carrier's peak amplitude, 0.4 V at the top of either of two pin-selected ranges (20 to 200 mV and 40 to 400 mV peak). It runs from one 1.2 V rail with sg13_lv MOS devices, rppd and rhigh resistors and cap_cmim capacitors. The rectification is done in current mode at the first stage: a complementary, degenerated and cascoded transconductor drives a class-AB pair in weak inversion whose gates are driven by a local inverting amplifier, so that the pair's source node moves little.
 
-The signal path (coord_core) is drawn and extracted, and every whole-detector row is judged on the extracted core. The core is clean in DRC and LVS. Most rows of the specification are still open: on the extracted core the wiring of the one-row layout loads every signal node with 20 to 33 fF, so the X amplifier loses half its gain and only half of the transconductor's current reaches the pair. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
+The datasheet, written as a user guide with the electrical characteristics, curves, the behavioural model and application notes, is [doc/datasheet.rst](doc/datasheet.rst).
+
+The signal path (coord_core) is drawn and extracted, and every whole-detector row is judged on the extracted core. The core is clean in DRC and LVS. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.32 dB and carries the fine amplitude and temperature sweeps. Most rows of the specification are still open: on the extracted core the wiring of the one-row layout loads every signal node with 20 to 33 fF, so the X amplifier loses half its gain and only half of the transconductor's current reaches the pair. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
 
 ## Block diagram
 
@@ -43,7 +45,7 @@ The signal path (coord_core) is drawn and extracted, and every whole-detector ro
 
 ## Results
 
-Figures come from `signoff run signoff/coord.toml` of 2026-12-24, started 04:37 UTC, on the extracted core (coord_bias and coord_agnd stay schematic), and from `signoff run signoff/coord_core.toml` of the same day, 05:17 UTC, for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples.
+Figures come from `signoff run signoff/coord.toml` of 2026-12-24, finished 08:41 UTC, on the extracted core (coord_bias and coord_agnd stay schematic), and from `signoff run signoff/coord_core.toml` of the same day, 05:17 UTC, for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples.
 
 | Row | Figure | Limit | Corner | View | Met |
 |---|---|---|---|---|---|
@@ -66,17 +68,18 @@ Figures come from `signoff run signoff/coord.toml` of 2026-12-24, started 04:37 
 | fullscale_high_corners | 6.17 dB | at most 2 dB | slow | extracted | no |
 | agnd_phase_margin | 75.3 deg | at least 45 deg | slow | schematic (coord_agnd) | yes |
 | bias_startup | 1.30 us | at most 5 us | slow, 1 us ramp | schematic (coord_bias) | yes |
-| model_agreement | not measured | at most 0.5 dB | | model | no, the model is not built |
+| model_agreement | 0.32 dB | at most 0.5 dB | slow | model against extracted core | yes |
 | agnd_tracking_low (project) | 10.3 mV | at most 30 mV | slow | extracted | yes |
 | agnd_tracking_high (project) | 10.3 mV | at most 30 mV | slow | extracted | yes |
 | xamp_gain (project) | 1.18 | at least 2.5 | slow | extracted | no |
 | servo_loop_phase_margin (project) | 82.4 deg | at least 45 deg | fast | schematic blocks with extracted wire loads | yes |
 | xamp_loop_phase_margin (project) | 54.3 deg | at least 45 deg | fast | schematic blocks with extracted wire loads | yes |
+| range_step (project) | 5.65 dB | 5.5 to 6.5 dB | fast | extracted core, model block runs | yes |
 | core_cin_high (coord_core) | 78.7 fF | at most 80 fF | slow | extracted | yes |
 | tie_distance (coord_core) | 5.8 um | at most 20 um | | layout | yes |
 | wide_line_space (coord_core) | 0.08 um | at least 0 um | | layout | yes |
 
-settling and xamp_gain were met on the schematic before the core was drawn (45 ns and 2.76 at slow, with estimated wire loads), and they miss on the extracted core. The same runs planted the start-up fault (tests/faults/no_startup.patch), which fails bias_startup at slow, and the layout fault (tests/faults/no_well_tie.patch), which fails LVS, as they must. coord_core is clean in the kit's KLayout DRC and in LVS, covers 17,743 um2 and carries 857 fF of extracted wiring in all. At typical the detector gives 0.395 V at 200 mV in the low range and 0.405 V at 400 mV in the high range, on a zero-input level of 145 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row.
+settling and xamp_gain were met on the schematic before the core was drawn (45 ns and 2.76 at slow, with estimated wire loads), and they miss on the extracted core. The same runs planted the start-up fault (tests/faults/no_startup.patch), which fails bias_startup at slow, the range-buffer fault (tests/faults/range_one_stage.patch), which swaps the divider ratios that the model bench reads and takes range_step to -5.7 to -6.0 dB, and the layout fault (tests/faults/no_well_tie.patch), which fails LVS, as they must. coord_core is clean in the kit's KLayout DRC and in LVS, covers 17,743 um2 and carries 857 fF of extracted wiring in all. At typical the detector gives 0.395 V at 200 mV in the low range and 0.405 V at 400 mV in the high range, on a zero-input level of 145 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row.
 
 ![Transfer curve at typical](doc/transfer.png)
 
@@ -84,7 +87,7 @@ settling and xamp_gain were met on the schematic before the core was drawn (45 n
 
 ## Using the project
 
-You need the sign-off tool `signoff`, ngspice, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and make. The first make target that needs Python installs the packages of requirements.txt (numpy, scipy, matplotlib, pytest, gdstk and klayout). The main job draws the core, simulates the whole detector at typical in both ranges on the extracted core, prints the output at the five test amplitudes with the conformance, and writes doc/transfer.png:
+You need the sign-off tool `signoff`, ngspice, OpenVAF, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and make. The first make target that needs Python installs the packages of requirements.txt (numpy, scipy, matplotlib, pytest, gdstk and klayout). The main job draws the core, simulates the whole detector at typical in both ranges on the extracted core, prints the output at the five test amplitudes with the conformance, and writes doc/transfer.png:
 
     make typical
 
@@ -99,6 +102,11 @@ Run the tests of the measurement code with:
 | `make sweep`, `make sizes` | gm/ID tables in build/sweep, and the device sizes from them |
 | `make signoff` | the whole sign-off of both configurations |
 | `make crossings` | the crossing runs outside CI (crossings/coord_crossings.toml), into build/crossings |
+| `make model` | compiles model/coord.va with OpenVAF into build/model/coord.osdi |
+| `make model-fits` | fits the model at each corner's process and supply at -40, 27 and 85 C (sweeps/coord_model.toml), into build/model/fits |
+| `make sweep-amplitude` | the model from 5 to 500 mV in 1 dB steps, both ranges, 2.0, 2.4 and 2.8 GHz, three corners: build/sweep_amplitude.csv and doc/model_transfer.png, doc/model_conformance.png, doc/model_frequency.png |
+| `make sweep-temperature` | the model from -40 to 85 C in 5 C steps at the test amplitudes, three corners: build/sweep_temperature.csv and doc/model_temperature.png |
+| `make datasheet-curves` | the datasheet's supply and settling curves and its generated tables, from the last sign-off run in build/signoff/coord |
 
 ## Sign-off
 
@@ -128,9 +136,11 @@ Wall time of each bench at each corner in the coord.toml run named above, with t
 | netlist/ | one subcircuit a block: coord_divider, coord_gm, coord_rectifier, coord_ivfilter, coord_core, coord_bias, coord_agnd, coord |
 | layout/ | the core's layout script, its KLayout device and picture helpers |
 | benches/ | ngspice decks, their Python post scripts, and the command benches (probe decks, spread, loop benches) |
-| coord_measure/ | the measurements: cycle average, line fit and conformance, dB deviation, settling time, phase margins |
-| scripts/ | gm/ID sweep, sizing and the transfer plot |
+| coord_measure/ | the measurements: cycle average, line fit and conformance, dB deviation, settling time, phase margins, and the model's fits |
+| scripts/ | gm/ID sweep, sizing, the transfer plot, the model's fine sweeps and the datasheet's tables and curves |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing configuration that `make crossings` runs outside CI |
+| model/ | the Verilog-A behavioural model |
+| sweeps/ | the fit configuration of the model's fine sweeps, run outside CI |
 | tests/ | known-answer tests of the measurements, and planted faults |
 | doc/ | design review, design notes and plots |
