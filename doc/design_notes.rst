@@ -283,7 +283,7 @@ slow   0.32 dB     0.03 dB                0.10 dB                0.19, 0.13 dB  
 fast   0.10 dB     0.60 dB                0.005 dB               0.07, 0.07 dB     0.70 dB
 =====  ==========  =====================  =====================  ================  ==========
 
-The worst agreement is at the top of the high range at every corner, where the model sits 0.1 to 0.3 dB below the core, a bias that the injection runs do not show. The output fit misses by up to 0.95 dB near 10 MHz because the core's output has a second pole there, which matters to settling and not to the levels. With the range buffer's planted fault the bench reads range_step of -5.99 dB at slow (sign-off, fault run). The bench takes about 21 minutes of one thread a corner, most of it in the ten core runs, and 2 to 3 minutes of wall time on 8 workers when it runs alone at one corner (bench).
+The worst agreement is at the top of the high range at every corner, where the model sits 0.1 to 0.3 dB below the core, a bias that the injection runs do not show. The output fit misses by up to 0.95 dB near 10 MHz because the core's output has a second pole there, which matters to settling and not to the levels. With the range buffer's planted fault the bench reads range_step of -5.99 dB at slow (sign-off, fault run). Most of its time goes to the ten core runs of 220 ns. In the clean-clone CI run of the final code it took 586 to 591 s a corner beside the other benches, and its fault run 470 s.
 
 Simulation cost
 ---------------

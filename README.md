@@ -113,9 +113,10 @@ Run the tests of the measurement code with:
 `signoff` is the project's sign-off tool and the project needs it. signoff/coord.toml (kind models) runs every bench at each corner on the extracted core and holds each figure to the specification's limits in signoff/coord.limits.toml, which is an unchanged copy of the locked limits. signoff/coord_core.toml (kind analog) holds the drawn core's DRC, LVS and extraction, its input capacitance, and the layout script's own figures for LU.b and the wide-line spacing rules. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs what it uses, runs `make sweep`, `make layout` and `make test`, then `signoff run` on each configuration in signoff/.
 
 Inner nodes and device currents of the core are read through benches/probe_deck.py, which names a device by its nets, because the extracted core is flat and its devices are renumbered. The loop benches (servo_loop, xamp_loop) open a loop inside a block, so they simulate the block files with the extracted wire loads added as bench capacitors.
+
 ## Bench run times
 
-Wall time of each bench at each corner in the coord.toml run of 04:37 UTC, with the corners and benches running in parallel on 8 cores. The whole run took 25.0 minutes, the drawn core's configuration (DRC, LVS, extraction, its rows and the layout fault) 15 s. A carrier transient of 220 ns takes about 70 s on the extracted core against 35 s on the schematic. That table is from the run before the model bench was added. The model bench takes about 21 minutes of one thread a corner, and its fault run 475 s in all. A clean-clone run of .ci/run on the final code (package installs, sweep, layout, tests and both sign-offs) took 37.3 minutes with the model bench and its fault, and its figures equal those of the 08:41 UTC run.
+Wall time of each bench at each corner in the coord.toml run of 04:37 UTC, with the corners and benches running in parallel on 8 cores. The whole run took 25.0 minutes, the drawn core's configuration (DRC, LVS, extraction, its rows and the layout fault) 15 s. A carrier transient of 220 ns takes about 70 s on the extracted core against 35 s on the schematic. That table is from the run before the model bench was added. In the clean-clone CI run below, the model bench took 586 to 591 s a corner beside the other benches, and the range_one_stage fault run, which repeats it at the three corners, 470 s. A clean-clone run of .ci/run on the final code (package installs, sweep, layout, tests and both sign-offs) took 37.3 minutes with the model bench and its fault, and its figures equal those of the 08:41 UTC run.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
