@@ -4,7 +4,7 @@ Coord is a current-mode RF amplitude detector for built-in self-test and gain ca
 
 The datasheet, written as a user guide with the electrical characteristics, curves, the behavioural model and application notes, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The signal path (coord_core) is drawn and extracted, and every whole-detector row is judged on the extracted core. The core is clean in DRC and LVS. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.32 dB and carries the fine amplitude and temperature sweeps. Most rows of the specification are still open: on the extracted core the wiring of the one-row layout loads every signal node with 20 to 33 fF, so the X amplifier loses half its gain and only half of the transconductor's current reaches the pair. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
+The signal path (coord_core) is drawn and extracted, and every whole-detector row is judged on the extracted core. The core is clean in DRC and LVS. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.32 dB (the sign-off run of 08:41 UTC below) and carries the fine amplitude and temperature sweeps. Most rows of the specification are still open: on the extracted core the wiring of the one-row layout loads every signal node with 20 to 33 fF, so the X amplifier loses half its gain and only half of the transconductor's current reaches the pair. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
 
 ## Block diagram
 
