@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coord.toml
 STAMP := build/python.stamp
 
-.PHONY: all typical test sweep sizes layout signoff crossings model model-fits sweep-amplitude sweep-temperature datasheet-curves clean
+.PHONY: all typical test sweep sizes layout signoff crossings budget-view budget budget-rows model model-fits sweep-amplitude sweep-temperature datasheet-curves clean
 
 all: typical
 
@@ -49,6 +49,19 @@ crossings: $(STAMP) layout
 	signoff sim crossings/coord_crossings.toml cin servo_loop xamp_loop rectifier_path bias_track agnd_loop --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim crossings/coord_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u --out build/crossings/startup
 	signoff sim crossings/coord_crossings.toml conformance_low --corner $(CROSSINGS) --out build/crossings/conformance
+
+# budget view: the schematic core with a compact layout's wiring, outside CI
+BUDGET := budget/coord_budget.toml
+
+budget-view: $(STAMP)
+	$(PYTHON) -m scripts.budget_view
+
+budget: budget-view
+	signoff sim $(BUDGET) conformance_low conformance_high rectifier_path --corner tt,slow,fast --out build/budget_runs/rows
+
+budget-rows: budget-view
+	signoff sim $(BUDGET) cin spread settling --corner tt,slow,fast --out build/budget_runs/other
+	signoff sim $(BUDGET) offset --corner tt --samples 30 --out build/budget_runs/offset
 
 # behavioural model
 MODEL := build/model/coord.osdi
