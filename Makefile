@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coord.toml
 STAMP := build/python.stamp
 
-.PHONY: all typical test sweep sizes layout signoff crossings budget-view budget budget-rows model model-fits sweep-amplitude sweep-temperature datasheet-curves clean
+.PHONY: all typical test sweep sizes layout signoff crossings bias-mismatch budget-view budget budget-rows model model-fits sweep-amplitude sweep-temperature datasheet-curves clean
 
 all: typical
 
@@ -14,10 +14,18 @@ $(STAMP): requirements.txt
 	mkdir -p build && touch $@
 
 # whole detector at typical, both ranges, on the extracted core
+# Both ranges run side by side and the plot is drawn before make fails on a missed row.
 typical: $(STAMP) layout
-	signoff sim $(CONFIG) conformance_low --corner tt
-	signoff sim $(CONFIG) conformance_high --corner tt
-	$(PYTHON) -m scripts.transfer doc/transfer.png
+	@status=0; \
+	signoff sim $(CONFIG) conformance_low --corner tt > build/typical_low.log 2>&1 & low=$$!; \
+	signoff sim $(CONFIG) conformance_high --corner tt > build/typical_high.log 2>&1 & high=$$!; \
+	wait $$low || status=1; cat build/typical_low.log; \
+	wait $$high || status=1; cat build/typical_high.log; \
+	$(PYTHON) -m scripts.transfer doc/transfer.png || status=1; \
+	echo "== rows at typical, both ranges"; \
+	for range in low high; do grep -h '^| [a-z]' build/signoff/coord.sim.conformance_$$range/spec/table.md || status=1; done; \
+	if [ $$status -ne 0 ]; then echo "typical: a row is missed or a run failed (see above)"; fi; \
+	exit $$status
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
@@ -49,6 +57,10 @@ crossings: $(STAMP) layout
 	signoff sim crossings/coord_crossings.toml cin servo_loop xamp_loop rectifier_path bias_track agnd_loop --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim crossings/coord_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u --out build/crossings/startup
 	signoff sim crossings/coord_crossings.toml conformance_low --corner $(CROSSINGS) --out build/crossings/conformance
+
+# mismatch spread of M1n's bias and of Iq, 30 seeds inside the bench, outside CI
+bias-mismatch: $(STAMP)
+	signoff sim sweeps/coord_mismatch.toml bias_track_mismatch --corner tt --out build/bias_mismatch
 
 # budget view: the schematic core with a compact layout's wiring, outside CI
 BUDGET := budget/coord_budget.toml

@@ -1,7 +1,7 @@
 Coord Y servo loop gain by Tian's method, zero-input and peak-current bias
 * Include the core's block files, because the deck opens the loop between coord_gm's two
-* halves and the drawn core is simulated flat elsewhere. The wire loads below are the
-* wire_*_ff figures of the layout_rules bench (signoff/coord_core.toml).
+* halves and the drawn core is simulated flat elsewhere. benches/servo_loop.py puts the
+* extracted core's wiring in place of the wire loads line.
 .include $ROOT/netlist/coord_gm.spice
 .include $ROOT/netlist/coord_divider.spice
 .include $ROOT/netlist/coord_rectifier.spice
@@ -39,12 +39,7 @@ cnext dcout 0 0.5p
 rnext dcout agnd 1meg
 
 * wiring of the drawn core
-xwgate gate 0 cparasitic c=26f
-xwy y 0 cparasitic c=32f
-xwx x 0 cparasitic c=27f
-xwa a 0 cparasitic c=23f
-xwservo servo 0 cparasitic c=30f
-xwpgate xstage.pgate 0 cparasitic c=25f
+* wire loads
 
 .control
 save all @n.xstage.xm1n.nsg13_lv_nmos[ids]

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from benches.simulate import BenchError, run
+from benches.wire_loads import load_lines
 from coord_measure import crossing_margins, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -18,6 +19,18 @@ CORE_CELL = ".subckt coord_core"
 BLOCKS = ("coord_gm.spice", "coord_ivfilter.spice")
 COUPLING = ("xcc7", "xcc8")
 GATE_RETURNS = {"xrg7": ("iq", "g7return"), "xrg8": ("vss", "g8return")}
+MARKER = "* wire loads\n"
+
+# extracted core nets and the deck's nodes that stand for them
+NODES = {
+    "y": "y",
+    "x": "x",
+    "xrectifier_ampin": "xrectifier.ampin",
+    "xrectifier_ampinp": "xrectifier.ampinp",
+    "xrectifier_ampout": "ampout",
+    "xrectifier_g7": "xrectifier.g7",
+    "xrectifier_g8": "xrectifier.g8",
+}
 
 def opened_rectifier(netlist):
     """coord_rectifier with the coupling caps on a port of their own and the gate bias returns brought out.
@@ -71,7 +84,13 @@ def main():
     if CORE_CELL not in netlist_path.read_text():
         sys.exit(f"{netlist_path} has no {CORE_CELL}")
     blocks = "".join(f".include {ROOT / 'netlist' / name}\n" for name in BLOCKS)
-    body = BODY.read_text().splitlines()
+    text = BODY.read_text()
+    if MARKER not in text:
+        sys.exit(f"{BODY.name} has no '{MARKER.strip()}' line")
+    try:
+        body = text.replace(MARKER, load_lines(netlist_path.read_text(), NODES)).splitlines()
+    except ValueError as error:
+        sys.exit(f"xamp_loop: {error}")
 
     # assemble the deck
     deck = folder / "xamp_loop.sp"

@@ -10,14 +10,14 @@ vagnd agnd 0 0.45
 
 * transconductor with its gate held at the bias, so Y loads X through C2
 xgm vgn y x icn icp isrv vdd 0 coord_gm
-* wiring of the drawn core, the wire_*_ff figures of the layout_rules bench
-xwy y 0 cparasitic c=32f
-xwx x 0 cparasitic c=27f
 
 * rectifier with its loop opened between the amplifier output and the pair's coupling caps
 xrectifier x a iq iamp vdd 0 ampout ampload g7return g8return coord_rectifier_open
 vprobe ampout ampload dc 0 ac 1
 iprobe 0 ampout dc 0 ac 0
+
+* wiring of the drawn core
+* wire loads
 
 * filter and next stage
 xfilter a dcout agnd 0 coord_ivfilter

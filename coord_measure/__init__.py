@@ -8,6 +8,7 @@ from coord_measure.linearity import (
 )
 from coord_measure.loop import crossing_margins, phase_margin
 from coord_measure.waveform import cycle_average, read_columns, settling_time
+from coord_measure.wiring import spice_value, wiring_by_net
 
 __all__ = [
     "conformance",
@@ -18,5 +19,7 @@ __all__ = [
     "phase_margin",
     "read_columns",
     "settling_time",
+    "spice_value",
+    "wiring_by_net",
     "worst_db_deviation",
 ]

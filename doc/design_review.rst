@@ -3,7 +3,9 @@ Design review
 
 The architecture plan was reviewed before any circuit was designed. In the first round the specification, the plan and the locked limits were read three times, each time for one kind of failure (normal operation, limits and mode changes, and the budgets), and the budgets were recomputed by arithmetic. That round found R1 to R9. A second reading of the plan against the specification found S1 to S5. Neither round simulated a circuit. For R1 the one-node rectifier equation (a sinusoidal current into CN in parallel with a weak-inversion class-AB pair) was integrated numerically.
 
-After the first circuit the plan was revised for a complementary current-reuse transconductor, 4:1 mirrors and a bias that tracks the signal current. The revised plan, the first circuit's netlists and the limits were read again, and concrete cases were worked by arithmetic, with the pair law and the five-point fit evaluated numerically. That round found C1 to C5. The plan in *Coord architecture* carries the fixes for every finding, and no requirement was eased. You will find the full working in *Coord design review of the architecture plan*.
+After the first circuit the plan was revised for a complementary current-reuse transconductor, 4:1 mirrors and a bias that tracks the signal current. The revised plan, the first circuit's netlists and the limits were read again, and concrete cases were worked by arithmetic, with the pair law and the five-point fit evaluated numerically. That round found C1 to C5.
+
+After the drawn core, the plan was revised for the rectifier node, the pair's bias chain, the supply and a hand-placed layout, and read once more against the netlists, the limits and the pending list. Cases were worked by arithmetic and the floor of D1 was compared with the rectifier_path figures of the budget view. That round found D1 to D5. The plan carries the fixes for every finding, and no requirement was eased. The working that a finding rests on is given in its row below: each failing case names the figures it was computed from.
 
 Simulated figures below come from the runs named in the README. If you change the architecture, the change must be reviewed in the same way before it is built.
 
@@ -114,6 +116,31 @@ Findings
      - medium
      - Cp is removed, and Cs and Csw are trimmed on the extracted gate node (90 fF and 209 fF), which lowers the low-range ratio to about 0.49.
      - Rows ``cin_low`` and ``cin_high`` at every corner on the extracted core, with M1p at 40 um, and row ``core_cin_high`` of signoff/coord_core.toml.
+   * - D1
+     - The pair's Cgs and the amplifier's Cgd see the whole gate swing, (1 + A) times that of X, so they leave a floor in CN/(1 + A) that no gain removes. With the budgeted 12 fF on Y and X alone adding 3.4 fF at A = 2.5, 5 fF needs A near 7, about 250 uA in the amplifier, which the supply cannot give.
+     - high
+     - CN/(1 + A) is split into the floor, the grounded part divided by 1 + A, and the coupling from X to the amplifier's output and the pair gates, which counts (1 + A) times. CN is cut at its source before current is spent on gain, and the band tilt gets its own lever.
+     - ``make budget`` (rectifier_path in the budget view) with the amplifier at two currents and the same widths at tt and slow, the floor read as the intercept of CN/(1 + A) against 1/(1 + A). The figures and each lever's attempt are in ``doc/design_notes.rst``.
+   * - D2
+     - The chain sets the pair's gate levels, so the Iq source sees VDD minus VGS7 + VSG8 at the pair's own current whatever the chain's ratio. That sum is 1.065 V at 1.08 V and -40 C, so the source has no room and the pair carries 2.4 uA at slow against 7.7 uA at tt.
+     - high
+     - VGS7 + VSG8 at the pair's target current must be at most 0.98 V at slow and at slow and cold, reached through the pair's devices and wells, and the chain-ratio and split-chain levers are dropped.
+     - Bench ``pair_bias`` prints VGS7 + VSG8, the Iq source's headroom and the pair current, and the project row ``iq_source_headroom`` holds the headroom to 100 mV at every corner. ``make crossings`` runs it at slow_cold and slow_bcs.
+   * - D3
+     - M1n's source carries about 0.6 of the gate signal, 7 mV at the bottom of the low range against about 50 mV of drive that the pair needs there, and a summing capacitor near 50 fF cuts the amplifier's share at the pair gates from about 0.81 to 0.45.
+     - medium
+     - Feedforward from the transconductor's source is not a lever of the plan.
+     - Not built, so no run covers it. The design notes say why it was not tried.
+   * - D4
+     - Joining Y and X would pull Y to VSG8 (0.3 to 0.4 V at fast and hot), below the 0.515 V that the NMOS stack needs at 1.08 V and 85 C.
+     - medium
+     - C2 stays between Y and X.
+     - None needed while C2 stays. The conformance benches print the smallest VDS of M1n and M2n, and the crossings run them at fast_hot_low.
+   * - D5
+     - Moving R3 to the budget view's value (about 17 kOhm) on the one-row core would drop full scale from 0.395 V to about 0.12 V, and today's Cs and Csw on the lighter gate node would put the ranges about 7 dB apart.
+     - high
+     - The committed R3, Cs and Csw stay trimmed on the drawn core, and the budget view carries its own trim in ``budget/overlay.toml``.
+     - Rows ``fullscale_low_typical``, ``fullscale_high_typical`` and ``range_step`` on the extracted core in ``signoff run signoff/coord.toml``, and the cin bench of ``make budget-rows``, which prints the budget view's own range ratio.
 
 State of the coverage
 ---------------------
@@ -127,6 +154,5 @@ These rows stand in ``signoff/pending``. They are still run and printed, and no 
 * Rows ``spread_*`` and ``fullscale_*_corners`` (C1, C3): Iq falls to about 0.5 uA at slow, because the pair's bias chain leaves the Iq source no room at 1.08 V.
 * Row ``offset`` (C4): 9.0 mV sigma, with R3 raised to 58.5 kOhm for full scale.
 * Row ``settling`` (S3): 109 ns at slow, with the output pole that R3 now sets.
-* Row ``model_agreement``, which waits for the model.
 
 A row must be removed from ``signoff/pending`` once nothing fails under it.

@@ -19,6 +19,8 @@ import klayout.db as kdb
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from coord_measure.wiring import wiring_by_net  # noqa: E402
 NETLIST = ROOT / "netlist"
 TOP = "coord_core"
 LEAVES = ("coord_divider", "coord_gm", "coord_rectifier", "coord_ivfilter")
@@ -536,10 +538,7 @@ def measure(gds, extracted):
         print(f"extracted_devices = {devices}", flush=True)
 
         # sum the extracted wiring capacitance on each signal-path node
-        wiring = {}
-        for match in re.finditer(r"^[cC]\S*\s+(\S+)\s+(\S+)\s+(\S+)", body, re.MULTILINE):
-            for net in (match[1], match[2]):
-                wiring[net] = wiring.get(net, 0.0) + value(match[3])
+        wiring = wiring_by_net(text, TOP)
         for net in WATCHED:
             print(f"wire_{net}_ff = {wiring.get(net, 0.0) * 1e15:.2f}")
     farthest, margins = rule_figures(gds)
