@@ -268,13 +268,29 @@ def compile_model(folder):
     return osdi
 
 
+def divider_only(runner):
+    """The model's divider ratios from the AC run alone, and the range step."""
+    folder = runner.deck("ac", "model_ac.sp", {}, {"vdd": runner.vdd})
+    runner.run_all([folder])
+    ac = read_ac(folder)
+    for range_name in RANGES:
+        for frequency, ratio in zip(BAND, ac[f"ratio_{range_name}"]):
+            print(f"parameter_ratio_{range_name}_{tag(frequency)} = {ratio:.6g}")
+    step = 20 * math.log10(ac["ratio_low"][1] / ac["ratio_high"][1])
+    print(f"range_step_db = {step:.4f}")
+
+
 def main():
-    compare = sys.argv[1:] != ["--fit-only"]
-    if sys.argv[1:] and compare:
-        sys.exit("usage: python3 -m benches.model [--fit-only]")
+    mode = sys.argv[1:]
+    if mode not in ([], ["--fit-only"], ["--divider-only"]):
+        sys.exit("usage: python3 -m benches.model [--fit-only | --divider-only]")
+    compare = not mode
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     runner = Runner(folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
                     float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    if mode == ["--divider-only"]:
+        divider_only(runner)
+        return
     osdi = compile_model(folder)
 
     # block runs, and the core at the test amplitudes
