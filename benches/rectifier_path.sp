@@ -32,9 +32,10 @@ ix 0 xcore.x dc 0 ac 1
 * probe ma sg13_lv_nmos g=xrectifier_ampin d=xrectifier_ampout
 * probe mar sg13_lv_nmos g=iamp d=iamp
 * node ampout xrectifier_ampout
+* node g7 xrectifier_g7
 
 .control
-save v(xcore.x) v(%ampout%)
+save v(xcore.x) v(%ampout%) v(%g7%)
 
 * node capacitance at X and amplifier gain, zero input
 op
@@ -50,6 +51,8 @@ let gain_phase = ph(gain) * 180 / pi
 meas ac cn_x_ff find cn at=2.4g
 meas ac amp_gain_2g8 find gain_magnitude at=2.8g
 meas ac amp_phase_deg find gain_phase at=2.8g
+let gate_gain = mag(v(%g7%) / v(xcore.x))
+meas ac pair_gate_gain_2g8 find gate_gain at=2.8g
 let cn_effective_ff = cn_x_ff / (1 + amp_gain_2g8)
 print cn_effective_ff
 
