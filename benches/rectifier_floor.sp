@@ -6,7 +6,7 @@ Coord rectifier node, floor of CN/(1 + A) from the amplifier at two currents
 * two points of CN/(1 + A) against 1/(1 + A), and the line through them reads both parts. The gain
 * is printed in real and imaginary parts too: a gain in quadrature with X makes the pair's own
 * conductance a reactance at X, which the line does not model.
-* signoff sim budget/coord_budget.toml rectifier_path -D path_deck=rectifier_floor --corner tt
+* signoff sim budget/coord_budget.toml rectifier_floor --corner tt
 
 * supply, bias and ground buffer from its 1 kOhm reference
 vdd vdd 0 {vdd}
