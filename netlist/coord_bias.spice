@@ -21,7 +21,6 @@ xmsu vp su vn vss sg13_lv_nmos w=1u l=1u ; start-up device, reverse biased by vn
 * source the outputs
 xmcas icn vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ; four times xmp1
 xmsrv isrv vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
-xmamp iamp vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 xmag iag vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 
 * sink the PMOS cascode bias
@@ -56,4 +55,10 @@ xmvi vr ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4 ; deep weak inversion, so the
 xriq vr vss vss rppd w=0.5u l=577u ; 300 kOhm, 1.5 uA
 xmiq_a iq ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xmiq_b iq ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+
+* bias the X amplifier from VREF/R too, so its gain holds over the corners
+* Three copies of xmvi give 4.5 uA. The beta multiplier's copy ran 3.3 to 7.4 uA over the corners.
+xmamp_a iamp ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xmamp_b iamp ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xmamp_c iamp ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 .ends coord_bias
