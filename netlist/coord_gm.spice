@@ -10,13 +10,13 @@ xservo y servo isrv vdd vss coord_gm_servo
 * NMOS half, Gm near 1 mS
 xm1n mid_n gate src_n vss sg13_lv_nmos w=20u l=0.13u ng=8   ; gm/ID about 12, 17 fF on the gate node
 xrsn src_n vss vss rppd w=4u l=9u                          ; 583 Ohm, 1 + gm Rs near 2.4
-xm2n y icn mid_n vss sg13_lv_nmos w=8u l=0.13u ng=2        ; VDS(sat) near 0.1 V at the peak
+xm2n y icn mid_n vss sg13_lv_nmos w=6u l=0.13u ng=2        ; narrow for Y's capacitance, VDS(sat) near 0.12 V at the peak
 
 * PMOS half, AC-coupled from the gate node
 xcgp gate pgate cap_cmim w=20u l=20u                       ; 0.6 pF, about 16 x the M1p gate
 xm1p mid_p pgate src_p vdd sg13_lv_pmos w=40u l=0.13u ng=16 ; widest that cin_high allows
 xrsp vdd src_p vss rppd w=4u l=9u                          ; matches Rsn
-xm2p y icp mid_p vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xm2p y icp mid_p vdd sg13_lv_pmos w=8u l=0.13u ng=2          ; narrow for Y's capacitance
 
 * M1p gate DC from the servo
 xrgp servo pgate vss rhigh w=0.5u l=18.4u                   ; 50 kOhm, pole with Cgp above the loop crossover
@@ -26,15 +26,15 @@ xrgp servo pgate vss rhigh w=0.5u l=18.4u                   ; 50 kOhm, pole with
 * would need hundreds of pF to keep the crossover below the Y pole.
 xcc y servo cap_cmim w=18.3u l=18.3u                       ; 0.5 pF
 
-* NMOS cascode bias, M1n drain near 0.38 V
+* NMOS cascode bias
 * Long resistors are bent (l a segment, b bends), so that each is drawn and extracted as one device.
-xm2nr icn icn cas_n vss sg13_lv_nmos w=0.2u l=0.13u         ; 1/40 of M2n at 5 uA
-xrcn cas_n vss vss rppd w=0.5u l=23.725u b=5                      ; 76 kOhm
+xm2nr icn icn cas_n vss sg13_lv_nmos w=0.15u l=0.13u        ; 1/40 of M2n at 5 uA
+xrcn cas_n vss vss rppd w=0.5u l=28.1u b=5                         ; 90 kOhm, M1n drain near 0.45 V
 xcbn icn vss cap_cmim w=25.8u l=25.8u                      ; 1 pF holds the cascode gate at 2.4 GHz
 
-* PMOS cascode bias, M1p drain near VDD - 0.38 V
-xm2pr icp icp cas_p vdd sg13_lv_pmos w=0.4u l=0.13u         ; 1/40 of M2p at 5 uA
-xrcp vdd cas_p vss rppd w=0.5u l=23.725u b=5
+* PMOS cascode bias
+xm2pr icp icp cas_p vdd sg13_lv_pmos w=0.2u l=0.13u         ; 1/40 of M2p at 5 uA
+xrcp vdd cas_p vss rppd w=0.5u l=28.1u b=5
 xcbp icp vdd cap_cmim w=25.8u l=25.8u
 
 * coupling to the rectifier node
