@@ -4,7 +4,7 @@ Coord core input capacitance at 2.4 GHz, high range
 vdd vdd 0 {vdd}
 icn vdd icn 5u
 icp icp 0 5u
-isrv vdd isrv 5u
+isrv vdd isrv 1.25u
 iq vdd iq 3u
 iamp vdd iamp 5u
 

@@ -1,11 +1,8 @@
 * coord_agnd: analog ground buffer
 .subckt coord_agnd vdd vss vref agnd sense iag
 
-* derive the bias from iag in 1.25 uA units
-xmbias1 iag iag vss vss sg13_lv_nmos w=2.5u l=2u
-xmbias2 iag iag vss vss sg13_lv_nmos w=2.5u l=2u
-xmbias3 iag iag vss vss sg13_lv_nmos w=2.5u l=2u
-xmbias4 iag iag vss vss sg13_lv_nmos w=2.5u l=2u
+* mirror the 1.25 uA of iag
+xmbias iag iag vss vss sg13_lv_nmos w=2.5u l=2u
 xmsink_pb pbias iag vss vss sg13_lv_nmos w=2.5u l=2u
 xmsink_ls gshunt iag vss vss sg13_lv_nmos w=2.5u l=2u
 xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ; weak inversion keeps VSD(sat) near 0.1 V

@@ -20,8 +20,8 @@ xmsu vp su vn vss sg13_lv_nmos w=1u l=1u ; start-up device, reverse biased by vn
 
 * source the outputs
 xmcas icn vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4 ; four times xmp1
-xmsrv isrv vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
-xmag iag vp vdd vdd sg13_lv_pmos w=40u l=2u ng=4
+xmsrv isrv vp vdd vdd sg13_lv_pmos w=10u l=2u ; one unit, the servo tail needs no more
+xmag iag vp vdd vdd sg13_lv_pmos w=10u l=2u ; one unit, the ground buffer mirrors it one to one
 
 * sink the PMOS cascode bias
 xmicp icp vn vss vss sg13_lv_nmos w=22u l=2u ; DIBL at its higher VDS makes up the rest of 5 uA

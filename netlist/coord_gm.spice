@@ -49,8 +49,8 @@ xc2 y x cap_cmim w=18.3u l=18.3u                           ; 0.5 pF
 xrref1 vdd yref vss rppd w=0.5u l=23.165u b=29                     ; 372 kOhm
 xrref2 yref vss vss rppd w=0.5u l=23.36u b=31                     ; 400 kOhm, 1.4 uA through both
 
-* tail, a quarter of isrv
-xms0 isrv isrv vss vss sg13_lv_nmos w=2u l=2u
+* tail, mirrored one to one from isrv
+xms0 isrv isrv vss vss sg13_lv_nmos w=0.5u l=2u
 xms1 tail isrv vss vss sg13_lv_nmos w=0.5u l=2u
 
 * amplifier, Y on the diode side so the loop is negative
