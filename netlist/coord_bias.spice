@@ -57,8 +57,9 @@ xmiq_a iq ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xmiq_b iq ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 
 * bias the X amplifier from VREF/R too, so its gain holds over the corners
-* Three copies of xmvi give 4.5 uA. The beta multiplier's copy ran 3.3 to 7.4 uA over the corners.
+* Four copies of xmvi give 6 uA. The beta multiplier's copy ran 3.3 to 7.4 uA over the corners.
 xmamp_a iamp ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xmamp_b iamp ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xmamp_c iamp ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
+xmamp_d iamp ogate vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 .ends coord_bias

@@ -22,7 +22,7 @@ xcc7 ampout g7 cap_cmim w=5.8u l=5.8u                   ; 50 fF
 xcc8 ampout g8 cap_cmim w=5.8u l=5.8u
 
 * inverting amplifier from X, NMOS and PMOS halves share one 75 uA branch
-xmar iamp iamp vss vss sg13_lv_nmos w=0.32u l=0.13u      ; Ma runs near 18 x iamp with its higher VDS
+xmar iamp iamp vss vss sg13_lv_nmos w=0.39u l=0.13u      ; Ma runs near 15 x iamp with its higher VDS
 xrai iamp ampin vss rhigh w=0.5u l=18.035u b=1                ; 100 kOhm
 xcai x ampin cap_cmim w=11.6u l=11.6u                   ; 200 fF, 10 x the Ma gate
 xma ampout ampin vss vss sg13_lv_nmos w=4u l=0.13u ng=2
