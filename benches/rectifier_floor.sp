@@ -40,7 +40,7 @@ chold %ampout% 0 1e-18
 save v(xcore.x) v(%ampout%) %ma:save% %mar:save%
 
 * run at the bias generator's current, then with the amplifier's bias half as large again
-foreach extra 0 2.5u
+foreach extra 0 3u
   alter iadd dc = $extra
   op
   let amp_ua = (%ma% + %mar%) * 1e6
