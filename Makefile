@@ -54,7 +54,7 @@ signoff: $(STAMP) layout
 CROSSINGS := slow_cold,fast_hot_low,slow_hot_low,slow_bcs,fast_wcs
 
 crossings: $(STAMP) layout
-	signoff sim crossings/coord_crossings.toml cin servo_loop xamp_loop rectifier_path bias_track agnd_loop --corner $(CROSSINGS) --out build/crossings/blocks
+	signoff sim crossings/coord_crossings.toml cin servo_loop xamp_loop rectifier_path bias_track pair_bias agnd_loop --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim crossings/coord_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u --out build/crossings/startup
 	signoff sim crossings/coord_crossings.toml conformance_low --corner $(CROSSINGS) --out build/crossings/conformance
 
@@ -69,7 +69,7 @@ budget-view: $(STAMP)
 	$(PYTHON) -m scripts.budget_view
 
 budget: budget-view
-	signoff sim $(BUDGET) conformance_low conformance_high rectifier_path --corner tt,slow,fast --out build/budget_runs/rows
+	signoff sim $(BUDGET) conformance_low conformance_high rectifier_path pair_bias --corner tt,slow,fast --out build/budget_runs/rows
 
 budget-rows: budget-view
 	signoff sim $(BUDGET) cin spread settling --corner tt,slow,fast --out build/budget_runs/other
