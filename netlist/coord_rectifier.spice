@@ -4,18 +4,22 @@
 * pair bias chain tied to ground, X sits at VSG8
 * M10 and M11 are 2 x 2 series-parallel copies of M7 and M8. W/L is the pair's, the area is four times it, and
 * the lower half runs at low VDS, so the pair carries about 1.2 x iq at tt.
-xm10a iq iq b10 vss sg13_lv_nmos w=4u l=0.2u ng=2
-xm10b iq iq b10 vss sg13_lv_nmos w=4u l=0.2u ng=2
-xm10c b10 iq b vss sg13_lv_nmos w=4u l=0.2u ng=2
-xm10d b10 iq b vss sg13_lv_nmos w=4u l=0.2u ng=2
-xm11a b vss b11 vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xm11b b vss b11 vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xm11c b11 vss vss vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xm11d b11 vss vss vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* M11 and M8 sit in their own wells tied to their sources, so only M7 and M10 keep a body effect and the
+* chain needs 0.96 V at slow, which leaves the Iq source its 100 mV.
+xm10a iq iq b10 vss sg13_lv_nmos w=7u l=0.35u ng=2
+xm10b iq iq b10 vss sg13_lv_nmos w=7u l=0.35u ng=2
+xm10c b10 iq b vss sg13_lv_nmos w=7u l=0.35u ng=2
+xm10d b10 iq b vss sg13_lv_nmos w=7u l=0.35u ng=2
+xm11a b11 vss b b sg13_lv_pmos w=6u l=0.13u ng=2
+xm11b b11 vss b b sg13_lv_pmos w=6u l=0.13u ng=2
+xm11c vss vss b11 b11 sg13_lv_pmos w=6u l=0.13u ng=2
+xm11d vss vss b11 b11 sg13_lv_pmos w=6u l=0.13u ng=2
 
 * class-AB pair on X, gates AC-coupled from the amplifier
-xm7 d6 g7 x vss sg13_lv_nmos w=4u l=0.2u ng=2           ; 150 uA peak with under 0.4 V of extra gate drive
-xm8 d13 g8 x vdd sg13_lv_pmos w=6u l=0.13u ng=2         ; a wider pair loads the amplifier more than it saves at X
+* The longer M7 runs at a lower VGS (reverse short-channel effect) and less DIBL, so the pair current
+* holds within 1.44 of tt at slow. Its gate loads the 50 fF coupler more, which costs gate gain.
+xm7 d6 g7 x vss sg13_lv_nmos w=7u l=0.35u ng=2          ; W/L of 20 for 150 uA peak, about 70 mV less VGS at slow than at 0.2 um
+xm8 d13 g8 x x sg13_lv_pmos w=6u l=0.13u ng=2           ; own well on X, a wider pair loads the amplifier more than it saves at X
 xrg7 iq g7 vss rhigh w=0.5u l=18.035u b=1                     ; 100 kOhm, short to keep its body off the gate
 xrg8 vss g8 vss rhigh w=0.5u l=18.035u b=1
 xcc7 ampout g7 cap_cmim w=5.8u l=5.8u                   ; 50 fF
