@@ -19,7 +19,8 @@ xm11d vss vss b11 b11 sg13_lv_pmos w=6u l=0.13u ng=2
 * The longer M7 runs at a lower VGS (reverse short-channel effect) and less DIBL, so the pair current
 * holds within 1.44 of tt at slow. Its gate loads the 50 fF coupler more, which costs gate gain.
 xm7 d6 g7 x vss sg13_lv_nmos w=7u l=0.35u ng=2          ; W/L of 20 for 150 uA peak, about 70 mV less VGS at slow than at 0.2 um
-xm8 d13 g8 x x sg13_lv_pmos w=6u l=0.13u ng=2           ; own well on X, a wider pair loads the amplifier more than it saves at X
+xm8 d13 g8 x b sg13_lv_pmos w=6u l=0.13u ng=2           ; own well on the chain's copy of X, a wider pair loads the amplifier more than it saves at X
+xcb b vss cap_cmim w=11.6u l=11.6u                      ; 200 fF holds M8's well at AC ground, so the well's capacitance stays off X
 xrg7 iq g7 vss rhigh w=0.5u l=18.035u b=1                     ; 100 kOhm, short to keep its body off the gate
 xrg8 vss g8 vss rhigh w=0.5u l=18.035u b=1
 xcc7 ampout g7 cap_cmim w=5.8u l=5.8u                   ; 50 fF
