@@ -23,7 +23,7 @@ xm8 d13 g8 x b sg13_lv_pmos w=6u l=0.13u ng=2           ; own well on the chain'
 xcb b vss cap_cmim w=11.6u l=11.6u                      ; 200 fF holds M8's well at AC ground, so the well's capacitance stays off X
 xrg7 iq g7 vss rhigh w=0.5u l=18.035u b=1                     ; 100 kOhm, short to keep its body off the gate
 xrg8 vss g8 vss rhigh w=0.5u l=18.035u b=1
-xcc7 ampout g7 cap_cmim w=5.8u l=5.8u                   ; 50 fF
+xcc7 ampout g7 cap_cmim w=8.2u l=8.2u                   ; 100 fF, about 5 x the longer M7 gate
 xcc8 ampout g8 cap_cmim w=5.8u l=5.8u
 
 * inverting amplifier from X, NMOS and PMOS halves share one 75 uA branch
