@@ -14,16 +14,16 @@ Blocks
 ------
 
 Transconductor
-   M1n (20/0.13 um, 8 fingers) with Rsn (583 Ohm rppd) and cascode M2n, and M1p (40/0.13 um, 16 fingers) with Rsp and cascode M2p, share one branch of 190 uA at tt. M1p's gate is AC-coupled from the gate node through Cgp (0.6 pF) and takes its DC from the Y servo through Rgp (50 kOhm rhigh). The servo compares Y with an rppd divider at 0.52 of VDD, because the NMOS stack has less room than the PMOS one at 1.08 V and 85 C. It is compensated by a 0.5 pF Miller capacitor from Y to its output, since a grounded capacitor would need hundreds of picofarads against the gain of about 90 through M1p into Y. The cascode gates are set by 1/40 replicas over 76 kOhm rppd resistors with 1 pF bypasses. Each half's peak signal current is at most 0.53 of the branch current at slow (conformance_low), inside the 0.6 of the plan. Y still swings 184 mV peak to peak at the top amplitude against the plan's 150 mV, because C2 ties it to X, whose swing the amplifier holds down less on the extracted core.
+   M1n (20/0.13 um, 8 fingers) with Rsn (583 Ohm rppd) and cascode M2n (6/0.13 um), and M1p (40/0.13 um, 16 fingers) with Rsp and cascode M2p (8/0.13 um), share one branch of 190 uA at tt. M1p's gate is AC-coupled from the gate node through Cgp (0.6 pF) and takes its DC from the Y servo through Rgp (50 kOhm rhigh). The servo compares Y with an rppd divider at 0.52 of VDD, because the NMOS stack has less room than the PMOS one at 1.08 V and 85 C. It is compensated by a 0.5 pF Miller capacitor from Y to its output, since a grounded capacitor would need hundreds of picofarads against the gain of about 90 through M1p into Y. The cascodes are narrow to keep Y light, and their gates are set by 1/40 replicas over 90 kOhm rppd resistors with 1 pF bypasses, which puts M1n's and M1p's drains about 0.45 V from their rails. Each half's peak signal current is at most 0.53 of the branch current at slow (conformance_low), inside the 0.6 of the plan. Y still swings 184 mV peak to peak at the top amplitude against the plan's 150 mV, because C2 ties it to X, whose swing the amplifier holds down less on the extracted core.
 
 Divider
    Cs (90 fF) in series, no fixed shunt, and Csw (209 fF) switched to ground by an NMOS bottom-plate switch in the high range. The gate node is about 95 fF on the extracted core, so the low-range ratio is 0.49 and the high-range ratio 0.25 at tt (bench cin). Cs and Csw were trimmed on the extracted gate node, so that cin_high stays under 80 fF at slow and the ranges stay 2:1 at tt.
 
 Rectifier
-   The pair M7 (4/0.2 um) and M8 (6/0.13 um) sits on X with AC-coupled gates. Its bias replicas M10 and M11 are each a 2 x 2 series-parallel copy of the pair device, so their area is four times the pair's. The X amplifier is a current-reuse stage (Ma 4/0.13 um, Mb 6/0.13 um) on about 80 uA, driven from X through 200 fF and 96 fF. The mirrors are 4:1 (M6 four units into M12, M13 four units into M14), and M15 into M16 is 1:1. R3 is a 58.5 kOhm rppd, set from the extracted full scale, and R4 and C3 (5 kOhm, 50 fF) take the carrier ripple off DCOUT.
+   The pair M7 (7/0.35 um) and M8 (6/0.13 um) sits on X with AC-coupled gates (100 fF to M7, 50 fF to M8). M8 and the M11 units sit in wells of their own, M11's on its sources and M8's on b, the chain's copy of X, which a 200 fF capacitor holds at AC ground so that the well's capacitance stays off X. The long M7 runs at a lower VGS than a 0.2 um device (reverse short-channel effect), so VGS7 + VSG8 is 0.96 V at slow and the Iq source keeps 109 mV or more at every corner and crossing (bench pair_bias). The bias replicas M10 and M11 are each a 2 x 2 series-parallel copy of the pair device, so their area is four times the pair's. The X amplifier is a current-reuse stage (Ma 4/0.13 um, Mb 6/0.13 um) on about 89 uA, driven from X through 200 fF and 96 fF. The mirrors are 4:1 (M6 four units into M12, M13 four units into M14), and M15 into M16 is 1:1. R3 is a 63.2 kOhm rppd, set from the extracted full scale, and R4 and C3 (5 kOhm, 50 fF) take the carrier ripple off DCOUT.
 
 Bias
-   The long 1:4 beta multiplier (10/2 um, 1.25 uA) with its start-up device stays. A short constant-gm loop of two equal 0.25/0.13 um copies of M1n's finger at a 4:1 current ratio, with an rppd of 80 Rsn, sets vgn, so that gm Rs of M1n is 1.50, 1.53 and 1.49 at tt, slow and fast (bench bias_track). Iq comes from an OTA that forces VREF across a 300 kOhm rppd, so it follows 1/Rs. The ground buffer runs on 1.25 uA units, and its level-shift PMOS sits in a well of its own.
+   The long 1:4 beta multiplier (10/2 um, 1.25 uA) with its start-up device stays. A short constant-gm loop of two equal 0.25/0.13 um copies of M1n's finger at a 4:1 current ratio, with an rppd of 80 Rsn, sets vgn, so that gm Rs of M1n is 1.50, 1.53 and 1.49 at tt, slow and fast (bench bias_track). Iq comes from an OTA that forces VREF across a 300 kOhm rppd, so it follows 1/Rs. The X amplifier's 6 uA comes from four copies of the same 1.5 uA unit, so its current stays within 13% of tt at slow and 17% at fast, where the beta multiplier gave 52 to 118 uA. The Y servo's tail and the ground buffer each run from one 1.25 uA unit, and the buffer's level-shift PMOS sits in a well of its own.
 
 Design failures
 ---------------
@@ -84,6 +84,18 @@ Efficiency overflow far outside the fit
 
 Earlier failures
    The first circuit met open bias pins, resistor lengths off by two, the Y servo at its rail, loss at Y from the load's own gate, signal current lost in the rectifier-node capacitance, ranges not 2:1, clipping that hid the expansion and the offset traded for conformance. Each was fixed in that circuit, and the PMOS load they concern is gone.
+
+A lower pair current lost the bottom
+   The static pair law favours a low Iq, so chain ratios of 2 to 4 were tried to give the Iq source room at slow. At 2 x 1.4 uA the bottom efficiency halved against 2 x 3.8 uA (budget, rectifier_path), because the pair's zero-input conductance, multiplied by the amplifier's gain, is what takes the current from C2 at the bottom, and with less of it X turns capacitive (its impedance angle went from -24 to -45 degrees). The pair now keeps about 7.5 uA at tt, and the headroom comes from its devices and wells.
+
+M8's well on X
+   Tying M8's well to its source removes its body effect but puts the well's 6 fF on X, which cost about 0.45 dB of conformance at tt. The well now sits on b, the chain's own copy of X's level, with a 200 fF capacitor to ground, so it keeps the DC benefit without loading X.
+
+Narrow cascodes starved M1
+   Halving M2p and narrowing M2n took 6 fF off Y, but their higher VGS at the peak left M1n 55 mV and M1p 60 mV at slow (budget, conformance_low). Raising the replicas' resistors from 76 to 90 kOhm restored 72 and 64 mV.
+
+Feedforward cut the gate drive
+   Capacitors from M1n's source to the pair gates (finding D3) split each gate between the amplifier and the source, so the gain from X to the gates fell from 2.00 to 0.56 and conformance rose to 4.2 dB. The trial was dropped.
 
 Drawn core
 ----------

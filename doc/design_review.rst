@@ -120,17 +120,17 @@ Findings
      - The pair's Cgs and the amplifier's Cgd see the whole gate swing, (1 + A) times that of X, so they leave a floor in CN/(1 + A) that no gain removes. With the budgeted 12 fF on Y and X alone adding 3.4 fF at A = 2.5, 5 fF needs A near 7, about 250 uA in the amplifier, which the supply cannot give.
      - high
      - CN/(1 + A) is split into the floor, the grounded part divided by 1 + A, and the coupling from X to the amplifier's output and the pair gates, which counts (1 + A) times. CN is cut at its source before current is spent on gain, and the band tilt gets its own lever.
-     - ``make budget`` (rectifier_path in the budget view) with the amplifier at two currents and the same widths at tt and slow, the floor read as the intercept of CN/(1 + A) against 1/(1 + A). The figures and each lever's attempt are in ``doc/design_notes.rst``.
+     - Bench rectifier_floor in the budget view (``signoff sim budget/coord_budget.toml rectifier_floor --corner C``) runs the amplifier at its own bias and at half as much again with the same widths, at tt, slow and fast, and reads the floor as the intercept of CN/(1 + A) against 1/(1 + A). The intercept is -2.0 to -2.8 fF and the grounded part 57 to 59 fF, so the floor is no limit and 5 fF needs a gain near 11. ``make budget`` prints rectifier_path at the three corners. The figures and each lever's attempt are in ``doc/design_notes.rst`` (Budget view).
    * - D2
      - The chain sets the pair's gate levels, so the Iq source sees VDD minus VGS7 + VSG8 at the pair's own current whatever the chain's ratio. That sum is 1.065 V at 1.08 V and -40 C, so the source has no room and the pair carries 2.4 uA at slow against 7.7 uA at tt.
      - high
      - VGS7 + VSG8 at the pair's target current must be at most 0.98 V at slow and at slow and cold, reached through the pair's devices and wells, and the chain-ratio and split-chain levers are dropped.
-     - Bench ``pair_bias`` prints VGS7 + VSG8, the Iq source's headroom and the pair current, and the project row ``iq_source_headroom`` holds the headroom to 100 mV at every corner. ``make crossings`` runs it at slow_cold and slow_bcs.
+     - Bench ``pair_bias`` prints VGS7 + VSG8, the Iq source's headroom and the pair current, and the project row ``iq_source_headroom`` in signoff/coord.toml holds the headroom to 100 mV at every corner on the extracted core. ``make crossings`` runs it at the five crossings. With M8 and M11 in their own wells and M7 at 7/0.35 um the headroom is 109 mV or more everywhere and the pair current 5.1 to 9.6 uA against 7.5 uA at tt.
    * - D3
      - M1n's source carries about 0.6 of the gate signal, 7 mV at the bottom of the low range against about 50 mV of drive that the pair needs there, and a summing capacitor near 50 fF cuts the amplifier's share at the pair gates from about 0.81 to 0.45.
      - medium
-     - Feedforward from the transconductor's source is not a lever of the plan.
-     - Not built, so no run covers it. The design notes say why it was not tried.
+     - Feedforward from the transconductor's source is at most one attempt, counted with the gain that its summing network costs at the pair gates.
+     - One attempt in the budget view (50 fF from M1n's source to each pair gate), with conformance_low and rectifier_path at tt and slow. The gain from X to the gates fell from 2.00 to 0.56 and conformance rose to 4.2 dB, so it was dropped (design notes).
    * - D4
      - Joining Y and X would pull Y to VSG8 (0.3 to 0.4 V at fast and hot), below the 0.515 V that the NMOS stack needs at 1.08 V and 85 C.
      - medium
