@@ -217,6 +217,201 @@ The Y servo keeps 82 to 84 degrees at every corner and crossing (row servo_loop_
 
 The Iq sweep of the rectifier with an injected current (15 to 150 uA into Y, schematic bench ``signoff sim signoff/coord.toml rectifier_path -D path_deck=rectifier_inject --at iqset=2u,3u,4u,5u,6u``, before the new transconductor was merged) gave efficiency ratios of 0.27, 0.28, 0.28, 0.27 and 0.26 at tt and 0.25, 0.26, 0.25, 0.23 and 0.22 at fast for 2 to 6 uA. The bottom-amplitude efficiency stays at 0.2 to 0.25 for any Iq, so the loss at the bottom is capacitive current at X, not the pair law.
 
+Budget view
+-----------
+
+The budget view is the schematic core with the extracted wiring budget of a compact layout on each signal node (6 fF on the gate, Y and X, 4 fF on A and on each node of the X amplifier, 5 fF on each inner node of the transconductor) and its own trim of Cs, Csw and R3. budget/overlay.toml holds both, and ``make budget-view`` writes the view into build/budget. ``make budget`` runs conformance_low, conformance_high and rectifier_path in it at tt, slow and fast, and ``make budget-rows`` runs cin, spread, settling and offset (30 seeds). Figures marked *budget* come from these targets, or from ``signoff sim budget/coord_budget.toml BENCH --corner C`` for a single bench. The view is outside CI, which still judges the extracted core.
+
+Starting point
+   The circuit that the extracted core was drawn from gave these figures in the view (budget, ``make budget``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Conformance, low / high (dB)
+        - Flatness, low / high (dB)
+        - CN/(1 + A) (fF)
+        - Amplifier gain, current
+        - Pair current (uA)
+        - Delivered spread (dB)
+        - Efficiency ratio
+      * - tt
+        - 2.27 / 2.12
+        - 2.31 / 2.34
+        - 12.6
+        - 2.44, 81.8 uA
+        - 7.72
+        - 3.04
+        - 0.24
+      * - slow
+        - 3.04 / 2.94
+        - 4.38 / 4.33
+        - 19.3
+        - 2.00, 52.5 uA
+        - 2.41
+        - 2.98
+        - 0.15
+      * - fast
+        - 2.12 / 1.91
+        - 1.54 / 1.59
+        - 9.8
+        - 2.96, 118.0 uA
+        - 10.53
+        - 2.25
+        - 0.26
+
+   The supply was 428.9 uA in the low range and 433.4 uA in the high range at tt.
+
+Floor of CN/(1 + A)
+   rectifier_floor runs the node at zero input with the amplifier at its own bias and with half as much again, at the same widths, and reads the line of CN/(1 + A) against 1/(1 + A) (budget). In the starting circuit the intercept was -3.1, +0.03 and -2.6 fF at tt, slow and fast, and the grounded part 59.2, 59.5 and 55.2 fF. In the circuit below it is -2.8, -2.0 and -2.7 fF against 57.9, 57.1 and 58.7 fF. The intercept is negative because the amplifier is an integrator at 2.8 GHz (its gain is -0.1 + j2.19 at tt), so the pair's conductance, multiplied by a gain in quadrature, appears at X as a negative capacitance of a few femtofarads. The floor is therefore no limit. The grounded part is, because 5 fF needs 1 + A of about 12, and the amplifier's gain at 2.8 GHz is its transconductance over about 30 fF of load (mostly the pair gates through their couplers), 2.2 to 2.7 at 77 to 141 uA.
+
+Where the bottom current goes
+   rectifier_path prints the transconductor's current (igm), the current into X (ix) and the rectified current at each amplitude. In the starting circuit at tt the rectified current over the five amplitudes has 3.0 dB of conformance by itself. The current into X alone has 1.57 dB, because the delivered fraction rises from 0.65 at 20 mV to 0.92 at 200 mV. The static pair law applied to a constant share of igm gives only 0.13 dB. The loss at the bottom is the zero-input admittance of X, (gm7 + gm8)(1 + A) in parallel with CN, against Y's and the transconductor's own capacitance. A higher pair current lowers it, so lowering Iq, which the static pair law favours, costs more at 2.4 GHz than it gains (attempts below).
+
+Attempts on the rectifier node (budget, conformance_low unless noted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 34 10
+
+   * - Lever
+     - Change
+     - Figures
+     - Kept
+   * - Feedforward from M1n's source (D3)
+     - 50 fF from M1n's source to each pair gate
+     - Conformance 4.18 / 4.21 dB at tt / slow, full scale 6.9 / 10.3 dB low, flatness 0.63 / 1.34 dB. The gain from X to the pair gates falls from 2.00 to 0.56, because the summing capacitors halve the amplifier's share and load its output.
+     - no
+   * - Amplifier bias from VREF over an rppd
+     - Three copies of the Iq source's 1.5 uA unit instead of the beta multiplier's 5 uA
+     - Amplifier 81.2 / 71.6 / 93.2 uA (tt / slow / fast, from 81.8 / 52.5 / 118.0), gain 2.44 / 2.40 / 2.58. Conformance 2.27 / 2.14 / 2.49 dB, flatness 2.31 / 3.79 / 1.70 dB.
+     - yes
+   * - Amplifier width
+     - Ma and Mb 1.5 times as wide, then 0.75 times, at about the same current
+     - Wider: gain 2.57 at tt but CN 48.4 fF, bottom rectified current 1.38 against 1.60 uA. Narrower: gain 2.11, bottom current 1.51 uA at tt and 0.89 against 0.97 uA at slow.
+     - no
+   * - Iq doubled
+     - Two more copies of the Iq source, pair 14.0 uA at tt
+     - Delivered spread 1.89 against 3.04 dB, bottom current 1.92 uA, CN/(1 + A) 8.4 fF. Not taken further, because the zero-input level and its mismatch double and the supply has no room.
+     - no
+   * - CN at its source, Y
+     - M2n 6 um and M2p 8 um (from 8 and 16 um), replicas kept at 1/40, cascode bias resistors 90 kOhm
+     - CN 37.4 fF at tt (from 43.2). Conformance 2.12 / 1.73 / 2.52 dB, flatness 2.13 / 3.65 / 1.55 dB, M1n's least VDS 151 / 72 mV as before. With the 76 kOhm resistors M1n fell to 55 mV at slow.
+     - yes
+   * - Current from other branches
+     - Servo tail and ground buffer bias from one 1.25 uA unit each (7.7 uA), a fourth 1.5 uA copy for the amplifier
+     - Amplifier 89.0 / 77.2 / 103.6 uA, gain 2.56 / 2.49 / 2.73. Conformance 1.96 / 1.56 / 2.37 dB, flatness 2.07 / 3.61 / 1.50 dB, conformance_high 1.79 dB at tt with 427.7 uA. Every loop holds (servo 83 degrees, ground buffer 75 degrees, start-up 0.85 us at slow).
+     - yes
+   * - Degeneration zero
+     - 100 fF across each Rs, then 90 fF across Rsp, then 30 fF and 80 fF, then Rs 1.2 times with 100 fF
+     - 100 fF: 1.59 / 1.91 dB at tt / slow, but M1n's peak reaches 0.76 of its branch at slow and the supply 435.5 uA. 30 and 80 fF, the largest inside the branch row: 2.19 / 2.71 / 2.13 dB, flatness 2.25 / 4.18 / 1.50 dB. The gm Rs loop holds gm Rs at 1.5, so a zero can raise each half's current at 2.4 GHz by only 5 to 18% before the row breaks.
+     - no
+   * - Pair bias chain (D2)
+     - M8 and M11 in their own wells, M7 and the M10 units 7/0.35 um
+     - Headroom 109 mV or more at every corner and crossing, pair current 5.1 to 9.6 uA. With the well on X, conformance 3.53 / 3.58 / 3.06 dB. The wells and their 6 fF on X cost about 0.45 dB at tt and the longer M7, which loads its coupler, about 0.8 dB.
+     - yes
+   * - M8's well off X
+     - M8's well on b, the chain's copy of X, held by 200 fF
+     - CN 45.1 against 50.8 fF, bottom current 1.20 against 1.03 uA at tt and slow
+     - yes
+   * - M7's coupler
+     - 100 fF instead of 50 fF against the longer gate
+     - Gain to the M7 gate 1.87 against 1.71, bottom current 1.26 against 1.20 uA at tt and slow
+     - yes
+
+Lower pair currents (chain ratios of 2 to 4, 2 x 1 to 2 x 2 uA) were also run with pair_bias and rectifier_path. At 2 x 1.4 uA the bottom efficiency halves against 2 x 3.8 uA, and the ratios of 2 to 4 miss either the headroom or the 1.5 spread.
+
+The circuit
+   The circuit now in the netlists gives these figures in the view (budget, ``make budget`` and ``make budget-rows``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Conformance, low / high (dB)
+        - Flatness, low / high (dB)
+        - Full scale, low / high (dB)
+        - CN/(1 + A) (fF)
+        - Amplifier gain, current
+        - Pair current (uA)
+        - Delivered spread (dB)
+        - Efficiency ratio
+        - Iq source headroom (mV)
+      * - tt
+        - 2.76 / 2.63
+        - 2.08 / 2.14
+        - 0.13 / 0.50
+        - 13.9
+        - 2.19, 89.0 uA
+        - 7.51
+        - 2.23
+        - 0.21
+        - 471
+      * - slow
+        - 1.58 / 1.39
+        - 2.65 / 2.65
+        - 1.50 / 1.25
+        - 15.2
+        - 2.09, 77.2 uA
+        - 5.11
+        - 2.05
+        - 0.23
+        - 122
+      * - fast
+        - 2.91 / 2.74
+        - 1.63 / 1.71
+        - 0.44 / 0.12
+        - 13.5
+        - 2.33, 103.6 uA
+        - 9.60
+        - 2.01
+        - 0.20
+        - 813
+
+   The supply is 415.6 uA in the low range and 420.3 uA in the high range at tt. The peak current into X at the top amplitude is 147.5 uA at tt and 130.8 uA at slow. The view's R3 (about 18 kOhm, l = 22.3 um with two bends) gives a zero-input level of 46 mV at tt.
+
+   The other rows in the view (budget, ``make budget-rows``, 30 seeds for the offset):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - tt
+        - slow
+        - fast
+        - Limit
+      * - settling (ns)
+        - 33.8
+        - 40.7
+        - 30.8
+        - 100
+      * - spread_low / spread_high (dB)
+        - 0 / 0
+        - 1.63 / 0.88
+        - 0.57 / 0.12
+        - 1.5
+      * - cin_low / cin_high (fF)
+        - 43.0 / 68.8
+        - 45.3 / 74.9
+        - 41.0 / 62.7
+        - 80
+      * - range ratio (high over low gate drive)
+        - 0.518
+        - 0.516
+        - 0.529
+        - 
+      * - offset, sigma of the zero-input level (mV)
+        - 2.05 (mean 46)
+        - 
+        - 
+        - 3
+
+   Settling and offset are met in the view. With R3 near 18 kOhm the output pole with the 0.5 pF next stage is about 9 ns, and the zero-input level falls to 46 mV with 2.05 mV of sigma. spread_low misses at slow by 0.13 dB, where the output at full scale is 0.337 V against 0.406 V at tt.
+
+Why conformance and flatness stay out of reach
+   Conformance and flatness have had ten recorded attempts in the view (the table above), and the best circuit that also meets the pair's headroom row gives 2.91 dB of conformance (fast) and 2.65 dB of flatness (slow). The bottom of each range is set by the delivered fraction, and the delivered fraction by CN/(1 + A) at X. The floor runs show that the grounded 57 to 59 fF of Y and X is the part that counts, so the 5 fF of the plan needs 1 + A near 12 at 2.8 GHz. The amplifier works as an integrator there, with a gain of its transconductance over about 30 fF, most of it the pair gates through their couplers, so a gain of 11 needs five times its transconductance, which takes at least five times its 89 uA. The supply row leaves 10 to 15 uA at tt. The pair's gates cannot shrink either, because the headroom row needs the long M7. Every lever left in this topology moves conformance by tenths of a decibel, so the rows are carried at these figures until the topology at X changes.
+
 Crossings
 ---------
 
@@ -287,13 +482,13 @@ Behavioural model
 
 The model bench (benches/model.py) fits model/coord.va at the corner it runs at from 34 runs of the extracted core: the divider's AC ratio and input admittance in each range, the output impedance at A with the next stage, eight transient runs of the transconductor against gate amplitude (40 ns, the last ten cycles read), fifteen runs with a current injected into Y (80 ns), and the whole detector at the ten test amplitudes (220 ns). The transconductor's share that reaches X is read as the current through C2 over the current of M1n and M1p, and its compression is fitted to the C2 current, because the share rises from 0.49 to 0.55 as the transconductor compresses at tt. The rectifier is read against the C2 current of the injection runs, and its efficiency is a log-quadratic law in that current. The fits of the sign-off run (sign-off):
 
-=====  ==========  =====================  =====================  ================  ==========
-Corner Agreement   Transconductor fit     Rectifier fit, 2.4 GHz Band-edge fits    Output fit
-=====  ==========  =====================  =====================  ================  ==========
-tt     0.18 dB     0.15 dB                0.02 dB                0.07, 0.05 dB     0.79 dB
-slow   0.32 dB     0.03 dB                0.10 dB                0.19, 0.13 dB     0.95 dB
-fast   0.10 dB     0.60 dB                0.005 dB               0.07, 0.07 dB     0.70 dB
-=====  ==========  =====================  =====================  ================  ==========
+======  =========  ==================  ======================  ==============  ==========
+Corner  Agreement  Transconductor fit  Rectifier fit, 2.4 GHz  Band-edge fits  Output fit
+======  =========  ==================  ======================  ==============  ==========
+tt      0.18 dB    0.15 dB             0.02 dB                 0.07, 0.05 dB   0.79 dB
+slow    0.32 dB    0.03 dB             0.10 dB                 0.19, 0.13 dB   0.95 dB
+fast    0.10 dB    0.60 dB             0.005 dB                0.07, 0.07 dB   0.70 dB
+======  =========  ==================  ======================  ==============  ==========
 
 The worst agreement is at the top of the high range at every corner, where the model sits 0.1 to 0.3 dB below the core, a bias that the injection runs do not show. The output fit misses by up to 0.95 dB near 10 MHz because the core's output has a second pole there, which matters to settling and not to the levels. With the range buffer's planted fault the bench reads range_step of -5.99 dB at slow (sign-off, fault run). Most of its time goes to the ten core runs of 220 ns. In the clean-clone CI run of the final code it took 586 to 591 s a corner beside the other benches, and its fault run 470 s.
 
