@@ -67,23 +67,23 @@ RANGE                        0 or VDD, with edges of 100 ps or slower    V
 Electrical characteristics
 --------------------------
 
-The table comes from ``signoff run signoff/coord.toml`` of 2026-12-24, finished at 08:41 UTC, and is written from that run by ``make datasheet-curves``. Every row was run at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and capacitors). Rows that the specification gives at tt alone show that corner only, and the offset row is the sigma of 30 fixed-seed mismatch samples at tt. Each figure is the worst at its corner. The whole-detector rows simulate the extracted core with the bias generator and the ground buffer as schematics. The loop rows simulate the block's schematic with the extracted wire loads added, and the model rows compare the behavioural model with the extracted core. The sign-off labels these figures "schematic" because coord_bias and coord_agnd are not drawn.
+The table comes from ``signoff run signoff/coord.toml`` of 2026-12-24, finished at 21:45 UTC, and is written from that run by ``make datasheet-curves``. Every row was run at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and capacitors). Rows that the specification gives at tt alone show that corner only, and the offset row is the sigma of 30 fixed-seed mismatch samples at tt. Each figure is the worst at its corner. The whole-detector rows simulate the extracted core with the bias generator and the ground buffer as schematics. The loop rows simulate the block's schematic with the extracted wire loads added, and the model rows compare the behavioural model with the extracted core. The sign-off labels these figures "schematic" because coord_bias and coord_agnd are not drawn.
 
 .. include:: characteristics.rst
 
-The drawn core's own configuration (``signoff run signoff/coord_core.toml`` of 2026-12-24, 05:17 UTC) holds the input capacitance of the high range on the extracted core alone, 78.7 fF at slow against 80 fF, and is clean in the kit's KLayout DRC and in LVS.
+The drawn core's own configuration (``signoff run signoff/coord_core.toml`` of 2026-12-24, 21:13 UTC) holds the input capacitance of the high range on the extracted core alone, 78.6 fF at slow against 80 fF, and is clean in the kit's KLayout DRC and in LVS.
 
 Open rows
 ---------
 
-Each open row is listed in signoff/pending with its cause, and doc/design_notes.rst records the attempts on it. The figures below come from the sign-off run of 08:41 UTC named above.
+Each open row is listed in signoff/pending with its cause, and doc/design_notes.rst records the attempts on it. The figures below come from the sign-off run of 21:45 UTC named above.
 
-- Conformance (about 5 dB in both ranges) and the stretch row at 10 mV (about 8.3 dB). On the extracted core about half of the transconductor's current reaches X, and the X amplifier's gain falls to 1.2 to 1.7 at 2.8 GHz under the wiring of the one-row layout. The pair then rectifies 1 to 3% of its current at the bottom of a range and about 30% at the top, so the output follows the square of the amplitude.
-- Flatness (up to 1.6 dB at slow), for the same reason, since the dead zone at X grows with frequency.
-- Spread and full scale at the corners (6 to 8 dB low at slow). The pair's bias chain leaves the Iq source no headroom at 1.08 V, so Iq falls to about 0.5 uA at slow.
-- Settling (109 ns at slow, on the step down from full to half scale). R3 had to rise to 58.5 kOhm to reach full scale with half the current, and with your 0.5 pF load it sets an output pole of about 45 ns at slow (R3, R4, ca and C3 of the model parameters below).
-- Offset (9 mV sigma). The zero-input level is the pair's quiescent current times R3, about 145 mV at tt, and it moves with the pair's mismatch.
-- The X amplifier's gain at 2.8 GHz (1.18 at slow, a project row with a limit of 2.5).
+- Conformance (4.6 to 4.8 dB in both ranges) and the stretch row at 10 mV (about 8 dB). The wiring of the one-row layout leaves the X amplifier a gain of about 1.3 at 2.8 GHz, so the pair rectifies a few percent of its current at the bottom of a range and the output follows nearly the square of the amplitude.
+- Flatness (up to 1.4 dB at slow), for the same reason, since the loss at X grows with frequency.
+- Spread in the high range (2.2 dB at slow). The low range's spread (1.1 dB) and full scale at every corner (1.3 dB at worst) are met since the pair's bias chain keeps the Iq source in saturation at 1.08 V.
+- Settling (103 ns at slow, on the step down from full to half scale). R3 is 63.2 kOhm to reach full scale with the current that the one-row core delivers, and with your 0.5 pF load it sets the output pole (R3, R4, ca and C3 of the model parameters below).
+- Offset (6.4 mV sigma). The zero-input level is the pair's quiescent current through the mirrors times R3, about 152 mV at tt, and it moves with the pair's mismatch.
+- The X amplifier's gain at 2.8 GHz (1.29 at slow, a project row with a limit of 2.5).
 
 Typical curves
 --------------
@@ -98,7 +98,7 @@ The supply current and the settling steps come from the conformance and settling
 
 .. image:: settling_step.png
 
-The fine sweeps run on the behavioural model, whose parameters come from block runs of the extracted core at each corner. The amplitude sweep (``make sweep-amplitude``) runs 5 to 500 mV in 1 dB steps in both ranges at 2.0, 2.4 and 2.8 GHz at the three corners. It gives the transfer curve, the conformance error against the least-squares line of the five test amplitudes, and the output at the band edges against that at 2.4 GHz.
+The fine sweeps run on the behavioural model, whose parameters come from block runs of the extracted core at each corner. The curves and tables below were made with ``make model-fits`` on the previous circuit, before the pair's bias chain, the amplifier's bias and the cascodes were changed, and have not been run again on the present one. The model parameters above are of the present circuit. The amplitude sweep (``make sweep-amplitude``) runs 5 to 500 mV in 1 dB steps in both ranges at 2.0, 2.4 and 2.8 GHz at the three corners. It gives the transfer curve, the conformance error against the least-squares line of the five test amplitudes, and the output at the band edges against that at 2.4 GHz.
 
 .. image:: model_transfer.png
 
@@ -115,7 +115,7 @@ The temperature sweep (``make sweep-temperature``) runs -40 to 85 C in 5 C steps
 Layout
 ------
 
-The signal path (divider, transconductor, rectifier, I-to-V resistor and filter) is drawn as coord_core by ``make layout``. MOS devices stand in one row over their own tie rows, the resistors and MIM capacitors in a second row, with a Metal4 channel between them. The mirrors are in common centroid, M7 and M8 stand between their bias replicas, and M1n and M1p are split in halves about their cascodes. The core covers 17,743 um2 and carries 857 fF of extracted wiring in all (layout_rules bench of the coord_core run of 05:17 UTC). The bias generator and the ground buffer are not drawn in this release.
+The signal path (divider, transconductor, rectifier, I-to-V resistor and filter) is drawn as coord_core by ``make layout``. MOS devices stand in one row over their own tie rows, the resistors and MIM capacitors in a second row, with a Metal4 channel between them. The mirrors are in common centroid, M7 and M8 stand between their bias replicas, and M1n and M1p are split in halves about their cascodes. The core covers 19,403 um2, and the extracted wiring is 26.5 fF on the gate, 30.4 fF on Y, 29.4 fF on X and 21.7 fF on A (layout_rules bench of the coord_core run of 21:13 UTC). The bias generator and the ground buffer are not drawn in this release.
 
 .. image:: coord_core_layout.png
 
@@ -144,7 +144,7 @@ Choosing the range
     Select the range whose top is just above the largest amplitude you expect, because the output is steepest near the top of a range. The ranges are 2:1 apart in divider ratio (row range_step), so a calibration taken in one range carries into the other with a 6 dB step in amplitude. Change RANGE only between measurements, and allow the settling time after a change.
 
 Reading DCOUT against AGND
-    Read DCOUT differentially against AGND, never against VSS, because AGND carries the R3 current and follows VREF. At zero input DCOUT sits about 145 mV above AGND at tt, and near 47 mV at slow and 200 mV at fast (the 20 mV levels of the model bench in the 08:41 UTC run). This level moves with mismatch by about 9 mV sigma (offset row), so take a zero-input reading for each part when you calibrate. With the present square-law transfer, calibrate against a table of levels rather than a straight line.
+    Read DCOUT differentially against AGND, never against VSS, because AGND carries the R3 current and follows VREF. At zero input DCOUT sits about 152 mV above AGND at tt (offset bench), and the 20 mV level of the model bench in the 21:45 UTC run is 154 mV at tt, 103 mV at slow and 197 mV at fast. The zero-input level moves with mismatch by about 6.4 mV sigma (offset row), so take a zero-input reading for each part when you calibrate. With the present square-law transfer, calibrate against a table of levels rather than a straight line.
 
 Loading
     The output is rated for 0.5 pF to VSS and 1 MOhm to AGND. A larger capacitance slows the output pole in proportion. A resistance to AGND below 1 MOhm lowers the full scale, because it shunts R3 (57 kOhm at tt, 63 kOhm at slow) through R4. Keep the RFIN tap short, because every femtofarad of wiring on RFIN adds to the input capacitance that your LNA or driver sees.

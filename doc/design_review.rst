@@ -50,7 +50,7 @@ Findings
      - A loop that never starts, or a start-up device that stays on, still gives a steady current and a short settle time. On the 100 us ramp, DIBL can also hold the reference 6 to 10% off for reasons unrelated to start-up.
      - medium
      - The startup bench prints ``settle_us`` only when the final state of the ramp matches a forced start within 2% and the start-up device carries under 1% of the reference. The beta multiplier uses L of 2 um.
-     - Row ``bias_startup``, and the planted fault ``tests/faults/no_startup.patch``, which removes the start-up device and must fail ``spec:bias_startup``. In simulation the loop still starts from leakage at tt and fast, so the fault is caught at the slow corner.
+     - Row ``bias_startup``, and the planted fault ``tests/faults/no_startup.patch``, which removes the start-up device and must fail ``spec:bias_startup``. In simulation the loop starts from leakage at every corner since the beta multiplier's outputs were cut to the cascode source and two single units (3.97 us at slow on the 1 us ramp), so the fault is no longer caught and stands in signoff/pending.
    * - R7
      - With M1 at 240 uA the gate carries about 23 fF, which makes the low-range gate node about 38 fF and the high-range Cin about 78 fF at cap wcs, against 80 fF.
      - medium
@@ -80,7 +80,7 @@ Findings
      - Settling is tested only from half to full scale, where the mirrors are fastest. Between 20 and 40 mV each mirror pole (gm/C) adds about 25 ns, and settling reaches about 120 ns against 100 ns.
      - medium
      - The settling bench also steps 20 to 40 mV in the low range and 40 to 80 mV in the high range, up and down, and reports the longest time.
-     - ``benches/settling.sp`` (row ``settling``), built.
+     - ``benches/settling.py`` (row ``settling``), built.
    * - S4
      - Transconductor headroom is worst hot at 1.08 V, because the constant-gm bias current rises with temperature while PMOS mobility falls. No corner covers 85 C at 1.08 V.
      - medium
@@ -145,14 +145,15 @@ Findings
 State of the coverage
 ---------------------
 
-Every finding has its covering run, and all of them ran in the sign-off named in the README, on the extracted core. The crossing runs of S4 and C1 were made once with ``make crossings`` and are tabled in the design notes.
+Every finding has its covering run, and all the rows named above ran in the sign-off named in the README, on the extracted core. D1 to D3 were also run in the budget view (``make budget``, ``make budget-rows`` and rectifier_floor), whose figures are in the design notes. The crossing runs of S4, C1 and D2 were made once with ``make crossings`` and are tabled in the design notes.
 
 These rows stand in ``signoff/pending``. They are still run and printed, and no release is cut while any of them remains.
 
-* Rows ``conformance_*`` and ``flatness_*`` (R1, C3): the extracted wiring at X and on the X amplifier's nodes leaves CN / (1 + A) at about 42 fF, so the rectifier passes 2 to 4% of its current at the bottom amplitude.
-* Row ``xamp_gain`` (R1): 1.2 to 1.7 on the extracted core, for the same cause.
-* Rows ``spread_*`` and ``fullscale_*_corners`` (C1, C3): Iq falls to about 0.5 uA at slow, because the pair's bias chain leaves the Iq source no room at 1.08 V.
-* Row ``offset`` (C4): 9.0 mV sigma, with R3 raised to 58.5 kOhm for full scale.
-* Row ``settling`` (S3): 109 ns at slow, with the output pole that R3 now sets.
+* Rows ``conformance_*`` and ``flatness_*`` (R1, C3, D1): the one-row wiring leaves the X amplifier a gain of about 1.3 at 2.8 GHz on the extracted core. In the budget view the same circuit gives 1.4 to 2.9 dB of conformance and up to 2.65 dB of flatness, and the floor runs of D1 show that the grounded capacitance of Y and X needs a gain near 11 at 2.8 GHz, which the supply cannot pay for.
+* Row ``xamp_gain`` (R1): 1.29 at slow on the extracted core and 2.09 in the budget view.
+* Row ``spread_high`` (C1, C3): 2.18 dB at slow on the extracted core, 0.88 dB in the budget view. spread_low and the full-scale rows at the corners are met since the pair's chain was fixed (D2).
+* Row ``offset`` (C4, D5): 6.4 mV sigma on the extracted core with R3 at 63.2 kOhm, 2.05 mV in the budget view with R3 near 18 kOhm.
+* Row ``settling`` (S3, D5): 102.9 ns at slow on the extracted core, 40.7 ns in the budget view.
+* The planted start-up fault (R6) is no longer caught by bias_startup, because leakage alone now starts the lighter beta multiplier within 4 us at slow.
 
 A row must be removed from ``signoff/pending`` once nothing fails under it.

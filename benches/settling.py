@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Coord settling after 6 dB steps, four steps side by side."""
+
+import os
+import pathlib
+import string
+import subprocess
+import sys
+import time
+
+from benches.simulate import BenchError, check_log, start
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "settling_deck.sp"
+FIXTURE = ROOT / "benches" / "coord_fixture.spi"
+
+# step amplitudes and driver input of each case, peak volts at RFIN
+# The four transients are independent, so they run as four ngspice jobs rather than one deck.
+CASES = {
+    "low-full": (0.1, 0.2, "{vdd}"),
+    "low-bottom": (0.02, 0.04, "{vdd}"),
+    "high-full": (0.2, 0.4, "0"),
+    "high-bottom": (0.04, 0.08, "0"),
+}
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    (folder / "coord.spice").write_text((ROOT / "netlist" / "coord.spice").read_text())
+
+    # write and start every case
+    started = time.monotonic()
+    jobs = {}
+    for case, (low, high, range_input) in CASES.items():
+        deck = folder / f"{case}.sp"
+        deck.write_text(string.Template(TEMPLATE.read_text()).substitute(
+            case=case, header=header, netlist=netlist, fixture=FIXTURE,
+            low=low, high=high, range_input=range_input, wave=f"{case}.txt"))
+        jobs[case] = start(folder, deck.name)
+    print(f"running {len(jobs)} steps side by side", flush=True)
+
+    # wait for all before judging any
+    codes = {case: process.wait() for case, (process, log) in jobs.items()}
+    for case, (process, log) in jobs.items():
+        if codes[case] != 0:
+            raise BenchError(f"{log.name}: ngspice exited with {codes[case]}")
+        check_log(log, temperature)
+    print(f"steps took {time.monotonic() - started:.0f} s", flush=True)
+
+    # read the figures
+    result = subprocess.run([sys.executable, "-m", "benches.settling_post"], cwd=ROOT, env=os.environ)
+    if result.returncode != 0:
+        raise BenchError(f"settling_post exited with {result.returncode}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError, KeyError) as error:
+        sys.exit(f"settling: {error}")

@@ -4,7 +4,7 @@ Coord is a current-mode RF amplitude detector for built-in self-test and gain ca
 
 The datasheet, written as a user guide with the electrical characteristics, curves, the behavioural model and application notes, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The signal path (coord_core) is drawn and extracted, and every whole-detector row is judged on the extracted core. The core is clean in DRC and LVS. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.32 dB (the sign-off run of 08:41 UTC below) and carries the fine amplitude and temperature sweeps. Most rows of the specification are still open: on the extracted core the wiring of the one-row layout loads every signal node with 20 to 33 fF, so the X amplifier loses half its gain and only half of the transconductor's current reaches the pair. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
+The signal path (coord_core) is drawn and extracted, and every whole-detector row is judged on the extracted core. The core is clean in DRC and LVS. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.21 dB (the sign-off run of 21:45 UTC below). Most rows of the specification are still open. On the extracted core the wiring of the one-row layout loads every signal node with 20 to 30 fF, so the X amplifier keeps a gain of only 1.3 at 2.8 GHz. A budget view of the schematic with a compact layout's wiring (`make budget`) shows what a redrawn core can reach: supply, settling, offset, full scale and the low range's spread are met there, and conformance (1.4 to 2.9 dB) and flatness (up to 2.65 dB) stay out of reach with this topology at the supply left. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
 
 ## Block diagram
 
@@ -28,7 +28,7 @@ The signal path (coord_core) is drawn and extracted, and every whole-detector ro
                                                                  C3 to AGND
 
  VREF -> [flipped voltage follower] -> AGND
- VREF -> [OTA over rppd] -> Iq        [beta multiplier + start-up, gm Rs loop for M1n] -> bias currents
+ VREF -> [OTA over rppd] -> Iq, amplifier bias   [beta multiplier + start-up, gm Rs loop for M1n] -> other bias currents
 ```
 
 ## Ports
@@ -45,41 +45,44 @@ The signal path (coord_core) is drawn and extracted, and every whole-detector ro
 
 ## Results
 
-Figures come from `signoff run signoff/coord.toml` of 2026-12-24, finished 08:41 UTC, on the extracted core (coord_bias and coord_agnd stay schematic), and from `signoff run signoff/coord_core.toml` of the same day, 05:17 UTC, for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples.
+Figures come from `signoff run signoff/coord.toml` of 2026-12-24, finished 21:45 UTC, on the extracted core (coord_bias and coord_agnd stay schematic), and from `signoff run signoff/coord_core.toml` of the same day, 21:13 UTC, for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples. The budget column gives the worst figure of the same circuit in the budget view (`make budget` and `make budget-rows` of 21:05 to 21:17 UTC), which is outside CI.
 
-| Row | Figure | Limit | Corner | View | Met |
-|---|---|---|---|---|---|
-| conformance_low | 4.97 dB | at most 1 dB | slow | extracted | no |
-| conformance_high | 4.98 dB | at most 1 dB | slow | extracted | no |
-| conformance_low_10mv (stretch) | 8.34 dB | at most 1 dB | slow | extracted | no |
-| flatness_low | 1.56 dB | at most 1 dB | slow | extracted | no |
-| flatness_high | 1.51 dB | at most 1 dB | slow | extracted | no |
-| spread_low | 6.26 dB | at most 1.5 dB | slow | extracted | no |
-| spread_high | 8.19 dB | at most 1.5 dB | slow | extracted | no |
-| settling | 109.4 ns | at most 100 ns | slow | extracted | no |
-| offset | 9.02 mV | at most 3 mV | tt | extracted | no |
-| supply_low | 351.9 uA | at most 450 uA | tt | extracted | yes |
-| supply_high | 353.0 uA | at most 450 uA | tt | extracted | yes |
-| cin_low | 53.1 fF | at most 80 fF | slow | extracted | yes |
-| cin_high | 78.7 fF | at most 80 fF | slow | extracted | yes |
-| fullscale_low_typical | 0.11 dB | at most 0.5 dB | tt | extracted | yes |
-| fullscale_high_typical | 0.12 dB | at most 0.5 dB | tt | extracted | yes |
-| fullscale_low_corners | 6.37 dB | at most 2 dB | slow | extracted | no |
-| fullscale_high_corners | 6.17 dB | at most 2 dB | slow | extracted | no |
-| agnd_phase_margin | 75.3 deg | at least 45 deg | slow | schematic (coord_agnd) | yes |
-| bias_startup | 1.30 us | at most 5 us | slow, 1 us ramp | schematic (coord_bias) | yes |
-| model_agreement | 0.32 dB | at most 0.5 dB | slow | model against extracted core | yes |
-| agnd_tracking_low (project) | 10.3 mV | at most 30 mV | slow | extracted | yes |
-| agnd_tracking_high (project) | 10.3 mV | at most 30 mV | slow | extracted | yes |
-| xamp_gain (project) | 1.18 | at least 2.5 | slow | extracted | no |
-| servo_loop_phase_margin (project) | 82.4 deg | at least 45 deg | fast | schematic blocks with extracted wire loads | yes |
-| xamp_loop_phase_margin (project) | 54.3 deg | at least 45 deg | fast | schematic blocks with extracted wire loads | yes |
-| range_step (project) | 5.65 dB | 5.5 to 6.5 dB | fast | extracted core, model block runs | yes |
-| core_cin_high (coord_core) | 78.7 fF | at most 80 fF | slow | extracted | yes |
-| tie_distance (coord_core) | 5.8 um | at most 20 um | | layout | yes |
-| wide_line_space (coord_core) | 0.08 um | at least 0 um | | layout | yes |
+| Row | Figure | Budget view | Limit | Corner | View | Met |
+|---|---|---|---|---|---|---|
+| conformance_low | 4.78 dB | 2.91 dB | at most 1 dB | fast | extracted | no |
+| conformance_high | 4.76 dB | 2.74 dB | at most 1 dB | fast | extracted | no |
+| conformance_low_10mv (stretch) | 8.13 dB | | at most 1 dB | fast | extracted | no |
+| flatness_low | 1.42 dB | 2.65 dB | at most 1 dB | slow | extracted | no |
+| flatness_high | 1.40 dB | 2.65 dB | at most 1 dB | slow | extracted | no |
+| spread_low | 1.13 dB | 1.63 dB | at most 1.5 dB | slow | extracted | yes |
+| spread_high | 2.18 dB | 0.88 dB | at most 1.5 dB | slow | extracted | no |
+| settling | 102.9 ns | 40.7 ns | at most 100 ns | slow | extracted | no |
+| offset | 6.44 mV | 2.05 mV | at most 3 mV | tt | extracted | no |
+| supply_low | 349.0 uA | 415.6 uA | at most 450 uA | tt | extracted | yes |
+| supply_high | 350.1 uA | 420.3 uA | at most 450 uA | tt | extracted | yes |
+| cin_low | 53.7 fF | 45.3 fF | at most 80 fF | slow | extracted | yes |
+| cin_high | 78.9 fF | 74.9 fF | at most 80 fF | slow | extracted | yes |
+| fullscale_low_typical | 0.17 dB | 0.13 dB | at most 0.5 dB | tt | extracted | yes |
+| fullscale_high_typical | 0.08 dB | 0.50 dB | at most 0.5 dB | tt | extracted | yes |
+| fullscale_low_corners | 1.31 dB | 1.50 dB | at most 2 dB | slow | extracted | yes |
+| fullscale_high_corners | 1.08 dB | 1.25 dB | at most 2 dB | slow | extracted | yes |
+| agnd_phase_margin | 75.7 deg | | at least 45 deg | slow | schematic (coord_agnd) | yes |
+| bias_startup | 0.75 us | | at most 5 us | slow, 1 us ramp | schematic (coord_bias) | yes |
+| model_agreement | 0.21 dB | | at most 0.5 dB | slow | model against extracted core | yes |
+| agnd_tracking_low (project) | 9.8 mV | | at most 30 mV | slow | extracted | yes |
+| agnd_tracking_high (project) | 9.8 mV | | at most 30 mV | slow | extracted | yes |
+| iq_source_headroom (project) | 122 mV | 122 mV | at least 100 mV | slow | extracted | yes |
+| xamp_gain (project) | 1.29 | 2.09 | at least 2.5 | slow | extracted | no |
+| servo_loop_phase_margin (project) | 82.9 deg | | at least 45 deg | tt | schematic blocks with extracted wire loads | yes |
+| xamp_loop_phase_margin (project) | 66.6 deg | | at least 45 deg | tt | schematic blocks with extracted wire loads | yes |
+| gm_rs_tracking (project) | 1.49 to 1.53 | | 1.35 to 1.65 | slow | schematic (coord_bias) | yes |
+| iq_loop_phase_margin (project) | 72.3 deg | | at least 45 deg | fast | schematic (coord_bias) | yes |
+| range_step (project) | 5.63 dB | | 5.5 to 6.5 dB | fast | extracted core, model block runs | yes |
+| core_cin_high (coord_core) | 78.6 fF | | at most 80 fF | slow | extracted | yes |
+| tie_distance (coord_core) | 5.8 um | | at most 20 um | | layout | yes |
+| wide_line_space (coord_core) | 0.08 um | | at least 0 um | | layout | yes |
 
-settling and xamp_gain were met on the schematic before the core was drawn (45 ns and 2.76 at slow, with estimated wire loads), and they miss on the extracted core. The same runs planted the start-up fault (tests/faults/no_startup.patch), which fails bias_startup at slow, the range-buffer fault (tests/faults/range_one_stage.patch), which swaps the divider ratios that the model bench reads and takes range_step to -5.7 to -6.0 dB, and the layout fault (tests/faults/no_well_tie.patch), which fails LVS, as they must. coord_core is clean in the kit's KLayout DRC and in LVS, covers 17,743 um2 and carries 857 fF of extracted wiring in all. At typical the detector gives 0.395 V at 200 mV in the low range and 0.405 V at 400 mV in the high range, on a zero-input level of 145 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row.
+settling and xamp_gain were met on the schematic before the core was drawn, and they miss on the extracted core only. In the budget view settling is met and xamp_gain reaches 2.09 to 2.33. The same runs planted the range-buffer fault (tests/faults/range_one_stage.patch), which swaps the divider ratios that the model bench reads and takes range_step to -5.7 to -6.0 dB, and the layout fault (tests/faults/no_well_tie.patch), which fails LVS, as they must. The start-up fault (tests/faults/no_startup.patch) is no longer caught, because leakage alone now starts the lighter beta multiplier within 4 us at slow, and it stands in signoff/pending. coord_core is clean in the kit's KLayout DRC and in LVS and covers 19,403 um2. At typical the detector gives 0.392 V at 200 mV in the low range and 0.404 V at 400 mV in the high range, on a zero-input level of 152 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row.
 
 ![Transfer curve at typical](doc/transfer.png)
 
@@ -102,6 +105,10 @@ Run the tests of the measurement code with:
 | `make sweep`, `make sizes` | gm/ID tables in build/sweep, and the device sizes from them |
 | `make signoff` | the whole sign-off of both configurations |
 | `make crossings` | the crossing runs outside CI (crossings/coord_crossings.toml), into build/crossings |
+| `make budget-view` | writes the budget view (the schematic core with a compact layout's wiring and its own trim, budget/overlay.toml) into build/budget |
+| `make budget` | conformance_low, conformance_high, rectifier_path and pair_bias in the budget view at tt, slow and fast, outside CI |
+| `make budget-rows` | cin, spread and settling at the three corners and the offset over 30 seeds in the budget view, outside CI |
+| `make bias-mismatch` | the mismatch spread of M1n's bias and of Iq over 30 seeds (sweeps/coord_mismatch.toml), outside CI |
 | `make model` | compiles model/coord.va with OpenVAF into build/model/coord.osdi |
 | `make model-fits` | fits the model at each corner's process and supply at -40, 27 and 85 C (sweeps/coord_model.toml), into build/model/fits |
 | `make sweep-amplitude` | the model from 5 to 500 mV in 1 dB steps, both ranges, 2.0, 2.4 and 2.8 GHz, three corners: build/sweep_amplitude.csv and doc/model_transfer.png, doc/model_conformance.png, doc/model_frequency.png |
@@ -141,6 +148,7 @@ Wall time of each bench at each corner in the coord.toml run of 04:37 UTC, with 
 | scripts/ | gm/ID sweep, sizing, the transfer plot, the model's fine sweeps and the datasheet's tables and curves |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | crossings/ | the crossing configuration that `make crossings` runs outside CI |
+| budget/ | the budget view's configuration and its overlay of wiring and trim, run outside CI |
 | model/ | the Verilog-A behavioural model |
 | sweeps/ | the fit configuration of the model's fine sweeps, run outside CI |
 | tests/ | known-answer tests of the measurements, and planted faults |
