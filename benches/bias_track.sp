@@ -14,8 +14,8 @@ xcp icp_in icp_in vdd vdd sg13_lv_pmos w=0.5u l=2u
 visrv isrv isrv_in 0
 xsrv isrv_in isrv_in 0 0 sg13_lv_nmos w=1u l=2u
 viq iq iq_in 0
-xqn iq_in iq_in q_mid 0 sg13_lv_nmos w=2u l=0.13u
-xqp q_mid 0 0 vdd sg13_lv_pmos w=2u l=0.13u
+xqn iq_in iq_in q_mid 0 sg13_lv_nmos w=7u l=0.35u ng=2
+xqp q_mid 0 0 q_mid sg13_lv_pmos w=6u l=0.13u ng=2
 viamp iamp iamp_in 0
 xamp iamp_in iamp_in 0 0 sg13_lv_nmos w=0.5u l=0.13u
 

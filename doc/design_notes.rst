@@ -415,7 +415,7 @@ Why conformance and flatness stay out of reach
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest bench and conformance_low once at five crossings of the ranges (crossings/coord_crossings.toml, extracted core). Passives against transistors means ss with bcs passives at 1.08 V and -40 C, and ff with wcs passives at 1.32 V and 85 C.
+``make crossings`` ran each block's shortest bench and conformance_low once at five crossings of the ranges (crossings/coord_crossings.toml, extracted core), on 2026-12-24 from 21:48 to 22:00 UTC. Passives against transistors means ss with bcs passives at 1.08 V and -40 C, and ff with wcs passives at 1.32 V and 85 C. Iq, its headroom and the pair current come from pair_bias, the AGND error from bias_track.
 
 .. list-table::
    :header-rows: 1
@@ -425,57 +425,69 @@ Crossings
      - Servo margin (deg)
      - X loop margin (deg)
      - Iq (uA)
+     - Iq source headroom (mV)
+     - Pair current (uA)
      - AGND error (mV)
      - Start-up (us)
      - conformance_low (dB)
      - Full scale (dB)
    * - slow_cold (ss, 1.08 V, -40 C, wcs)
-     - 78.7
-     - 84.3
-     - 83.6
-     - 0.46
+     - 78.9
+     - 83.4
+     - 74.0
+     - 2.71
+     - 122
+     - 5.11
      - -10.8
-     - 1.30
-     - 4.97
-     - 6.37
+     - 0.75
+     - 4.61
+     - 1.31
    * - fast_hot_low (ff, 1.08 V, 85 C, bcs)
-     - 66.2
-     - 83.0
-     - 61.1
-     - 3.33
-     - 5.3
-     - 0.32
-     - 4.79
-     - 1.51
-   * - slow_hot_low (ss, 1.08 V, 85 C, wcs)
-     - 78.4
-     - 84.5
-     - 86.9
-     - 2.24
-     - -7.6
-     - 1.05
-     - 4.80
-     - 3.49
-   * - slow_bcs (ss, 1.08 V, -40 C, bcs)
      - 66.3
-     - 83.8
-     - 91.0
-     - 0.47
+     - 83.5
+     - 72.5
+     - 3.37
+     - 573
+     - 8.72
+     - -0.3
+     - 0.09
+     - 4.76
+     - 2.22
+   * - slow_hot_low (ss, 1.08 V, 85 C, wcs)
+     - 78.6
+     - 84.4
+     - 86.8
+     - 2.73
+     - 327
+     - 6.29
+     - -7.6
+     - 0.48
+     - 4.71
+     - 4.13
+   * - slow_bcs (ss, 1.08 V, -40 C, bcs)
+     - 66.4
+     - 83.1
+     - 83.0
+     - 3.29
+     - 109
+     - 6.11
      - -10.1
-     - 1.22
-     - 4.94
-     - 7.27
+     - 0.74
+     - 4.53
+     - 2.14
    * - fast_wcs (ff, 1.32 V, 85 C, wcs)
      - 78.9
-     - 82.7
-     - 49.7
-     - 2.74
-     - 3.7
-     - 0.16
-     - 4.80
-     - 1.39
+     - 83.1
+     - 66.2
+     - 2.76
+     - 833
+     - 7.99
+     - -2.3
+     - 0.09
+     - 4.84
+     - 0.11
 
-Every block works at every crossing except the pair's bias chain at the cold ss crossings, where Iq falls to 0.46 uA. That case fails the same rows as the slow corner and stands in signoff/pending under crossings. cin_high keeps 1.1 fF of margin at fast_wcs.
+Every block works at every crossing, and the pair's chain keeps the Iq source 109 mV or more at the cold ss crossings, where the previous chain let Iq fall to 0.46 uA. Full scale at 1.08 V and 85 C on ss (slow_hot_low) is 4.1 dB low, and 2.1 to 2.2 dB at slow_bcs and fast_hot_low, with the one-row core's small share of current at X. These crossings are outside the specification's corners, and the rows that they would fail are already open at the corners. cin_high keeps 1.1 fF of margin at fast_wcs.
 
 Behavioural model
 -----------------
@@ -506,33 +518,47 @@ conformance_low and conformance_high (limit 1 dB)
    3. Lighter Y, amplifier input capacitor 200 fF, pair 2/0.2 um and 3/0.13 um: 2.63 dB at tt, 3.16 dB at fast (sign-off, schematic).
    4. Current-reuse transconductor with the old rectifier: 0.97 dB at tt, 1.25 dB at slow, 1.45 dB at fast (schematic bench).
    5. Current-reuse transconductor, new rectifier and bias, extracted core: 4.81 dB at tt, 4.97 dB at slow, 4.74 dB at fast (sign-off). The extracted wiring at X and on the amplifier's nodes is the cause (see the design failures).
+   6. to 15. The budget view's attempts on the rectifier node (feedforward, amplifier bias, width and current, Iq, the cascodes on Y, the degeneration zero, the pair's chain, M8's well and M7's coupler), tabled under Budget view. Before the chain fix the best was 1.56 to 2.37 dB (budget). With it, 1.39 to 2.91 dB over both ranges and corners (budget).
+   16. The same circuit on the extracted core: 4.61 to 4.78 dB in both ranges (sign-off). Out of reach with this topology at the supply left, for the reason given under Budget view.
 
 flatness_low and flatness_high (limit 1 dB)
    1. First cut: 2.33 dB at tt (bench).
    2. As conformance attempt 3: 0.81 dB at tt, 2.53 dB at slow (sign-off, schematic).
    3. As conformance attempt 5: 1.04 dB at tt, 1.56 dB at slow, 0.88 dB at fast (sign-off).
+   4. The budget view's attempts (as conformance attempts 6 to 15): 4.38 dB at slow in the starting circuit, 3.61 dB with the amplifier's bias and current, 2.65 dB with the pair's chain fixed (budget).
+   5. The same circuit on the extracted core: 0.70 to 1.42 dB, worst at slow (sign-off).
 
 offset (limit 3 mV sigma)
    1. Iq 1 uA, pair 2/0.13 um: 4.94 mV (sign-off, schematic).
    2. Iq 5 uA, R3 14.3 kOhm: 5.88 mV (sign-off, schematic).
    3. New rectifier with M10 and M11 at four times the pair's area, Iq 5 uA, old transconductor: 5.61 mV (schematic bench).
    4. Extracted core, Iq 3 uA, R3 58.5 kOhm: 9.02 mV, with a zero-input level of 145 mV (sign-off).
+   5. Budget view with R3 near 18 kOhm: 2.05 mV on a zero-input level of 46 mV (budget). Met.
+   6. Extracted core with R3 63.2 kOhm: 6.44 mV on 152 mV (sign-off). It waits for the redrawn core and its smaller R3.
 
 spread_low and spread_high, fullscale_low_corners and fullscale_high_corners
    1. First cut: 5.3 and 8.5 dB spread at slow, full scale 5.3 dB low at slow.
    2. First circuit: 4.4 and 5.8 dB spread at slow, full scale 4.4 dB low at slow (sign-off, schematic).
    3. gm Rs loop for M1n and Iq from VREF, old transconductor and rectifier: 3.51 and 4.20 dB at slow, 0.31 and 0.99 dB at fast (schematic bench spread).
    4. Extracted core: 6.26 and 8.19 dB at slow, 1.63 and 2.33 dB at fast, full scale 6.37 dB low at slow (sign-off). Iq falls to about 0.5 uA at slow, where the pair chain leaves its source no room.
+   5. Pair chain fixed (M8 and M11 in own wells, M7 7/0.35 um), budget view: 1.63 and 0.88 dB at slow, full scale 1.50 and 1.25 dB (budget).
+   6. The same circuit on the extracted core: 1.13 and 2.18 dB at slow, full scale 1.31 and 1.08 dB (sign-off). spread_low and both full-scale rows are met, spread_high is open.
 
 settling (limit 100 ns)
    1. First circuit: 45 ns at slow (sign-off, schematic).
    2. Extracted core with R3 58.5 kOhm: 83 ns at tt, 109 ns at slow, 72 ns at fast (sign-off). R3 had to rise for full scale, and with the 0.5 pF next stage it sets a pole near 35 ns. R4 at 1 kOhm would save only about 6%.
+   3. Budget view with R3 near 18 kOhm: 33.8, 40.7 and 30.8 ns at tt, slow and fast (budget). Met.
+   4. Extracted core with R3 63.2 kOhm: 102.9 ns at slow (sign-off). It waits for the redrawn core.
 
 xamp_gain (limit 2.5 at 2.8 GHz)
    1. First circuit: 2.76 at slow (sign-off, schematic with estimated wire loads).
    2. Current-reuse amplifier, extracted core: 1.41 at tt, 1.18 at slow (sign-off).
    3. Ma and Mb twice as wide at the same current: 1.65 at tt (bench rectifier_path).
    4. Ma and Mb 2.5 times as wide at 170 uA: 2.59 at tt, with the supply at 449 uA against 450 (bench rectifier_path). Not kept, because slow falls about 15% below tt and the supply has no margin left.
+   5. Amplifier biased from VREF over an rppd, 81 uA: 2.44, 2.40 and 2.58 at tt, slow and fast (budget).
+   6. Ma and Mb 1.5 times and 0.75 times as wide: 2.57 and 2.11 at tt, each with less rectified current at the bottom (budget). Not kept.
+   7. A fourth 1.5 uA unit, 89 uA: 2.56, 2.49 and 2.73 (budget).
+   8. With the longer M7 and its 100 fF coupler that the headroom row needs: 2.19, 2.09 and 2.33 (budget), and 1.29 to 1.35 on the extracted core (sign-off). Out of reach with this topology at the supply left, for the reason given under Budget view.
 
 conformance_low_10mv (stretch)
    1. First circuit: 5.7 to 6.3 dB (sign-off, schematic).
@@ -543,4 +569,4 @@ model_agreement (limit 0.5 dB)
    2. Both read at the C2 current, square-law rectifier with a dead zone: 0.14 dB at tt, 0.91 dB at slow (bench).
    3. Log-quadratic efficiency law, 80 ns injection runs: 0.18, 0.32 and 0.10 dB at tt, slow and fast (sign-off). Met.
 
-No row has three attempts that show it to be out of reach, because each attempt on the extracted core was limited by the one-row layout. A compact placement is the next step for every open row.
+conformance_low, conformance_high, flatness_low, flatness_high and xamp_gain now have three or more recorded attempts on this circuit in the budget view, and the analysis under Budget view shows them out of reach with this topology at the supply left. Offset and settling are met in the budget view and wait for the redrawn core. spread_high is met in the budget view and open on the extracted core.
