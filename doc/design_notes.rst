@@ -507,7 +507,7 @@ The worst agreement is at the top of the high range at every corner, where the m
 Simulation cost
 ---------------
 
-A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core and 35 s on the schematic (the same deck run both ways at tt). The whole ``signoff run signoff/coord.toml`` took 25 minutes on 8 cores, with the settling bench (four 660 ns transients, about 15 minutes a corner) the longest single job.
+A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core and 35 s on the schematic (the same deck run both ways at tt). The sign-off run of 21:13 to 21:45 UTC took 32.5 minutes on 8 cores, with the settling bench's four 660 ns transients in one ngspice run (23 minutes a corner) the longest job. benches/settling.py now runs the four steps side by side, which took 196 s at slow on the extracted core alone.
 
 Attempts by row
 ---------------
@@ -518,14 +518,14 @@ conformance_low and conformance_high (limit 1 dB)
    3. Lighter Y, amplifier input capacitor 200 fF, pair 2/0.2 um and 3/0.13 um: 2.63 dB at tt, 3.16 dB at fast (sign-off, schematic).
    4. Current-reuse transconductor with the old rectifier: 0.97 dB at tt, 1.25 dB at slow, 1.45 dB at fast (schematic bench).
    5. Current-reuse transconductor, new rectifier and bias, extracted core: 4.81 dB at tt, 4.97 dB at slow, 4.74 dB at fast (sign-off). The extracted wiring at X and on the amplifier's nodes is the cause (see the design failures).
-   6. to 15. The budget view's attempts on the rectifier node (feedforward, amplifier bias, width and current, Iq, the cascodes on Y, the degeneration zero, the pair's chain, M8's well and M7's coupler), tabled under Budget view. Before the chain fix the best was 1.56 to 2.37 dB (budget). With it, 1.39 to 2.91 dB over both ranges and corners (budget).
-   16. The same circuit on the extracted core: 4.61 to 4.78 dB in both ranges (sign-off). Out of reach with this topology at the supply left, for the reason given under Budget view.
+   6. The budget view's ten attempts on the rectifier node (feedforward, amplifier bias, width and current, Iq, the cascodes on Y, the degeneration zero, the pair's chain, M8's well and M7's coupler), tabled under Budget view. Before the chain fix the best was 1.56 to 2.37 dB (budget). With it, 1.39 to 2.91 dB over both ranges and corners (budget).
+   7. The same circuit on the extracted core: 4.61 to 4.78 dB in both ranges (sign-off). Out of reach with this topology at the supply left, for the reason given under Budget view.
 
 flatness_low and flatness_high (limit 1 dB)
    1. First cut: 2.33 dB at tt (bench).
    2. As conformance attempt 3: 0.81 dB at tt, 2.53 dB at slow (sign-off, schematic).
    3. As conformance attempt 5: 1.04 dB at tt, 1.56 dB at slow, 0.88 dB at fast (sign-off).
-   4. The budget view's attempts (as conformance attempts 6 to 15): 4.38 dB at slow in the starting circuit, 3.61 dB with the amplifier's bias and current, 2.65 dB with the pair's chain fixed (budget).
+   4. The budget view's attempts (as conformance attempt 6): 4.38 dB at slow in the starting circuit, 3.61 dB with the amplifier's bias and current, 2.65 dB with the pair's chain fixed (budget).
    5. The same circuit on the extracted core: 0.70 to 1.42 dB, worst at slow (sign-off).
 
 offset (limit 3 mV sigma)
