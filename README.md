@@ -123,19 +123,17 @@ Inner nodes and device currents of the core are read through benches/probe_deck.
 
 ## Bench run times
 
-Wall time of each bench at each corner in the coord.toml run of 04:37 UTC, with the corners and benches running in parallel on 8 cores. The whole run took 25.0 minutes, the drawn core's configuration (DRC, LVS, extraction, its rows and the layout fault) 15 s. A carrier transient of 220 ns takes about 70 s on the extracted core against 35 s on the schematic. That table is from the run before the model bench was added. In the clean-clone CI run below, the model bench took 586 to 591 s a corner beside the other benches, and the range_one_stage fault run, which repeats it at the three corners, 470 s. A clean-clone run of .ci/run on the final code (package installs, sweep, layout, tests and both sign-offs) took 37.3 minutes with the model bench and its fault, and its figures equal those of the 08:41 UTC run.
+Wall time of each bench at each corner in the coord.toml run of 21:13 to 21:45 UTC, which took 32.5 minutes with the corners and benches running in parallel on 8 cores (the budget-view runs shared the machine for its first four minutes). In that run the settling bench still ran its four steps in one ngspice run. It now runs them side by side (benches/settling.py), which took 196 s at slow on the extracted core alone. The drawn core's configuration (DRC, LVS, extraction, its rows and the layout fault) takes about 15 s. A carrier transient of 220 ns takes about 70 s on the extracted core against 35 s on the schematic. A clean-clone run of .ci/run on the final code (package installs, sweep, layout, tests and both sign-offs, with settling side by side) took 28.7 minutes on 8 cores, from 22:14 to 22:43 UTC, and its figures equal those of the 21:45 UTC run.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conformance_low | 559 s | 533 s | 536 s |
-| conformance_high | 543 s | 554 s | 518 s |
-| conformance_stretch | 365 s | 375 s | 440 s |
-| settling | 957 s | 937 s | 902 s |
-| spread | 81 s | 202 s | 212 s |
-| rectifier_path | 275 s | 275 s | 259 s |
-| offset (30 samples at tt) | 7 s each | | |
-| cin, agnd_loop, servo_loop, xamp_loop | 2 to 7 s | 2 to 7 s | 2 to 7 s |
-| startup (both ramps) | 10 s | 10 s | 10 s |
+| conformance_low | 530 s | 540 s | 531 s |
+| conformance_high | 537 s | 536 s | 531 s |
+| conformance_stretch | 350 s | 339 s | 844 s |
+| settling (one ngspice run, before the split) | 1368 s | 1397 s | 1408 s |
+| spread | 88 s | 184 s | 377 s |
+| rectifier_path | 533 s | 343 s | 275 s |
+| model | 667 s | 670 s | 670 s |
 
 ## Files
 
