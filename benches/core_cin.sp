@@ -6,7 +6,7 @@ icn vdd icn 5u
 icp icp 0 5u
 isrv vdd isrv 1.25u
 iq vdd iq 3u
-iamp vdd iamp 5u
+iamp vdd iamp 6u
 
 * M1n gate bias from a one-finger replica at 5 uA
 igm vdd vgn 5u

@@ -92,7 +92,7 @@ The transfer curve of the extracted core at tt (``make typical``):
 
 .. image:: transfer.png
 
-The supply current and the settling steps come from the conformance and settling benches of the same sign-off run (``make datasheet-curves``). The supply grows from its zero-input value by about 25 uA at full scale at tt.
+The supply current and the settling steps come from the conformance and settling benches of the same sign-off run (``make datasheet-curves``). The supply grows by about 22 uA from the bottom of a range to full scale at tt (327 to 349 uA in the low range).
 
 .. image:: supply_current.png
 
@@ -135,7 +135,7 @@ The model bench (``signoff sim signoff/coord.toml model --corner tt``) fits ever
 
 .. include:: model_parameters.rst
 
-The efficiency law follows about the square of the current over the fitted currents (5 to 82 uA into X) and goes on at its end slopes outside them, so the model's figures below 20 mV and above the top of a range are extrapolations. The compression is fitted to the current that reaches X. At tt and fast that current shows no compression up to 450 mV at RFIN, so the knee sits at the fit's ceiling of 100 times the largest gate amplitude (about 21 V), which means no compression. The capacitance at A and C3 share one pole and the fit cannot tell them apart, so their sum is the figure to use. The model's step response is that single pole, while the extracted core starts more slowly and ends faster, so use the model for levels and the extracted core for settling. The model has no noise, no harmonics at RFIN, and no dependence on VDD or temperature beyond the corner it was fitted at.
+The efficiency law follows about the square of the current over the fitted currents (the injection runs of 10 to 160 uA into Y) and goes on at its end slopes outside them, so the model's figures below 20 mV and above the top of a range are extrapolations. The compression is fitted to the current that reaches X. At fast that current shows no compression up to 450 mV at RFIN, so the knee sits at the fit's ceiling of 100 times the largest gate amplitude (about 20 V), which means no compression. At tt and slow the knee is 0.97 V and 0.36 V (the 21:45 UTC run). The capacitance at A and C3 share one pole and the fit cannot tell them apart, so their sum is the figure to use. The model's step response is that single pole, while the extracted core starts more slowly and ends faster, so use the model for levels and the extracted core for settling. The model has no noise, no harmonics at RFIN, and no dependence on VDD or temperature beyond the corner it was fitted at.
 
 Application notes
 -----------------
