@@ -6,7 +6,8 @@
 #     * probe m6 sg13_lv_pmos g=xrectifier_d6 s=vdd
 # and uses %m6% for the summed current of every matching device, or %m6:save% for the
 # vectors to save. Nets are the core's, with inner nets as the extraction names them
-# (xrectifier_d6 for d6 inside xrectifier). Drain and source match either way round.
+# (xrectifier_d6 for d6 inside xrectifier). Drain and source match either way round, and so
+# do a capacitor's plates, whose current then counts with its sign turned.
 # A line such as
 #     * node mid_n xgm_xstage_mid_n
 # makes %mid_n% the node's path in the view being run, for v(%mid_n%).
@@ -73,13 +74,17 @@ def devices(cells, name, path, mapping, nodes, prefix=""):
 
 
 def matching(found, model, wanted):
+    """Paths of the matching devices, each with the sign its current counts with."""
     names = []
     for path, kind, nets in found:
         if kind != model:
             continue
         ends = {nets.get("d"), nets.get("s")}
         if all(nets.get(terminal) == net or (terminal in "ds" and net in ends) for terminal, net in wanted.items()):
-            names.append(path)
+            names.append((path, 1))
+        elif model == "cap_cmim" and set(wanted) == {"plus", "minus"} and \
+                (nets["plus"], nets["minus"]) == (wanted["minus"], wanted["plus"]):
+            names.append((path, -1))
     return names
 
 
@@ -87,6 +92,11 @@ def vector(path, model):
     if model == "cap_cmim":
         return f"@r.{path}.r1[i]"
     return f"@n.{path}.n{model}[ids]"
+
+
+def summed(paths, model):
+    terms = [("- " if sign < 0 else "+ ") + vector(path, model) for path, sign in paths]
+    return "(" + " ".join(terms).lstrip("+ ") + ")"
 
 
 def expand(template, netlist_text):
@@ -111,10 +121,10 @@ def expand(template, netlist_text):
         paths = matching(found, model, wanted)
         if not paths:
             raise BenchError(f"probe {name}: no {model} with {spec} in {CORE}")
-        vectors = [vector(path, model) for path in paths]
+        vectors = [vector(path, model) for path, _ in paths]
         print(f"probe {name}: {len(paths)} devices", flush=True)
         template = template.replace(f"%{name}:save%", " ".join(vectors))
-        template = template.replace(f"%{name}%", "(" + " + ".join(vectors) + ")")
+        template = template.replace(f"%{name}%", summed(paths, model))
     leftover = re.findall(r"%\w+(?::save)?%", template)
     if leftover:
         raise BenchError(f"no probe for {sorted(set(leftover))}")

@@ -8,13 +8,15 @@ from coord_measure.linearity import (
 )
 from coord_measure.loop import crossing_margins, phase_margin
 from coord_measure.waveform import cycle_average, read_columns, settling_time
-from coord_measure.wiring import spice_value, wiring_by_net
+from coord_measure.wiring import coupling, drawn_pairs, spice_value, wiring_by_net
 
 __all__ = [
     "conformance",
+    "coupling",
     "crossing_margins",
     "cycle_average",
     "db_deviation",
+    "drawn_pairs",
     "line_fit",
     "phase_margin",
     "read_columns",

@@ -31,9 +31,9 @@ def cell_body(netlist, cell):
     return lines
 
 
-def wiring_by_net(netlist, cell):
-    """Farads of every capacitor element of cell, added to each net that it touches."""
-    wiring = {}
+def capacitors(netlist, cell):
+    """Every capacitor element of cell as (first net, second net, farads)."""
+    found = []
     for line in cell_body(netlist, cell):
         match = CAPACITOR.match(line)
         if not match:
@@ -41,6 +41,36 @@ def wiring_by_net(netlist, cell):
         farads = spice_value(match[3])
         if farads < 0:
             raise ValueError(f"negative capacitor: {line.strip()}")
-        for net in {match[1], match[2]}:
+        found.append((match[1], match[2], farads))
+    return found
+
+
+def drawn_pairs(netlist, cell, model="cap_cmim"):
+    """Net pairs that a drawn capacitor device of cell joins."""
+    pairs = set()
+    for line in cell_body(netlist, cell):
+        words = line.split()
+        if words and words[0][0] in "xX" and model in words:
+            nets = words[1:words.index(model)]
+            if len(nets) != 2:
+                raise ValueError(f"a {model} with {len(nets)} terminals: {line.strip()}")
+            pairs.add(frozenset(nets))
+    return pairs
+
+
+def wiring_by_net(netlist, cell, skip=()):
+    """Farads of every capacitor element of cell, added to each net that it touches.
+    A capacitor between a pair of nets in skip is left out."""
+    skip = {frozenset(pair) for pair in skip}
+    wiring = {}
+    for first, second, farads in capacitors(netlist, cell):
+        if frozenset((first, second)) in skip:
+            continue
+        for net in {first, second}:
             wiring[net] = wiring.get(net, 0.0) + farads
     return wiring
+
+
+def coupling(netlist, cell, first, second):
+    """Farads of the capacitor elements between two nets of cell."""
+    return sum(farads for a, b, farads in capacitors(netlist, cell) if {a, b} == {first, second})

@@ -4,7 +4,8 @@
 * series cap, 0.59 of RFIN at the gate in the low range
 * The gate node has no shunt cap of its own, because M1n, M1p through Cgp and the wiring
 * already come to about 70 fF.
-xcs rfin gate cap_cmim w=7.75u l=7.75u          ; 90 fF, holds the extracted cin_high under 80 fF at cap wcs
+* Its bottom plate is on RFIN, where the 50 Ohm source hides the plate's parasitic.
+xcs gate rfin cap_cmim w=7.75u l=7.75u          ; 90 fF, holds the extracted cin_high under 80 fF at cap wcs
 
 * switched shunt for the high range, half the low-range ratio
 xcsw gate bottom cap_cmim w=11.8u l=11.8u       ; 209 fF, trimmed on the extracted gate node for 2:1

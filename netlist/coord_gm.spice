@@ -9,13 +9,22 @@ xservo y servo isrv vdd vss coord_gm_servo
 
 * NMOS half, Gm near 1 mS
 xm1n mid_n gate src_n vss sg13_lv_nmos w=20u l=0.13u ng=8   ; gm/ID about 12, 17 fF on the gate node
-xrsn src_n vss vss rppd w=4u l=9u                          ; 583 Ohm, 1 + gm Rs near 2.4
+* Rsn and Rsp are four 1 um segments each, the width of R3, so that R3 over Rs follows no width error.
+xrsna src_n vss vss rppd w=1u l=9u                         ; 596 Ohm for the four, 1 + gm Rs near 2.5
+xrsnb src_n vss vss rppd w=1u l=9u
+xrsnc src_n vss vss rppd w=1u l=9u
+xrsnd src_n vss vss rppd w=1u l=9u
 xm2n y icn mid_n vss sg13_lv_nmos w=6u l=0.13u ng=2        ; narrow for Y's capacitance, VDS(sat) near 0.12 V at the peak
 
 * PMOS half, AC-coupled from the gate node
-xcgp gate pgate cap_cmim w=20u l=20u                       ; 0.6 pF, about 16 x the M1p gate
+* two halves with opposite plates, so that the gate node and M1p's gate each carry one bottom plate
+xcgpa gate pgate cap_cmim w=11.55u l=11.55u                ; 0.2 pF, bottom plate on pgate; 0.4 pF in all, about 10 x the M1p gate
+xcgpb pgate gate cap_cmim w=11.55u l=11.55u                ; 0.2 pF, bottom plate on the gate node
 xm1p mid_p pgate src_p vdd sg13_lv_pmos w=40u l=0.13u ng=16 ; widest that cin_high allows
-xrsp vdd src_p vss rppd w=4u l=9u                          ; matches Rsn
+xrspa vdd src_p vss rppd w=1u l=9u                         ; matches Rsn
+xrspb vdd src_p vss rppd w=1u l=9u
+xrspc vdd src_p vss rppd w=1u l=9u
+xrspd vdd src_p vss rppd w=1u l=9u
 xm2p y icp mid_p vdd sg13_lv_pmos w=8u l=0.13u ng=2          ; narrow for Y's capacitance
 
 * M1p gate DC from the servo
@@ -38,7 +47,10 @@ xrcp vdd cas_p vss rppd w=0.5u l=28.1u b=5
 xcbp icp vdd cap_cmim w=25.8u l=25.8u
 
 * coupling to the rectifier node
-xc2 y x cap_cmim w=18.3u l=18.3u                           ; 0.5 pF
+* Two halves with opposite plates, so that Y and X each carry one bottom plate's 2.6 fF.
+* At 2.4 GHz 0.4 pF in all is still a far lower impedance than Y's own capacitance, so the share that reaches X barely moves.
+xc2a y x cap_cmim w=11.55u l=11.55u                        ; 0.2 pF, bottom plate on X
+xc2b x y cap_cmim w=11.55u l=11.55u                        ; 0.2 pF, bottom plate on Y
 .ends coord_gm_stage
 
 * Y servo, holds Y at its reference by moving the M1p gate

@@ -2,7 +2,7 @@
 
 import pytest
 
-from coord_measure import spice_value, wiring_by_net
+from coord_measure import coupling, drawn_pairs, spice_value, wiring_by_net
 
 NETLIST = """* extracted
 .subckt other a b
@@ -49,3 +49,38 @@ def test_capacitor_to_itself_counts_once():
 def test_garbled_netlists_fail(text):
     with pytest.raises(ValueError):
         wiring_by_net(text, "coord_core")
+
+
+DRAWN = """.subckt coord_core x y a vss
+X1 y x cap_cmim l=10u w=10u
+X2 a vss sg13_lv_nmos w=1u l=0.13u
+C1 x y 2f
+C2 y x 1f
+C3 x a 0.3f
+C4 x vss 4f
+C5 a vss 0.7f
+.ends
+"""
+
+
+def test_coupling_beside_a_drawn_capacitor_is_left_out():
+    pairs = drawn_pairs(DRAWN, "coord_core")
+    assert pairs == {frozenset(("x", "y"))}
+    wiring = wiring_by_net(DRAWN, "coord_core", skip=pairs)
+    assert wiring["x"] == pytest.approx(4.3e-15)
+    assert wiring["a"] == pytest.approx(1.0e-15)
+    assert "y" not in wiring
+    # without the skip both parallel pieces count on both plates
+    assert wiring_by_net(DRAWN, "coord_core")["y"] == pytest.approx(3e-15)
+
+
+def test_coupling_between_two_nets_in_either_order():
+    assert coupling(DRAWN, "coord_core", "x", "y") == pytest.approx(3e-15)
+    assert coupling(DRAWN, "coord_core", "y", "x") == pytest.approx(3e-15)
+    assert coupling(DRAWN, "coord_core", "a", "x") == pytest.approx(0.3e-15)
+    assert coupling(DRAWN, "coord_core", "y", "a") == 0.0
+
+
+def test_drawn_capacitor_with_three_terminals_fails():
+    with pytest.raises(ValueError):
+        drawn_pairs(".subckt coord_core x y\nX1 x y z cap_cmim w=1u l=1u\n.ends\n", "coord_core")
