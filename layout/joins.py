@@ -110,7 +110,7 @@ def draw(core):
 
     # port labels of the core
     labels = {
-        "rfin": port(core, "rfin", (0, 2)),
+        "rfin": port(core, "rfin", (-5, 5)),
         "vgn": port(core, "vgn", (0, 30), (-2, -1)),
         "icn": port(core, "icn", (0, 70), (39, 41)),
         "icp": port(core, "icp", (0, 70), (39, 41)),

@@ -95,17 +95,18 @@ def draw(core, x0, y0):
     core.port("y", 6, x0 + Y_DROP[0], y0 + Y_DROP[1])
 
     # ampin and ampinp: the amplifier gates straight up, tabs to their plates
-    via(92.17, 11.26, 1, 5)
-    core.metal(5, x0 + 90.8, y0 + 11.06, x0 + 92.37, y0 + 11.46)
+    gate = tap("xrectifier.xma", "g", 5)
+    core.metal(5, x0 + 90.8, gate[1] - 0.2, gate[0] + 0.2, gate[1] + 0.2)
     via(92.17, 2.16, 1, 5)
     core.metal(5, x0 + 90.4, y0 + 1.96, x0 + 92.37, y0 + 2.36)
 
     # ampout: both drains out under Cc7 to the drop, up and down to the pair couplers
-    wire(2, (93.5, 11.26), (OUT_DROP[0], 11.26))
+    drain = core.pad("xrectifier.xma", "d").center
+    core.wire(2, drain, at(OUT_DROP[0], drain[1] - y0))
     wire(2, (94.0, 2.16), (OUT_DROP[0], 2.16))
-    via(OUT_DROP[0], 11.26, 2, 3)
+    via(OUT_DROP[0], drain[1] - y0, 2, 3)
     via(OUT_DROP[0], 2.16, 2, 3)
-    wire(3, (OUT_DROP[0], 2.16), (OUT_DROP[0], 11.26))
+    wire(3, (OUT_DROP[0], 2.16), (OUT_DROP[0], drain[1] - y0))
     via(*OUT_DROP, 3, 6)
     strap(OUT_DROP, (97.7, 17.7))
 

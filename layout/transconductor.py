@@ -7,7 +7,7 @@
 # capacitor pair puts one bottom plate on either node, and the gaps between the pairs hold the
 # TopVia1 drops that join the top plates to the other node.
 
-from draw import NWELL, PSD, TOP_PAD
+from draw import NWELL, PSD, TOP_PAD, value
 
 DEVICES = [
     "xdivider.xcs", "xdivider.xcsw", "xdivider.xmsw", "xdivider.xmpd", "xdivider.xrb",
@@ -49,10 +49,11 @@ RESISTORS = [
     ("xdivider.xrb", 23.8, 1.6, 1, False),
     ("xgm.xservo.xrf", 61.9, 19.4, 2, True),                 # Y's end toward the drop
 ]
+# Cs and Csw stand right-aligned on CSW_RIGHT, so that their trim moves only their left edges
+CSW_RIGHT, DIVIDER_GAP = 22.13, 1.8
+
 # MIM lower left corners and top via positions
 CAPACITORS = [
-    ("xdivider.xcs", 0.78, 9.9, (7.65, 13.83)),
-    ("xdivider.xcsw", 10.33, 5.0, (21.25, 13.83)),
     ("xgm.xstage.xcgpb", 25.2, 5.0, (33.0, 15.6)),
     ("xgm.xstage.xcgpa", 25.2, 19.5, (26.1, 20.4)),
     ("xgm.xstage.xc2b", 50.2, 4.6, (60.8, 7.0)),
@@ -85,6 +86,11 @@ def draw(core, x0, y0):
         core.resistor(name, x0 + x, y0 + y, turn, flip)
     for name, x, y, (vx, vy) in CAPACITORS:
         core.capacitor(name, x0 + x, y0 + y, via_at=at(vx, vy), over=True)
+    csw = value(core.device("xdivider.xcsw")["params"]["w"]) * 1e6
+    cs = value(core.device("xdivider.xcs")["params"]["w"]) * 1e6
+    cs_right = CSW_RIGHT - csw - DIVIDER_GAP
+    core.capacitor("xdivider.xcsw", x0 + CSW_RIGHT - csw, y0 + 5.0, via_at=at(CSW_RIGHT - 0.88, 13.83), over=True)
+    core.capacitor("xdivider.xcs", x0 + cs_right - cs, y0 + 9.9, via_at=at(cs_right - 0.88, 13.83), over=True)
 
     # join the NMOS half: sources to the resistors, drains to M2n's source
     wire(1, (COLUMN - 2.94, NROW - 0.42), (COLUMN + 4.26, NROW - 0.42), width=0.26)
@@ -117,7 +123,7 @@ def draw(core, x0, y0):
     core.box(PSD, x0 + COLUMN - 0.5, y0 + PROW - 2.8, x0 + COLUMN + 1.82, y0 + PROW - 1.37)
 
     # gate: Cs, Csw and Cgpa on one TopMetal1 strap, dropped onto Cgpb's plate
-    strap((7.65, 13.83), GATE_DROP, (GATE_DROP[0], 20.4), (26.1, 20.4))
+    strap((cs_right - 0.88, 13.83), GATE_DROP, (GATE_DROP[0], 20.4), (26.1, 20.4))
     via(*GATE_DROP, 5, 6)
     core.metal(5, x0 + GATE_DROP[0], y0 + GATE_DROP[1] - 0.2, x0 + 25.0, y0 + GATE_DROP[1] + 0.2)
 
@@ -217,6 +223,6 @@ def draw(core, x0, y0):
     core.metal(1, x0 + 14.0, y0 - 0.79, x0 + COLUMN + 4.1, y0 - 0.51)
 
     # ports: rfin on Cs's plate, supplies
-    core.port("rfin", 5, x0 + 0.6, y0 + 13.8)
+    core.port("rfin", 5, x0 + cs_right - cs - 0.3, y0 + 13.8)
     core.port("vss", 1, x0 + 20.0, y0 - 0.62)
     core.port("vdd", 1, x0 + 40.0, y0 + 34.55)

@@ -5,10 +5,10 @@
 * The gate node has no shunt cap of its own, because M1n, M1p through Cgp and the wiring
 * already come to about 70 fF.
 * Its bottom plate is on RFIN, where the 50 Ohm source hides the plate's parasitic.
-xcs gate rfin cap_cmim w=7.75u l=7.75u          ; 90 fF, holds the extracted cin_high under 80 fF at cap wcs
+xcs gate rfin cap_cmim w=7.96u l=7.96u          ; 90 fF, holds the extracted cin_high under 80 fF at cap wcs
 
 * switched shunt for the high range, half the low-range ratio
-xcsw gate bottom cap_cmim w=11.8u l=11.8u       ; 209 fF, trimmed on the extracted gate node for 2:1
+xcsw gate bottom cap_cmim w=11.1u l=11.1u       ; 209 fF, trimmed on the extracted gate node for 2:1
 xmsw bottom range_on vss vss sg13_lv_nmos w=8u l=0.13u ng=4   ; about 100 Ohm on, small drain cap when off
 
 * hold the bottom plate in the low range

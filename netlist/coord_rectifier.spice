@@ -26,11 +26,11 @@ xrg8 vss g8 vss rhigh w=0.5u l=18.035u b=1
 xcc7 ampout g7 cap_cmim w=8.2u l=8.2u                   ; 100 fF, about 5 x the longer M7 gate
 xcc8 ampout g8 cap_cmim w=5.8u l=5.8u
 
-* inverting amplifier from X, NMOS and PMOS halves share one 89 uA branch
-xmar iamp iamp vss vss sg13_lv_nmos w=0.39u l=0.13u      ; Ma runs near 15 x iamp with its higher VDS
+* inverting amplifier from X, NMOS and PMOS halves share one 108 uA branch
+xmar iamp iamp vss vss sg13_lv_nmos w=0.39u l=0.13u      ; Ma runs near 18 x iamp with its higher VDS
 xrai iamp ampin vss rhigh w=0.5u l=18.035u b=1                ; 100 kOhm
-xcai x ampin cap_cmim w=11.6u l=11.6u                   ; 200 fF, 10 x the Ma gate
-xma ampout ampin vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xcai x ampin cap_cmim w=11.6u l=11.6u                   ; 200 fF, about 8 x the Ma gate
+xma ampout ampin vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2  ; more current at Ma's density, gain 2.6 at 2.8 GHz at slow, the supply row sets the top
 xmb ampout ampinp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xcaip x ampinp cap_cmim w=8u l=8u                       ; 96 fF, 10 x the Mb gate
 
