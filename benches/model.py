@@ -35,7 +35,7 @@ LOAD_FARAD = 0.5e-12
 CYCLES = 20
 BLOCK_CYCLES = 10
 GM_STOP = "40n"
-INJECT_STOP = "80n"
+INJECT_STOP = "200n"
 
 # test amplitudes of each range, peak volts at RFIN
 RANGES = {

@@ -48,8 +48,8 @@ RESISTORS = [
 # MIM lower left corners and top via positions
 CAPACITORS = [
     ("xgm.xstage.xc2a", 64.8, 4.6, (65.7, 15.3)),
-    ("xrectifier.xcai", 78.8, 11.4, (86.0, 12.3)),
-    ("xrectifier.xcaip", 82.0, 0.0, (82.9, 7.0)),
+    ("xrectifier.xcai", 78.8, 11.4, (85.5, 12.3)),
+    ("xrectifier.xcaip", 78.8, 0.0, (80.0, 7.0)),
     ("xrectifier.xcc7", 96.8, 5.9, (97.7, 6.8)),
     ("xrectifier.xcc8", 96.2, 16.8, (97.7, 17.7)),
     ("xrectifier.xcb", 106.1, 21.6, (107.0, 32.3)),
@@ -83,8 +83,8 @@ def draw(core, x0, y0):
     # X: C2a's plate to the drop, the strap to Cai and Caip, the line to the pair's sources
     via(*X_DROP, 5, 6)
     core.metal(5, x0 + X_DROP[0], y0 + X_DROP[1] - 0.2, x0 + 64.5, y0 + X_DROP[1] + 0.2)
-    strap(X_DROP, (86.0, 7.0))
-    strap((86.0, 7.0), (86.0, 12.3))
+    strap(X_DROP, (85.5, 7.0))
+    strap((85.5, 7.0), (85.5, 12.3))
     via(76.6, 16.0, 2, 5)
     wire(2, (76.6, 16.0), (X_BAR, 16.0))
     via(X_BAR, 16.0, 1, 2)
@@ -98,7 +98,7 @@ def draw(core, x0, y0):
     gate = tap("xrectifier.xma", "g", 5)
     core.metal(5, x0 + 90.8, gate[1] - 0.2, gate[0] + 0.2, gate[1] + 0.2)
     via(92.17, 2.16, 1, 5)
-    core.metal(5, x0 + 90.4, y0 + 1.96, x0 + 92.37, y0 + 2.36)
+    core.metal(5, x0 + 87.2, y0 + 1.96, x0 + 92.37, y0 + 2.36)
 
     # ampout: both drains out under Cc7 to the drop, up and down to the pair couplers
     drain = core.pad("xrectifier.xma", "d").center
@@ -127,8 +127,8 @@ def draw(core, x0, y0):
     tap("xrectifier.xrbp", "p", 2)
     wire(2, (91.98, -2.35), (94.0, -2.35), (94.0, 1.6))
     tap("xrectifier.xrbp", "m", 5)
-    core.metal(5, x0 + 90.1, y0 - 1.87, x0 + 92.18, y0 - 1.47)
-    core.metal(5, x0 + 90.1, y0 - 1.87, x0 + 90.5, y0 - 0.3)
+    core.metal(5, x0 + 87.0, y0 - 1.87, x0 + 92.18, y0 - 1.47)
+    core.metal(5, x0 + 87.0, y0 - 1.87, x0 + 87.4, y0 - 0.3)
 
     # rai: ampin down to Cai's plate, iamp up to the replica
     tap("xrectifier.xrai", "m", 2)

@@ -47,7 +47,7 @@ RESISTORS = [
     ("xgm.xstage.xrspd", COLUMN + 3.11, 33.5, 2, False),
     ("xgm.xstage.xrgp", 52.5, 38.55, 2, False),              # M1p's gate end level with its gate bar
     ("xdivider.xrb", 23.8, 1.6, 1, False),
-    ("xgm.xservo.xrf", 61.9, 19.4, 2, True),                 # Y's end toward the drop
+    ("xgm.xservo.xrf", 64.05, 14.4, 2, False),               # in the gap, Y's end at the drop
 ]
 # Cs and Csw stand right-aligned on CSW_RIGHT, so that their trim moves only their left edges
 CSW_RIGHT, DIVIDER_GAP = 22.13, 1.8
@@ -55,9 +55,9 @@ CSW_RIGHT, DIVIDER_GAP = 22.13, 1.8
 # MIM lower left corners and top via positions
 CAPACITORS = [
     ("xgm.xstage.xcgpb", 25.2, 5.0, (33.0, 15.6)),
-    ("xgm.xstage.xcgpa", 25.2, 19.5, (26.1, 20.4)),
+    ("xgm.xstage.xcgpa", 25.2, 19.5, (27.0, 20.4)),
     ("xgm.xstage.xc2b", 50.2, 4.6, (60.8, 7.0)),
-    ("xgm.xstage.xcc", 53.9, 19.0, (63.26, 19.9)),
+    ("xgm.xstage.xcc", 53.9, 20.5, (63.26, 21.4)),
 ]
 
 
@@ -123,7 +123,7 @@ def draw(core, x0, y0):
     core.box(PSD, x0 + COLUMN - 0.5, y0 + PROW - 2.8, x0 + COLUMN + 1.82, y0 + PROW - 1.37)
 
     # gate: Cs, Csw and Cgpa on one TopMetal1 strap, dropped onto Cgpb's plate
-    strap((cs_right - 0.88, 13.83), GATE_DROP, (GATE_DROP[0], 20.4), (26.1, 20.4))
+    strap((cs_right - 0.88, 13.83), GATE_DROP, (27.0, 13.83), (27.0, 20.4))
     via(*GATE_DROP, 5, 6)
     core.metal(5, x0 + GATE_DROP[0], y0 + GATE_DROP[1] - 0.2, x0 + 25.0, y0 + GATE_DROP[1] + 0.2)
 
@@ -165,11 +165,11 @@ def draw(core, x0, y0):
     # Y: C2b's plate to the drop, up the gap to Cc's top plate
     core.metal(5, x0 + 62.0, y0 + Y_DROP[1] - 0.2, x0 + Y_DROP[0], y0 + Y_DROP[1] + 0.2)
     via(*Y_DROP, 1, 6)
-    strap(Y_DROP, (Y_DROP[0], 19.9))
+    strap(Y_DROP, (Y_DROP[0], 21.4))
     core.port("y", 6, x0 + Y_DROP[0], y0 + Y_DROP[1])
 
-    # Y to Rf, along the gap's foot
-    wire(1, Y_DROP, (Y_DROP[0], 19.12), (61.65, 19.12), width=0.26)
+    # Y to Rf, beside the drop
+    wire(1, Y_DROP, (63.8, Y_DROP[1]), (63.8, 14.68), width=0.26)
 
     # X: C2b's top plate out to the drop in the gap
     strap((60.8, 7.0), X_DROP)
@@ -182,10 +182,10 @@ def draw(core, x0, y0):
     core.metal(5, x0 + 53.8, y0 + 37.5, x0 + 54.2, y0 + 39.03)
     core.port("xgm_servo", 5, x0 + 63.0, y0 + 37.6)
 
-    # yf up under Cc to the top edge
+    # yf up the gap and under Cc to the top edge
     tap("xgm.xservo.xrf", "m", 2)
-    wire(2, (60.97, 19.12), (60.97, 40.0))
-    core.port("xgm_xservo_yf", 2, x0 + 60.97, y0 + 40.0)
+    wire(2, (63.12, 14.68), (62.5, 14.68), (62.5, 40.0))
+    core.port("xgm_xservo_yf", 2, x0 + 62.5, y0 + 40.0)
 
     # cascode gates up to the top edge
     core.metal(1, x0 + COLUMN - 0.4, y0 + NROW + 4.87, x0 + COLUMN, y0 + NROW + 5.13)
