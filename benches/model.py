@@ -35,7 +35,12 @@ LOAD_FARAD = 0.5e-12
 CYCLES = 20
 BLOCK_CYCLES = 10
 GM_STOP = "40n"
+# AGND slews for about 100 ns when the R3 current steps from zero to full scale at slow, and holds
+# node A at the rail meanwhile, so the injection runs last long enough for it to settle.
 INJECT_STOP = "200n"
+
+# expand voltage that stands for no expansion in the model card
+EXPAND_NONE = 1e6
 
 # test amplitudes of each range, peak volts at RFIN
 RANGES = {
@@ -43,8 +48,9 @@ RANGES = {
     "high": (0.04, 0.0711, 0.1265, 0.2249, 0.4),
 }
 
-# transconductor runs, low range, from below the bottom of a range to past its top
-GM_AMPLITUDES = (0.01, 0.03, 0.1, 0.2, 0.3, 0.45)
+# transconductor runs, low range, from below the bottom of a range to a little past its top
+# Points far past the top (the gate beyond 0.15 V) bend the compression fit inside the ranges.
+GM_AMPLITUDES = (0.01, 0.03, 0.06, 0.1, 0.15, 0.2, 0.25)
 GM_BAND_AMPLITUDE = 0.1
 
 # currents injected into Y in place of the transconductor's, which gives up to about 180 uA
@@ -179,6 +185,7 @@ def fit(decks, vdd):
     parameters["delivered_2g4"] = float(np.mean(share[small]))
     parameters["gm_2g4"] = transconductor["gm"] / parameters["delivered_2g4"]
     parameters["vknee"] = transconductor["knee"]
+    parameters["vexpand"] = min(transconductor["expand"], EXPAND_NONE)
     notes["gm_fit_worst_db"] = transconductor["worst_db"]
     notes["delivered_spread_db"] = float(20 * np.log10(share.max() / share.min()))
 
@@ -187,7 +194,8 @@ def fit(decks, vdd):
         time, (signal, into_x, gate_wave, _) = read_block(decks[("gm", frequency, GM_BAND_AMPLITUDE)], 8)
         swing = fundamental(time, gate_wave, frequency, BLOCK_CYCLES)
         amplitude = fundamental(time, signal, frequency, BLOCK_CYCLES)
-        parameters[f"gm_{tag(frequency)}"] = amplitude / float(compressed(swing, 1.0, transconductor["knee"]))
+        parameters[f"gm_{tag(frequency)}"] = amplitude / float(
+            compressed(swing, 1.0, transconductor["knee"], parameters["vexpand"]))
         parameters[f"delivered_{tag(frequency)}"] = fundamental(time, into_x, frequency, BLOCK_CYCLES) / amplitude
 
     # rectifier against the current that reaches X from Y

@@ -28,16 +28,20 @@ def fundamental(time, value, frequency, cycles=10):
     return float(abs(component))
 
 
-def compressed(gate, gm, knee):
-    """Fundamental current of a transconductor with gm that compresses about the knee voltage."""
-    return gm * gate / np.sqrt(1 + (gate / knee) ** 2)
+def compressed(gate, gm, knee, expand=np.inf):
+    """Fundamental current of a transconductor with gm that compresses about the knee voltage and
+    rises by gate / expand above it, so that an infinite expand voltage means no expansion."""
+    gate = np.asarray(gate, dtype=float)
+    return gm * gate * (1 + gate / expand) / np.sqrt(1 + (gate / knee) ** 2)
 
 
 def fit_transconductance(gate, current):
-    """gm and knee voltage of compressed() from gate amplitudes and fundamental currents.
+    """gm, knee and expand voltages of compressed() from gate amplitudes and fundamental currents.
 
     A knee far above the gate amplitudes means no compression that the points can show; it is held
-    at 100 times the largest gate amplitude.
+    at 100 times the largest gate amplitude. The expansion is fitted as 1 / expand from zero up, so
+    that points without it give an infinite expand voltage. Three points or fewer fit gm and the
+    knee alone.
     """
     gate = _positive(finite_array(gate, "gate"), "gate")
     current = _positive(finite_array(current, "current"), "current")
@@ -45,17 +49,21 @@ def fit_transconductance(gate, current):
     if gate.size < 2:
         raise ValueError(f"need at least two points, got {gate.size}")
     ceiling = 100 * gate.max()
+    free = 3 if gate.size >= 4 else 2
 
     # Fit in log so every point weighs its relative error
     def residual(parameters):
-        gm, knee = np.exp(parameters)
-        return np.log(compressed(gate, gm, knee)) - np.log(current)
+        gm, knee = np.exp(parameters[:2])
+        expand = 1 / parameters[2] if free == 3 and parameters[2] > 0 else np.inf
+        return np.log(compressed(gate, gm, knee, expand)) - np.log(current)
 
-    start = [np.log(np.median(current / gate)), np.log(10 * gate.max())]
-    bounds = ([-np.inf, np.log(gate.min() / 10)], [np.inf, np.log(ceiling)])
+    start = [np.log(np.median(current / gate)), np.log(10 * gate.max()), 0.0][:free]
+    bounds = ([-np.inf, np.log(gate.min() / 10), 0.0][:free], [np.inf, np.log(ceiling), 10 / gate.min()][:free])
     result = least_squares(residual, start, bounds=bounds)
-    gm, knee = np.exp(result.x)
-    return {"gm": float(gm), "knee": float(knee), "worst_db": float(20 / np.log(10) * np.abs(result.fun).max())}
+    gm, knee = np.exp(result.x[:2])
+    expand = 1 / result.x[2] if free == 3 and result.x[2] > 0 else np.inf
+    return {"gm": float(gm), "knee": float(knee), "expand": float(expand),
+            "worst_db": float(20 / np.log(10) * np.abs(result.fun).max())}
 
 
 REFERENCE_CURRENT = 1e-6

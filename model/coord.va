@@ -19,11 +19,12 @@ module coord(vdd, vss, rfin, range, vref, agnd, dcout);
     parameter real ratio_high_2g4 = 0.3 from (0:1];
     parameter real ratio_high_2g8 = 0.3 from (0:1];
 
-    // transconductance into Y and its compression
+    // transconductance into Y, its compression and the expansion of the share that reaches X
     parameter real gm_2g0 = 1.3e-3 from (0:inf);
     parameter real gm_2g4 = 1.3e-3 from (0:inf);
     parameter real gm_2g8 = 1.3e-3 from (0:inf);
     parameter real vknee = 1.0 from (0:inf);
+    parameter real vexpand = 1e6 from (0:inf);
 
     // share of the current into Y that reaches X
     parameter real delivered_2g0 = 0.5 from (0:1];
@@ -114,7 +115,7 @@ module coord(vdd, vss, rfin, range, vref, agnd, dcout);
         ratio = high ? across(band, ratio_high_2g0, ratio_high_2g4, ratio_high_2g8)
                      : across(band, ratio_low_2g0, ratio_low_2g4, ratio_low_2g8);
         gate = ratio * swing;
-        isignal = across(band, gm_2g0, gm_2g4, gm_2g8) * gate / sqrt(1 + pow(gate / vknee, 2));
+        isignal = across(band, gm_2g0, gm_2g4, gm_2g8) * gate * (1 + gate / vexpand) / sqrt(1 + pow(gate / vknee, 2));
 
         // rectifier at X, mirrored down into A
         ix = across(band, delivered_2g0, delivered_2g4, delivered_2g8) * isignal;
@@ -135,7 +136,7 @@ module coord(vdd, vss, rfin, range, vref, agnd, dcout);
 
         // supply rises with the rectified current from zero to full scale
         gate_full = ratio_low_2g4 * full_scale;
-        ifull = rectified(delivered_2g4 * gm_2g4 * gate_full / sqrt(1 + pow(gate_full / vknee, 2)),
+        ifull = rectified(delivered_2g4 * gm_2g4 * gate_full * (1 + gate_full / vexpand) / sqrt(1 + pow(gate_full / vknee, 2)),
             efficiency_c0, efficiency_c1, efficiency_c2, efficiency_low, efficiency_high);
         idd = idd_zero + (idd_full - idd_zero) * irect / ifull;
         I(vdd, vss) <+ idd - ia;

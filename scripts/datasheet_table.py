@@ -30,6 +30,7 @@ PARAMETERS = (
     ("ratio_high_2g4", "divider ratio, high range, 2.4 GHz", "", 1),
     ("gm_2g4", "transconductance, 2.4 GHz", "mS", 1e3),
     ("vknee", "compression knee at the gate", "V", 1),
+    ("vexpand", "expansion voltage at the gate (1e6 for none)", "V", 1),
     ("delivered_2g4", "share of the current reaching X, 2.4 GHz", "", 1),
     ("delivered_2g0", "share of the current reaching X, 2.0 GHz", "", 1),
     ("delivered_2g8", "share of the current reaching X, 2.8 GHz", "", 1),

@@ -22,6 +22,7 @@ from coord_measure.fitting import (
 CARRIER = 2.4e9
 GM = 0.6e-3
 KNEE = 0.25
+EXPAND = 0.3
 GATES = np.array([0.01, 0.03, 0.1, 0.2, 0.3, 0.45])
 LAW = (-5.2, 0.98, 0.03)
 AT_X = np.array([5e-6, 10e-6, 20e-6, 30e-6, 50e-6, 80e-6])
@@ -171,6 +172,35 @@ def test_fit_transconductance_worst_db_in_either_order(order):
     assert result["gm"] == pytest.approx(GM, rel=1e-4)
     assert result["knee"] == pytest.approx(KNEE, rel=1e-4)
     assert result["worst_db"] == pytest.approx(0.05 * NEPER_DB, rel=1e-4)
+
+
+def test_compressed_expands_by_gate_over_expand():
+    assert compressed(EXPAND, GM, math.inf, EXPAND) == pytest.approx(2 * GM * EXPAND, rel=1e-12)
+    assert compressed(1e-4, GM, KNEE, EXPAND) == pytest.approx(GM * 1e-4, rel=1e-3)
+
+
+def test_fit_transconductance_recovers_an_expansion():
+    result = fit_transconductance(GATES, compressed(GATES, GM, KNEE, EXPAND))
+    assert result["gm"] == pytest.approx(GM, rel=0.01)
+    assert result["knee"] == pytest.approx(KNEE, rel=0.01)
+    assert result["expand"] == pytest.approx(EXPAND, rel=0.01)
+    assert result["worst_db"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_fit_transconductance_without_expansion_gives_infinite_expand():
+    result = fit_transconductance(GATES, compressed(GATES, GM, KNEE))
+    assert result["expand"] > 1e3 * GATES.max()
+
+
+@ORDERS
+def test_fit_transconductance_with_expansion_worst_db_in_either_order(order):
+    gate = np.array([0.01, 0.05, 0.2, 0.45])
+    jacobian = log_jacobian(lambda gm, knee, expand: compressed(gate, gm, knee, expand), [GM, KNEE, EXPAND])
+    offsets = unseen_offsets(jacobian, 0.05)
+    current = compressed(gate, GM, KNEE, EXPAND) * np.exp(offsets)
+    result = fit_transconductance(gate[order], current[order])
+    assert result["expand"] == pytest.approx(EXPAND, rel=1e-3)
+    assert result["worst_db"] == pytest.approx(0.05 * NEPER_DB, rel=1e-3)
 
 
 @pytest.mark.parametrize(
