@@ -56,8 +56,8 @@ GM_BAND_AMPLITUDE = 0.1
 # currents injected into Y in place of the transconductor's, which gives up to about 180 uA
 INJECTED = {
     2.4e9: (10e-6, 20e-6, 40e-6, 80e-6, 120e-6, 160e-6),
-    2.0e9: (15e-6, 40e-6, 90e-6, 150e-6),
-    2.8e9: (15e-6, 40e-6, 90e-6, 150e-6),
+    2.0e9: (20e-6, 90e-6),
+    2.8e9: (20e-6, 90e-6),
 }
 
 

@@ -4,8 +4,8 @@ Coord settling after 6 dB steps, $case
 .include coord.spice
 .param low=$low high=$high rangelevel=$range_input
 
-* carrier whose amplitude steps up at 220 ns and back down at 440 ns, on zero crossings
-vamp amp 0 pwl(0 {low} 220n {low} 220.01n {high} 440n {high} 440.01n {low})
+* carrier whose amplitude steps up at 220 ns and back down at 370 ns, on zero crossings
+vamp amp 0 pwl(0 {low} 220n {low} 220.01n {high} 370n {high} 370.01n {low})
 brf rfsrc 0 v = 0.6 + v(amp) * sin(2 * pi * 2.4e9 * time)
 rsrc rfsrc rfin 50
 
@@ -14,7 +14,7 @@ rsrc rfsrc rfin 50
 
 .control
 save v(dcout) v(agnd) v(xdut.xcore.y)
-tran 10p 660n 0 10p
+tran 10p 520n 0 10p
 wrdata $wave v(dcout)-v(agnd) v(xdut.xcore.y)
 .endc
 .end

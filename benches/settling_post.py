@@ -11,7 +11,7 @@ from coord_measure import cycle_average, read_columns, settling_time
 CARRIER = 2.4e9
 CYCLES = 20
 STEP_UP = 220e-9
-STEP_DOWN = 440e-9
+STEP_DOWN = 370e-9
 CASES = ("low-full", "low-bottom", "high-full", "high-bottom")
 
 run = pathlib.Path(os.environ["SIGNOFF_DIR"])

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Coord now has the complementary current-reuse transconductor, the reworked rectifier with 4:1 mirrors and a current-reuse X amplifier, a bias that holds M1n's gm Rs and makes Iq from VREF, and a drawn and extracted core. These notes keep the design failures with their cause and fix, the block figures, the crossing runs, the cost of a simulation step and the attempts on every row still open.
+Coord now has the complementary current-reuse transconductor, the reworked rectifier with 4:1 mirrors and a current-reuse X amplifier, a bias that holds M1n's gm Rs and makes Iq from VREF, and a compact, hand-drawn and extracted core. These notes keep the design failures with their cause and fix, the block figures, the crossing runs, the cost of a simulation step and the attempts on every row still open.
 
 Figures marked *sign-off* come from ``signoff run signoff/coord.toml`` (the run recorded in the README), on the extracted core. Figures marked *bench* come from ``signoff sim signoff/coord.toml BENCH --corner C`` on the extracted core, and *schematic bench* from the same with ``--schematic``. Figures marked *crossing* come from ``make crossings``. Figures from development decks that are not kept are not quoted here.
 
@@ -14,13 +14,13 @@ Blocks
 ------
 
 Transconductor
-   M1n (20/0.13 um, 8 fingers) with Rsn (583 Ohm rppd) and cascode M2n (6/0.13 um), and M1p (40/0.13 um, 16 fingers) with Rsp and cascode M2p (8/0.13 um), share one branch of 190 uA at tt. M1p's gate is AC-coupled from the gate node through Cgp (0.6 pF) and takes its DC from the Y servo through Rgp (50 kOhm rhigh). The servo compares Y with an rppd divider at 0.52 of VDD, because the NMOS stack has less room than the PMOS one at 1.08 V and 85 C. It is compensated by a 0.5 pF Miller capacitor from Y to its output, since a grounded capacitor would need hundreds of picofarads against the gain of about 90 through M1p into Y. The cascodes are narrow to keep Y light, and their gates are set by 1/40 replicas over 90 kOhm rppd resistors with 1 pF bypasses, which puts M1n's and M1p's drains about 0.45 V from their rails. Each half's peak signal current is at most 0.53 of the branch current at slow (conformance_low), inside the 0.6 of the plan. Y still swings 184 mV peak to peak at the top amplitude against the plan's 150 mV, because C2 ties it to X, whose swing the amplifier holds down less on the extracted core.
+   M1n (20/0.13 um, 8 fingers) with Rsn and cascode M2n (6/0.13 um), and M1p (40/0.13 um, 16 fingers) with Rsp and cascode M2p (8/0.13 um), share one branch of 190 uA at tt. Rsn and Rsp are four 1 um rppd segments of 9 um each (596 Ohm), the width of R3, so that R3 over Rs follows no width error. M1p's gate is AC-coupled from the gate node through Cgp (two 0.2 pF halves with opposite plates, 0.4 pF in all, about ten times M1p's gate) and takes its DC from the Y servo through Rgp (50 kOhm rhigh). The servo compares Y with an rppd divider at 0.52 of VDD, because the NMOS stack has less room than the PMOS one at 1.08 V and 85 C. It is compensated by a 0.5 pF Miller capacitor from Y to its output, since a grounded capacitor would need hundreds of picofarads against the gain of about 90 through M1p into Y. The cascodes are narrow to keep Y light, and their gates are set by 1/40 replicas over 90 kOhm rppd resistors with 1 pF bypasses. C2, which ties Y to X at the carrier, is two 0.2 pF halves with opposite plates as well.
 
 Divider
-   Cs (90 fF) in series, no fixed shunt, and Csw (209 fF) switched to ground by an NMOS bottom-plate switch in the high range. The gate node is about 95 fF on the extracted core, so the low-range ratio is 0.49 and the high-range ratio 0.25 at tt (bench cin). Cs and Csw were trimmed on the extracted gate node, so that cin_high stays under 80 fF at slow and the ranges stay 2:1 at tt.
+   Cs (95 fF) in series, no fixed shunt, and Csw (185 fF) switched to ground by an NMOS bottom-plate switch in the high range. On the compact core the low-range ratio is 0.554 and the high-range ratio 0.280 at tt (bench cin), 2:1 within 0.3 dB over the corners (range_step 5.72 to 5.99 dB), and cin_high is 78.4 fF at slow against 80 fF.
 
 Rectifier
-   The pair M7 (7/0.35 um) and M8 (6/0.13 um) sits on X with AC-coupled gates (100 fF to M7, 50 fF to M8). M8 and the M11 units sit in wells of their own, M11's on its sources and M8's on b, the chain's copy of X, which a 200 fF capacitor holds at AC ground so that the well's capacitance stays off X. The long M7 runs at a lower VGS than a 0.2 um device (reverse short-channel effect), so VGS7 + VSG8 is 0.96 V at slow and the Iq source keeps 109 mV or more at every corner and crossing (bench pair_bias). The bias replicas M10 and M11 are each a 2 x 2 series-parallel copy of the pair device, so their area is four times the pair's. The X amplifier is a current-reuse stage (Ma 4/0.13 um, Mb 6/0.13 um) on about 89 uA, driven from X through 200 fF and 96 fF. The mirrors are 4:1 (M6 four units into M12, M13 four units into M14), and M15 into M16 is 1:1. R3 is a 63.2 kOhm rppd, set from the extracted full scale, and R4 and C3 (5 kOhm, 50 fF) take the carrier ripple off DCOUT.
+   The pair M7 (7/0.35 um) and M8 (6/0.13 um) sits on X with AC-coupled gates (100 fF to M7, 50 fF to M8). M8 and the M11 units sit in wells of their own, M11's on its sources and M8's on b, the chain's copy of X, which a 200 fF capacitor holds at AC ground so that the well's capacitance stays off X. The long M7 runs at a lower VGS than a 0.2 um device (reverse short-channel effect), so VGS7 + VSG8 is 0.96 V at slow and the Iq source keeps 122 mV at slow (row iq_source_headroom). The bias replicas M10 and M11 are each a 2 x 2 series-parallel copy of the pair device, so their area is four times the pair's. The X amplifier is a current-reuse stage (Ma 4.8/0.13 um, Mb 6/0.13 um) on about 108 uA at tt, driven from X through 200 fF and 96 fF. Ma was widened from 4 um, which raises its current at the same density through the 18:1 mirror from the replica (gain 2.68 at 2.8 GHz at slow against 2.33 with the 4 um Ma, extracted core). The mirrors are 4:1 (M6 four units into M12, M13 four units into M14), and M15 into M16 is 1:1. R3 is an rppd of 1 um segments (20.65 um, two bends, about 18 kOhm at slow), set from the extracted full scale, and R4 and C3 (5 kOhm, 50 fF) take the carrier ripple off DCOUT.
 
 Bias
    The long 1:4 beta multiplier (10/2 um, 1.25 uA) with its start-up device stays. A short constant-gm loop of two equal 0.25/0.13 um copies of M1n's finger at a 4:1 current ratio, with an rppd of 80 Rsn, sets vgn, so that gm Rs of M1n is 1.50, 1.53 and 1.49 at tt, slow and fast (bench bias_track). Iq comes from an OTA that forces VREF across a 300 kOhm rppd, so it follows 1/Rs. The X amplifier's 6 uA comes from four copies of the same 1.5 uA unit, so its current stays within 13% of tt at slow and 17% at fast, where the beta multiplier gave 52 to 118 uA. The Y servo's tail and the ground buffer each run from one 1.25 uA unit, and the buffer's level-shift PMOS sits in a well of its own.
@@ -29,7 +29,28 @@ Design failures
 ---------------
 
 Wire loads far above their estimates
-   The schematic carried 5, 6, 4 and 8 fF of estimated wiring at the gate, Y, X and A. The drawn core gives 20 to 33 fF on each (layout_rules, ``wire_*_ff``), and 12 to 22 fF on each node of the X amplifier. Every net runs the length of one row to its track, and each MOS tile's verticals run side by side into the channel. On the extracted core the amplifier's gain at 2.8 GHz falls from 3.4 to 1.5, the capacitance at X rises to about 100 fF, and only half of the transconductor's current reaches X. The fix so far is a tighter placement (signal nets on the tracks nearest the MOS row, long bias nets above every local one, drain and gate verticals apart, passives over their devices) and a retrim of the divider and R3 on the extracted core. The loss at X is still the first cause of the open conformance rows. A compact two-dimensional placement of the rectifier and the transconductor is the next step.
+   The one-row core put 20 to 33 fF of wiring on the gate, Y, X and A and 12 to 22 fF on each node of the X amplifier, because every net ran the length of the row to its track. The core is now drawn by hand in clusters (Drawn core), which brings the gate, Y and X to 6.7 to 7.9 fF and the amplifier's nodes to 2.6 to 5.4 fF.
+
+MIM plates over routed devices
+   The first cut of the compact core laid Cgp's plate over the PMOS half and C2's over the NMOS half, so that each node reached its plate by a straight stack. A plate couples to every net below it far more than to the substrate, so Y carried 10.0 fF and M1p's gate 12.0 fF (transconductor cluster). Every plate now lies over bare field, and the split pairs put one bottom plate on each node.
+
+TopMetal1 and long lines
+   The 1.64 um TopMetal1 strap from C2b to Cai and Caip was expected to be shielded by the plates below it, but removing it from a copy of the rectifier cluster took 1.8 fF off X, and the Metal2 line from C2a's plate to the pair cost about 1.4 fF. Straps and lines are kept short, and the pair under C2a's plate edge is the next lever on X.
+
+Source strip in a wide line
+   Joining a source bar to its tie strip on Metal1 made the device's strips part of a line wider than 0.3 um, and the layout's own wide-line measure then read -0.02 um against the 0.22 um space (the kit's deck, which also takes the run length, passed it). Tie strips now carry a 0.28 um Metal1 line, or are joined to the source over Metal2.
+
+Supply metal joined only through the substrate
+   The core's vss metal came in two halves, the transconductor with the output cluster and the bias cluster with the rectifier's chain, joined only through the substrate, and so was the amplifier replica's tie. LVS refuses a device that reaches its net only through the substrate. A Metal4 line from Cb's plate to the bottom link and a Metal2 line from the replica's tie to the bias cluster's strap join them.
+
+AGND slews after a full-scale current step
+   With R3 at about 18 kOhm the full-scale R3 current is 22 uA, against 6.3 uA with the one-row core's 63 kOhm. When the current into A steps from zero to full scale, the ground buffer slews: in the model's injection runs at slow AGND rose to 0.70 V within 60 ns and held node A against VDD, so the rectifier's efficiency read 0.47 at 148 uA instead of about 0.8, and the model missed the core by 3.6 dB. The injection runs now last 200 ns, long enough for AGND to settle. The settling row reads DCOUT against AGND and is met (41 ns at slow), but a step from zero to full scale moves AGND itself for about 100 ns at slow, which the datasheet states. A faster buffer needs more current than the supply row leaves.
+
+Share at X that expands
+   On the compact core the share of the transconductor's current that reaches X rises by 2.1 dB from the bottom to the top of a range, where the one-row core's stayed within 0.2 dB. The model's compression law could not follow a rise, so at slow it read 0.85 dB off the transconductor runs. The law now has an expansion voltage as well as its knee (coord_measure/fitting.py compressed()), fitted to transconductor runs up to a gate of 0.14 V, since the earlier runs up to 0.26 V bent the fit inside the ranges.
+
+A layout fault that the netlist alone planted
+   The range fault patched the netlist, and the one-row script drew the layout from it. The hand-routed core keeps its routes whatever the netlist says, so the patched copy would fail LVS instead of the range row. The fault now wires the switch to the first inverter in the netlist and in the layout alike, as a designer would.
 
 Extracted devices renumbered
    The drawn core is extracted flat, with inner nets named as ``xgm_xstage_mid_n`` and devices renumbered, so the decks that read ``@n.xdut.xcore.xgm...`` failed on it. benches/probe_deck.py now finds a device inside the core by its nets and a node by its extracted name, in either view. The loop benches, which open a loop inside a block, include the block files themselves and carry the extracted wire loads as bench capacitors.
@@ -64,8 +85,8 @@ The old amplifier's input capacitance dominated X
 The pair could not carry the peak at X's level
    With M6 at 4 x 10/1 um, d6 sat below X at 150 uA, so X had to fall 0.44 V. Wider M6 and M13 units hold X within 1 mV at tt and fast.
 
-Pair chain out of room at slow (open)
-   VGS10 plus VSG11 is 1.065 V at 1.08 V and -40 C, so the Iq source has no headroom and Iq falls to about 1 uA in the whole detector at slow. The chain needs a lower threshold sum or the pair a bias that does not stack two thresholds below VDD.
+Pair chain out of room at slow
+   VGS10 plus VSG11 was 1.065 V at 1.08 V and -40 C, so the Iq source had no headroom and Iq fell to about 1 uA in the whole detector at slow. M8 and M11 in wells of their own and the longer M7 and M10 units bring the chain to 0.96 V at slow, and the Iq source keeps 122 mV (row iq_source_headroom).
 
 Cascode channel current short of the current into Y
    The model bench first took the transconductor's current as the channel currents of M2n and M2p and the rectifier's law from a current injected into Y. The model came out 0.8 dB low at the top of each range at tt, because the channel currents leave out the cascodes' charge currents and run 5% below the current that actually reaches Y. The bench now fits the transconductor to the current through C2 into X and the rectifier against the C2 current of its own runs, so that both sides of the split are read at one place (0.18 dB at tt).
@@ -100,31 +121,75 @@ Feedforward cut the gate drive
 Drawn core
 ----------
 
-``make layout`` runs layout/coord_core.py, which reads the core's four cell netlists, asks KLayout for one kit PCell a device variant (layout/devices.py), and draws coord_core with gdstk into build/gds/coord_core.gds. MOS devices stand in a lower row, each with its own tie row beneath it (a substrate tie under NMOS and a well tie under PMOS), and the resistors and MIM capacitors stand in an upper row. Every terminal rises on its own vertical (Metal3 from the lower row, Metal5 from the upper one) to one horizontal Metal4 track a net in the channel between the rows. The order of each row is the PLACEMENT list of the script. Mirror units alternate about their output device (M6 units about M12, M13 units about M14, M15 and M16 as ABBA halves), M7 and M8 stand between their bias replicas M10 and M11, and M1n and M1p are drawn as two halves on either side of their cascodes, which LVS merges back.
+``make layout`` runs layout/coord_core.py, which draws coord_core into build/gds/coord_core.gds from four cluster scripts, each a table of device positions followed by the route of every net written out: layout/transconductor.py, layout/rectifier.py (both in one frame, the signal path in signal order), layout/bias.py (the servo, the cascode bias and the range buffer, above them) and layout/output.py (the mirrors and the output filter, at the right). layout/joins.py routes between the clusters and places the port labels, and layout/draw.py holds the device wrappers and the wire and via helpers. MOS devices and resistors are kit PCells made by KLayout (layout/devices.py); the MIM capacitors are drawn by the script, each with a single TopVia1 under a minimum TopMetal1 pad, because the PCell's TopMetal1 over the whole plate added 2.5 fF to the top plate of an 18 um capacitor. ``python3 layout/coord_core.py --cluster NAME`` draws one cluster alone with its own subcircuit, so that each can be checked in DRC and LVS by itself.
 
-The layout_rules bench of signoff/coord_core.toml measures the drawn GDS with the script's own code: the farthest N+ point outside a well from a substrate tie is 5.8 um (LU.b, 20 um), and the smallest space beside a wide line is 0.08 um above its rule (Metal1 and Metal5 have wide lines, Metal2 to Metal4 and TopMetal2 none). It also prints the extracted wiring of the signal-path nodes:
+The floorplan follows the signal. Cs and Csw stand at the left, right-aligned so that their trim moves only their left edges. The Cgp pair follows, then the NMOS half (M1n halves about M2n) below the flipped PMOS half (M1p halves about M2p), so that the cascode drains meet at Y in the middle column, with Rsn and Rsp (four 1 um rppd segments each, the width of R3) below and above. The C2 pair stands at the right of the halves, and the rectifier continues in the same frame: the input couplers Cai and Caip, one column with the amplifier, the pair and the pair's bias chain, the pair couplers Cc7 and Cc8 on the column's right, and Cb. Each of Cgp and C2 is drawn as two 0.2 pF halves with opposite plates, so that each of its two nodes carries one bottom plate (2.56 fF a plate, against 4.9 fF for one 0.5 pF plate). The gaps between the halves of a pair hold the TopVia1 drops that join each top plate to the other node. The mirrors are in common centroid (M6a M6b M12 M6c M6d, M13a M13b M14 M13c M13d, M15 and M16 halves as ABBA), M7 and M8 stand in one column with their bias replicas M10 and M11, and every N+ area is within 16.1 um of a substrate tie (LU.b, 20 um). The core covers 12,905 um2 (the one-row core 19,403 um2).
+
+The layout_rules bench of signoff/coord_core.toml measures the drawn GDS with the script's own code (LU.b and the wide-line spaces) and prints the extracted wiring of each watched node. A coupling beside a drawn MIM capacitor between the same two nets (the gate strap over Csw's plate, the X strap over Caip's) only adds to that capacitor, whose value is trimmed on the extracted core, so it is printed apart (``beside_mim_*``) and left out of the node's wiring. The rows wire_gate, wire_y, wire_x, wire_amplifier, wire_transconductor and couple_x hold the budgets of the plan. Against the budget view, node by node (coord_core sign-off of the final layout, fF):
 
 .. list-table::
    :header-rows: 1
 
    * - Node
-     - rfin
+     - Budget view
+     - Extracted
+     - What sets it
+   * - gate
+     - 6
+     - 7.41
+     - Cgpb's bottom plate 2.56, three top-plate pads 0.75, M1n's gate to its own strips 1.1
+   * - Y
+     - 6
+     - 6.65
+     - C2b's bottom plate 2.56, the cascodes' drain-to-source strips 1.7
+   * - X
+     - 6
+     - 7.92
+     - C2a's bottom plate 2.56, the pair's own strips 2.0, the TopMetal1 strap to Cai and Caip about 1.8
+   * - ampin, ampinp, ampout, g7, g8
+     - 4
+     - 3.76, 3.18, 5.43, 3.77, 2.56
+     - on ampout the drains of the wider Ma and of Mb and two coupler pads
+   * - src_n, mid_n, src_p, mid_p, pgate
+     - 5
+     - 4.47, 4.58, 7.81, 8.06, 7.52
+     - 4.87 fF between M1p's own source and drain strips
+   * - X to ampout, g7, g8
+     - (0.5)
+     - 0.03, 0.23, 0.15
+     - the pair's gates against their own sources
+
+The coupling inside a kit MOS PCell between its source and drain strips is about 0.12 fF for every micrometre of width, and the PCell fixes the strip pitch, so M1p's 40 um alone puts 4.9 fF between its source and its drain, and the pair's strips 2.0 fF on X. Lines cost 0.06 to 0.08 fF/um on any level: removing the X strap from a copy of the rectifier cluster took 1.8 fF off X, and removing the Metal2 line to the pair took 1.7 fF with the pair's own share. Three attempts were recorded on every wiring row (coord_core sign-off and cluster extractions):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
      - gate
      - Y
      - X
-     - A
-     - servo output
-     - M1p gate
-   * - Wiring (fF)
-     - 3.5
-     - 26.5
-     - 31.6
-     - 28.8
-     - 21.6
-     - 22.1
-     - 22.2
+     - Amplifier (worst)
+     - Transconductor (worst)
+   * - 1. First cut, each plate over the devices that it serves (clusters alone)
+     - 5.72
+     - 10.01
+     - 8.29
+     - 4.97 (ampout)
+     - 12.00 (pgate)
+   * - 2. Plates over bare field, Cgp and C2 split into halves with opposite plates, Ma 4.8 um
+     - 7.44
+     - 6.68
+     - 8.08
+     - 5.43 (ampout)
+     - 8.06 (mid_p)
+   * - 3. Gate strap over Cgpb, Rf in the gap beside the Y drop, Cc 1.5 um higher, Caip beside C2a
+     - 7.41
+     - 6.65
+     - 7.92
+     - 5.43 (ampout)
+     - 8.06 (mid_p)
 
-The loop benches (servo_loop, xamp_loop) carry these loads, rounded, as bench capacitors on the block schematics.
+A plate over routed devices couples to every net below it far more strongly than to the substrate (Metal5 to Metal4 is 67 aF/um2 against 7 to the substrate), so attempt 1's plates put 1.5 fF of pgate on Y and 2.2 fF of vdd on pgate. couple_x is met. The rows still missed are listed in signoff/pending with these causes. The next levers are the pair under the edge of C2a's plate, with its sources stacked straight up to the plate (about 1.4 fF off X), and smaller Cgp and C2 halves (0.43 fF off each node for 0.15 pF halves, at about 3% of the PMOS half's drive and of the share at X).
 
 Block figures
 -------------

@@ -13,4 +13,4 @@ if os.path.isfile(properties):
     view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 500)
+view.save_image(png, 1400, 760)

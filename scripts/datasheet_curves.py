@@ -78,9 +78,9 @@ def main():
             time, level = settling_wave(run, corner, f"{range_name}-full")
             time, level = running_mean(time, level, 1 / CARRIER)
             axis.plot(time * 1e9, level * 1e3, style, label=f"{corner}, {range_name} range")
-    for edge in (220, 440):
+    for edge in (220, 370):
         axis.axvline(edge, color="grey", linewidth=0.8)
-    axis.set_xlabel("time (ns), 6 dB steps up at 220 ns and down at 440 ns")
+    axis.set_xlabel("time (ns), 6 dB steps up at 220 ns and down at 370 ns")
     axis.set_ylabel("V(DCOUT) - V(AGND), one-cycle mean (mV)")
     axis.set_title(f"Settling between half and full scale, extracted core ({run})", fontsize=9)
     axis.grid(alpha=0.3)
