@@ -28,7 +28,7 @@ def check_log(log, temperature=None):
     faults = [line.strip() for line in text.splitlines() if FAULT.search(line)]
     if faults:
         raise BenchError(f"{log.name}: {faults[0]}")
-    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)", text)}
     if not temperatures:
         raise BenchError(f"{log.name}: no analysis ran")
     if temperature is not None and any(abs(value - temperature) > 0.01 for value in temperatures):

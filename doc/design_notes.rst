@@ -194,7 +194,7 @@ A plate over routed devices couples to every net below it far more strongly than
 Block figures
 -------------
 
-Sign-off, extracted core (rectifier_path, low range, top amplitude 200 mV):
+Sign-off of 05:12 to 05:46 UTC on 2026-12-25, compact extracted core (rectifier_path, low range):
 
 .. list-table::
    :header-rows: 1
@@ -203,34 +203,42 @@ Sign-off, extracted core (rectifier_path, low range, top amplitude 200 mV):
      - CN at X (fF)
      - Amplifier gain at 2.8 GHz
      - CN / (1 + A) (fF)
-     - Delivered fraction
-     - Efficiency ratio
+     - Amplifier current (uA)
+     - Delivered spread, 20 to 200 mV (dB)
+     - Efficiency at 20 mV / 200 mV
+     - Peak into X at 200 mV (uA)
      - X swing (mV pp)
    * - tt
-     - 101
-     - 1.41
-     - 42
-     - 0.51
-     - 0.10
-     - 168
-   * - slow
+     - 42.0
+     - 2.73
+     - 11.3
      - 108
-     - 1.18
-     - 50
-     - 0.49
-     - 0.09
-     - 155
+     - 2.22
+     - 0.21 / 0.83
+     - 161
+     - 227
+   * - slow
+     - 43.5
+     - 2.68
+     - 11.8
+     - 94
+     - 2.04
+     - 0.24 / 0.80
+     - 147
+     - 208
    * - fast
-     - 100
-     - 1.66
-     - 38
-     - 0.48
-     - 0.11
-     - 168
+     - 43.7
+     - 2.82
+     - 11.4
+     - 125
+     - 1.97
+     - 0.18 / 0.76
+     - 161
+     - 227
 
-On the schematic with the old transconductor the same rectifier gave an amplifier gain of 3.40, CN / (1 + A) of 12.7 fF and an efficiency ratio of 0.23 at tt (schematic bench). The delivered fraction is now flat within 0.18 dB over the range, because the X impedance no longer moves with amplitude, but only half of the transconductor's current reaches X.
+Against the one-row core (CN 100 to 108 fF, gain 1.18 to 1.66, half the transconductor's current at X) the compact core delivers 0.66 of the current to X at 20 mV and 0.85 at 200 mV (tt), so the share now rises over the range by 2 dB, and the pair rectifies 0.18 to 0.24 of it at the bottom against 0.76 to 0.83 at the top. That expansion at the bottom is the conformance error at tt and fast.
 
-Headroom at the top amplitude, low range (sign-off and crossing, extracted core):
+Headroom at the top amplitude, low range (sign-off and crossing, compact extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -243,42 +251,42 @@ Headroom at the top amplitude, low range (sign-off and crossing, extracted core)
      - Output mirrors (mV)
      - Y swing (mV pp)
    * - tt
-     - 174
-     - 165
-     - 182
-     - 148
-     - 347
+     - 152
      - 184
-   * - slow
-     - 88
-     - 206
      - 216
-     - 81
-     - 445
-     - 170
+     - 118
+     - 327
+     - 218
+   * - slow
+     - 71
+     - 237
+     - 246
+     - 63
+     - 285
+     - 204
    * - fast
-     - 258
-     - 137
-     - 156
-     - 217
-     - 384
-     - 184
+     - 232
+     - 150
+     - 191
+     - 175
+     - 475
+     - 222
    * - 1.08 V, 85 C, ff
-     - 184
-     - 113
-     - 126
-     - 162
-     - 287
-     - 168
+     - 138
+     - 144
+     - 180
+     - 102
+     - 319
+     - 218
    * - 1.08 V, 85 C, ss
-     - 139
-     - 142
-     - 173
-     - 115
-     - 364
-     - 161
+     - 101
+     - 165
+     - 230
+     - 67
+     - 329
+     - 230
 
-The Y servo keeps 82 to 84 degrees at every corner and crossing (row servo_loop_phase_margin), and Y's DC moves 595 to 637 mV through the 6 dB steps at tt (settling). The X amplifier's local loop keeps 54 to 84 degrees at the three corners and 50 degrees at fast_wcs, with up to 3.5 dB of peaking (xamp_loop).
+At slow M1n and M1p keep only 71 and 63 mV at the signal peak, and Y swings 204 to 230 mV peak to peak against the 0.2 V of the plan, as the architecture's headroom section expects of this circuit. The Y servo keeps 83 to 85 degrees at every corner and crossing (row servo_loop_phase_margin), and the X amplifier's local loop 64 to 77 degrees at the corners and 64 degrees or more at every crossing (xamp_loop).
 
 The Iq sweep of the rectifier with an injected current (15 to 150 uA into Y, schematic bench ``signoff sim signoff/coord.toml rectifier_path -D path_deck=rectifier_inject --at iqset=2u,3u,4u,5u,6u``, before the new transconductor was merged) gave efficiency ratios of 0.27, 0.28, 0.28, 0.27 and 0.26 at tt and 0.25, 0.26, 0.25, 0.23 and 0.22 at fast for 2 to 6 uA. The bottom-amplitude efficiency stays at 0.2 to 0.25 for any Iq, so the loss at the bottom is capacitive current at X, not the pair law.
 
@@ -480,7 +488,7 @@ Why conformance and flatness stay out of reach
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest bench and conformance_low once at five crossings of the ranges (crossings/coord_crossings.toml, extracted core), on 2026-12-24 from 21:48 to 22:00 UTC. Passives against transistors means ss with bcs passives at 1.08 V and -40 C, and ff with wcs passives at 1.32 V and 85 C. Iq, its headroom and the pair current come from pair_bias, the AGND error from bias_track.
+``make crossings`` ran each block's shortest bench and conformance_low once at five crossings of the ranges (crossings/coord_crossings.toml, compact extracted core), on 2026-12-25 from 05:49 to 06:04 UTC. Passives against transistors means ss with bcs passives at 1.08 V and -40 C, and ff with wcs passives at 1.32 V and 85 C. Iq, its headroom and the pair current come from pair_bias, the AGND error from bias_track, the amplifier's gain from rectifier_path and the start-up time from the 1 us ramp.
 
 .. list-table::
    :header-rows: 1
@@ -489,90 +497,108 @@ Crossings
      - cin_high (fF)
      - Servo margin (deg)
      - X loop margin (deg)
+     - Amplifier gain at 2.8 GHz
      - Iq (uA)
      - Iq source headroom (mV)
      - Pair current (uA)
      - AGND error (mV)
+     - AGND loop margin (deg)
      - Start-up (us)
      - conformance_low (dB)
+     - flatness_low (dB)
      - Full scale (dB)
    * - slow_cold (ss, 1.08 V, -40 C, wcs)
-     - 78.9
-     - 83.4
-     - 74.0
+     - 78.3
+     - 83.7
+     - 76.6
+     - 2.68
      - 2.71
      - 122
      - 5.11
      - -10.8
+     - 62.1
      - 0.75
-     - 4.61
-     - 1.31
+     - 0.99
+     - 2.22
+     - 1.34
    * - fast_hot_low (ff, 1.08 V, 85 C, bcs)
-     - 66.3
-     - 83.5
-     - 72.5
+     - 66.0
+     - 83.7
+     - 70.2
+     - 2.60
      - 3.37
      - 573
      - 8.72
      - -0.3
+     - 63.2
      - 0.09
-     - 4.76
-     - 2.22
+     - 2.90
+     - 1.51
+     - 2.64
    * - slow_hot_low (ss, 1.08 V, 85 C, wcs)
-     - 78.6
-     - 84.4
-     - 86.8
+     - 78.1
+     - 84.7
+     - 86.9
+     - 2.37
      - 2.73
      - 327
      - 6.29
      - -7.6
+     - 67.5
      - 0.48
-     - 4.71
-     - 4.13
+     - 3.37
+     - 2.18
+     - 2.70
    * - slow_bcs (ss, 1.08 V, -40 C, bcs)
-     - 66.4
-     - 83.1
-     - 83.0
+     - 66.0
+     - 83.3
+     - 85.0
+     - 2.90
      - 3.29
      - 109
      - 6.11
      - -10.1
+     - 62.6
      - 0.74
-     - 4.53
-     - 2.14
+     - 0.82
+     - 1.68
+     - 3.31
    * - fast_wcs (ff, 1.32 V, 85 C, wcs)
-     - 78.9
-     - 83.1
-     - 66.2
+     - 78.5
+     - 83.4
+     - 63.8
+     - 2.58
      - 2.76
      - 833
      - 7.99
      - -2.3
+     - 66.5
      - 0.09
-     - 4.84
-     - 0.11
+     - 2.80
+     - 1.83
+     - 0.60
 
-Every block works at every crossing, and the pair's chain keeps the Iq source 109 mV or more at the cold ss crossings, where the previous chain let Iq fall to 0.46 uA. Full scale at 1.08 V and 85 C on ss (slow_hot_low) is 4.1 dB low, and 2.1 to 2.2 dB at slow_bcs and fast_hot_low, with the one-row core's small share of current at X. These crossings are outside the specification's corners, and the rows that they would fail are already open at the corners. cin_high keeps 1.1 fF of margin at fast_wcs.
+Every block works at every crossing: the loops keep 62 degrees or more, the bias starts within 0.75 us, the Iq source keeps 109 mV or more, and cin_high keeps 1.5 fF of margin at fast_wcs. Three crossings fail a row that holds at the corners, and signoff/pending lists them: the amplifier's gain is 2.37 at slow_hot_low against 2.5, where the hot ss devices lose transconductance at the same current, and full scale is 2.6 to 3.3 dB low at fast_hot_low, slow_hot_low and slow_bcs against the 2 dB of the corners' row, where the rppd corner and the transconductor's gm Rs no longer track (gm Rs 1.40 at fast_hot_low, bias_track). Conformance is 0.82 to 3.37 dB, open at the corners already.
 
 Behavioural model
 -----------------
 
-The model bench (benches/model.py) fits model/coord.va at the corner it runs at from 34 runs of the extracted core: the divider's AC ratio and input admittance in each range, the output impedance at A with the next stage, eight transient runs of the transconductor against gate amplitude (40 ns, the last ten cycles read), fifteen runs with a current injected into Y (80 ns), and the whole detector at the ten test amplitudes (220 ns). The transconductor's share that reaches X is read as the current through C2 over the current of M1n and M1p, and its compression is fitted to the C2 current, because the share rises from 0.49 to 0.55 as the transconductor compresses at tt. The rectifier is read against the C2 current of the injection runs, and its efficiency is a log-quadratic law in that current. The fits of the sign-off run (sign-off):
+The model bench (benches/model.py) fits model/coord.va at the corner it runs at from 31 runs of the extracted core: the divider's AC ratio and input admittance in each range with the output impedance at A and the next stage (one AC run), nine transient runs of the transconductor against gate amplitude (seven at 2.4 GHz up to 250 mV at RFIN, one at each band edge, 40 ns, the last ten cycles read), eleven runs with a current injected into Y (200 ns), and the whole detector at the ten test amplitudes (220 ns). The transconductor's share that reaches X is read as the current through the C2 pair over the current of M1n and M1p, and the law of the current at X against the gate amplitude has a compression knee and an expansion voltage, because on the compact core the share rises by about 2 dB over a range. The rectifier is read against the C2 current of the injection runs, and its efficiency is a log-quadratic law in that current; the band edges are the same law with the current scaled, fitted to two injection runs each. The fits of the sign-off run of 05:12 UTC (before the band edges were cut from four injection runs to two):
 
 ======  =========  ==================  ======================  ==============  ==========
 Corner  Agreement  Transconductor fit  Rectifier fit, 2.4 GHz  Band-edge fits  Output fit
 ======  =========  ==================  ======================  ==============  ==========
-tt      0.18 dB    0.15 dB             0.02 dB                 0.07, 0.05 dB   0.79 dB
-slow    0.32 dB    0.03 dB             0.10 dB                 0.19, 0.13 dB   0.95 dB
-fast    0.10 dB    0.60 dB             0.005 dB                0.07, 0.07 dB   0.70 dB
+tt      0.27 dB    0.19 dB             0.20 dB                 0.22, 0.13 dB   1.77 dB
+slow    0.43 dB    0.18 dB             0.44 dB                 0.42, 0.37 dB   1.95 dB
+fast    0.26 dB    0.12 dB             0.15 dB                 0.10, 0.10 dB   1.68 dB
 ======  =========  ==================  ======================  ==============  ==========
 
-The worst agreement is at the top of the high range at every corner, where the model sits 0.1 to 0.3 dB below the core, a bias that the injection runs do not show. The output fit misses by up to 0.95 dB near 10 MHz because the core's output has a second pole there, which matters to settling and not to the levels. With the range buffer's planted fault the bench reads range_step of -5.99 dB at slow (sign-off, fault run). Most of its time goes to the ten core runs of 220 ns. In the clean-clone CI run of the final code it took 586 to 591 s a corner beside the other benches, and its fault run 470 s.
+The worst agreement is at slow, between 112 and 225 mV, where the model sits up to 0.43 dB below the core. The output fit misses by up to 1.95 dB near 10 MHz because the core's output has a second pole there, which matters to settling and not to the levels. The bench at slow gives 0.43 dB with two band-edge runs as well (bench).
 
 Simulation cost
 ---------------
 
-A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core and 35 s on the schematic (the same deck run both ways at tt). The sign-off run of 21:13 to 21:45 UTC took 32.5 minutes on 8 cores, with the settling bench's four 660 ns transients in one ngspice run (23 minutes a corner) the longest job. benches/settling.py now runs the four steps side by side, which took 196 s at slow on the extracted core alone.
+A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core when it runs alone. In the sign-off run of 05:12 to 05:46 UTC (34 minutes on 8 cores) the longest jobs were conformance_stretch at fast (21 minutes), the model bench (18 to 19 minutes a corner, its 200 ns injection runs included) and the settling bench (17 to 19 minutes a corner, four 660 ns transients side by side). The settling steps have since been cut to 520 ns and the model's band-edge injections from eight runs to four, which takes about a sixth off those two benches.
 
 Attempts by row
 ---------------
@@ -585,6 +611,7 @@ conformance_low and conformance_high (limit 1 dB)
    5. Current-reuse transconductor, new rectifier and bias, extracted core: 4.81 dB at tt, 4.97 dB at slow, 4.74 dB at fast (sign-off). The extracted wiring at X and on the amplifier's nodes is the cause (see the design failures).
    6. The budget view's ten attempts on the rectifier node (feedforward, amplifier bias, width and current, Iq, the cascodes on Y, the degeneration zero, the pair's chain, M8's well and M7's coupler), tabled under Budget view. Before the chain fix the best was 1.56 to 2.37 dB (budget). With it, 1.39 to 2.91 dB over both ranges and corners (budget).
    7. The same circuit on the extracted core: 4.61 to 4.78 dB in both ranges (sign-off). Out of reach with this topology at the supply left, for the reason given under Budget view.
+   8. The compact core (Drawn core, wiring attempts 2 and 3), with R3, Cs and Csw retrimmed and Ma at 4.8 um: 2.00, 0.98 and 2.44 dB at tt, slow and fast in the low range, 1.96, 0.99 and 2.32 dB in the high range (sign-off). Met at slow. The bottom of each range is still expanded at the carrier (Block figures).
 
 flatness_low and flatness_high (limit 1 dB)
    1. First cut: 2.33 dB at tt (bench).
@@ -592,6 +619,7 @@ flatness_low and flatness_high (limit 1 dB)
    3. As conformance attempt 5: 1.04 dB at tt, 1.56 dB at slow, 0.88 dB at fast (sign-off).
    4. The budget view's attempts (as conformance attempt 6): 4.38 dB at slow in the starting circuit, 3.61 dB with the amplifier's bias and current, 2.65 dB with the pair's chain fixed (budget).
    5. The same circuit on the extracted core: 0.70 to 1.42 dB, worst at slow (sign-off).
+   6. The compact core: 1.88, 2.22 and 1.49 dB at tt, slow and fast, both ranges within 0.07 dB of each other (sign-off). The amplifier's gain falls as 1/f over the band, and more of the current into X now reaches the pair at 2.0 GHz than at 2.8 GHz.
 
 offset (limit 3 mV sigma)
    1. Iq 1 uA, pair 2/0.13 um: 4.94 mV (sign-off, schematic).
@@ -600,6 +628,7 @@ offset (limit 3 mV sigma)
    4. Extracted core, Iq 3 uA, R3 58.5 kOhm: 9.02 mV, with a zero-input level of 145 mV (sign-off).
    5. Budget view with R3 near 18 kOhm: 2.05 mV on a zero-input level of 46 mV (budget). Met.
    6. Extracted core with R3 63.2 kOhm: 6.44 mV on 152 mV (sign-off). It waits for the redrawn core and its smaller R3.
+   7. Compact core with R3 near 18 kOhm: 1.83 mV on a zero-input level of 43 mV (sign-off). Met.
 
 spread_low and spread_high, fullscale_low_corners and fullscale_high_corners
    1. First cut: 5.3 and 8.5 dB spread at slow, full scale 5.3 dB low at slow.
@@ -608,12 +637,14 @@ spread_low and spread_high, fullscale_low_corners and fullscale_high_corners
    4. Extracted core: 6.26 and 8.19 dB at slow, 1.63 and 2.33 dB at fast, full scale 6.37 dB low at slow (sign-off). Iq falls to about 0.5 uA at slow, where the pair chain leaves its source no room.
    5. Pair chain fixed (M8 and M11 in own wells, M7 7/0.35 um), budget view: 1.63 and 0.88 dB at slow, full scale 1.50 and 1.25 dB (budget).
    6. The same circuit on the extracted core: 1.13 and 2.18 dB at slow, full scale 1.31 and 1.08 dB (sign-off). spread_low and both full-scale rows are met, spread_high is open.
+   7. Compact core: 1.45 and 0.63 dB at slow, full scale 1.35 and 1.30 dB low at slow (sign-off). All four rows are met.
 
 settling (limit 100 ns)
    1. First circuit: 45 ns at slow (sign-off, schematic).
    2. Extracted core with R3 58.5 kOhm: 83 ns at tt, 109 ns at slow, 72 ns at fast (sign-off). R3 had to rise for full scale, and with the 0.5 pF next stage it sets a pole near 35 ns. R4 at 1 kOhm would save only about 6%.
    3. Budget view with R3 near 18 kOhm: 33.8, 40.7 and 30.8 ns at tt, slow and fast (budget). Met.
    4. Extracted core with R3 63.2 kOhm: 102.9 ns at slow (sign-off). It waits for the redrawn core.
+   5. Compact core with R3 near 18 kOhm: 33.4, 41.0 and 29.2 ns at tt, slow and fast (sign-off of 05:12 UTC). Met, and met again at 43.0 ns at slow with the steps' later segments cut to 150 ns (bench).
 
 xamp_gain (limit 2.5 at 2.8 GHz)
    1. First circuit: 2.76 at slow (sign-off, schematic with estimated wire loads).
@@ -624,14 +655,20 @@ xamp_gain (limit 2.5 at 2.8 GHz)
    6. Ma and Mb 1.5 times and 0.75 times as wide: 2.57 and 2.11 at tt, each with less rectified current at the bottom (budget). Not kept.
    7. A fourth 1.5 uA unit, 89 uA: 2.56, 2.49 and 2.73 (budget).
    8. With the longer M7 and its 100 fF coupler that the headroom row needs: 2.19, 2.09 and 2.33 (budget), and 1.29 to 1.35 on the extracted core (sign-off). Out of reach with this topology at the supply left, for the reason given under Budget view.
+   9. The compact core with the 4 um Ma: 2.38 at tt and 2.33 at slow (bench rectifier_path).
+   10. Ma 4.8 um, which raises the amplifier's current to 108 uA at tt at the same density (the budget view's trials of a fifth 1.5 uA unit, of Ma at 4.8 and 4.9 um and of larger couplers gave 2.50 to 2.63 at slow with 3 fF a node): 2.73, 2.68 and 2.82 at tt, slow and fast (sign-off), with the supply at 438 and 440 uA at tt. Met. It falls to 2.37 at the slow_hot_low crossing (Crossings).
 
 conformance_low_10mv (stretch)
    1. First circuit: 5.7 to 6.3 dB (sign-off, schematic).
    2. Extracted core: 8.1 to 8.3 dB (sign-off).
+   3. Compact core: 2.90 to 5.47 dB (sign-off).
 
 model_agreement (limit 0.5 dB)
    1. Transconductor read at the cascodes' channel currents, rectifier against the injected current: 0.83 dB at tt (bench).
    2. Both read at the C2 current, square-law rectifier with a dead zone: 0.14 dB at tt, 0.91 dB at slow (bench).
    3. Log-quadratic efficiency law, 80 ns injection runs: 0.18, 0.32 and 0.10 dB at tt, slow and fast (sign-off). Met.
+   4. The compact core with the same bench: 0.91, 3.64 and 0.49 dB (sign-off of 04:00 to 04:30 UTC). The injection runs ended while AGND was still slewing (design failures).
+   5. Injection runs of 200 ns: 1.13 dB at slow (bench), now from the transconductor's law, which could not follow the share's rise.
+   6. An expansion voltage in the transconductor's law, fitted to runs up to a gate of 0.14 V: 0.27, 0.43 and 0.26 dB (sign-off of 05:12 UTC). Met.
 
-conformance_low, conformance_high, flatness_low, flatness_high and xamp_gain now have three or more recorded attempts on this circuit in the budget view, and the analysis under Budget view shows them out of reach with this topology at the supply left. Offset and settling are met in the budget view and wait for the redrawn core. spread_high is met in the budget view and open on the extracted core.
+Conformance and flatness have three or more recorded attempts on the compact core's circuit (the budget view's ten and the three wiring attempts of the drawn core), and the analysis under Budget view and Block figures shows them out of reach with this topology at the supply left: the supply row leaves 10 to 12 uA at tt, and the bottom's loss inside the pair at the carrier is still to be found. The wiring rows have three recorded attempts each (Drawn core). Offset, settling, spread_high and xamp_gain are met on the compact core.

@@ -4,21 +4,21 @@ Coord is a current-mode RF amplitude detector for built-in self-test and gain ca
 
 The datasheet, written as a user guide with the electrical characteristics, curves, the behavioural model and application notes, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The signal path (coord_core) is drawn and extracted, and every whole-detector row is judged on the extracted core. The core is clean in DRC and LVS. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.21 dB (the sign-off run of 21:45 UTC below). Most rows of the specification are still open. On the extracted core the wiring of the one-row layout loads every signal node with 20 to 30 fF, so the X amplifier keeps a gain of only 1.3 at 2.8 GHz. A budget view of the schematic with a compact layout's wiring (`make budget`) shows what a redrawn core can reach: supply, settling, offset, full scale and the low range's spread are met there, and conformance (1.4 to 2.9 dB) and flatness (up to 2.65 dB) stay out of reach with this topology at the supply left. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
+The signal path (coord_core) is drawn by hand as a compact core and extracted, and every whole-detector row is judged on the extracted core. The core is clean in DRC and LVS and covers 12,905 um2. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.43 dB. Settling, offset, both spreads, full scale, supply, input capacitance and the X amplifier's gain are met. Conformance is met at slow and misses at tt and fast (2.0 and 2.4 dB), and flatness misses at every corner (up to 2.2 dB): the bottom of each range is still expanded at the carrier, and the signal path's wiring misses its budget on the gate, Y, X, the amplifier's output and M1p's drain, mostly in the MIM bottom plates and the devices' own strips. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
 
 ## Block diagram
 
 ```
  RANGE -> [2 inverters] -> switch gate (on in the high range)
 
-                        +--Cgp--> [M1p + Rsp] -> [M2p cascode] --+
-                        |                                        |
- RFIN -Cs-+-- gate -----+-------> [M1n + Rsn] -> [M2n cascode] -+-- Y -- [Y servo, Miller Cc -> M1p gate DC]
-          |                                                      |
-        Csw (switched)                                          C2 (0.5 pF)
-                                                                 |
-                         +-------------------------------------- X
-                         |                                       |
+                        +--Cgp (2 x 0.2 pF)--> [M1p + Rsp] -> [M2p cascode] --+
+                        |                                                     |
+ RFIN -Cs-+-- gate -----+--------------------> [M1n + Rsn] -> [M2n cascode] --+-- Y -- [Y servo, Miller Cc -> M1p gate DC]
+          |                                                                   |
+        Csw (switched)                                              C2 (2 x 0.2 pF)
+                                                                              |
+                         +--------------------------------------------------- X
+                         |                                                    |
                   [current-reuse amplifier] --> AC-coupled gates of M7 (N) and M8 (P)
                                            |                  |
                             M6 -> M12 (4:1)      M13 -> M14 (4:1) -> M15 -> M16
