@@ -67,7 +67,7 @@ RANGE                        0 or VDD, with edges of 100 ps or slower    V
 Electrical characteristics
 --------------------------
 
-The table comes from ``signoff run signoff/coord.toml`` of 2026-12-24, finished at 21:45 UTC, and is written from that run by ``make datasheet-curves``. Every row was run at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and capacitors). Rows that the specification gives at tt alone show that corner only, and the offset row is the sigma of 30 fixed-seed mismatch samples at tt. Each figure is the worst at its corner. The whole-detector rows simulate the extracted core with the bias generator and the ground buffer as schematics. The loop rows simulate the block's schematic with the extracted wire loads added, and the model rows compare the behavioural model with the extracted core. The sign-off labels these figures "schematic" because coord_bias and coord_agnd are not drawn.
+The table comes from ``signoff run signoff/coord.toml`` in the clean-clone CI run of 2026-12-25, 06:46 to 07:11 UTC, and is written from that run by ``make datasheet-curves``. Every row was run at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and capacitors). Rows that the specification gives at tt alone show that corner only, and the offset row is the sigma of 30 fixed-seed mismatch samples at tt. Each figure is the worst at its corner. The whole-detector rows simulate the extracted core with the bias generator and the ground buffer as schematics. The loop rows simulate the block's schematic with the extracted wire loads added, and the model rows compare the behavioural model with the extracted core. The sign-off labels these figures "schematic" because coord_bias and coord_agnd are not drawn.
 
 .. include:: characteristics.rst
 
@@ -88,7 +88,7 @@ The transfer curve of the extracted core at tt (``make typical``):
 
 .. image:: transfer.png
 
-The supply current and the settling steps come from the conformance and settling benches of the same sign-off run (``make datasheet-curves``). The supply grows from about 416 uA at the bottom of a range to 438 uA at full scale at tt in the low range.
+The supply current and the settling steps come from the conformance and settling benches of the same sign-off run (``make datasheet-curves``). The supply grows by about 90 uA from the bottom of a range to full scale at tt (349 to 438 uA in the low range), most of it the rectified current through the mirrors.
 
 .. image:: supply_current.png
 

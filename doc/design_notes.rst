@@ -583,22 +583,22 @@ Every block works at every crossing: the loops keep 62 degrees or more, the bias
 Behavioural model
 -----------------
 
-The model bench (benches/model.py) fits model/coord.va at the corner it runs at from 31 runs of the extracted core: the divider's AC ratio and input admittance in each range with the output impedance at A and the next stage (one AC run), nine transient runs of the transconductor against gate amplitude (seven at 2.4 GHz up to 250 mV at RFIN, one at each band edge, 40 ns, the last ten cycles read), eleven runs with a current injected into Y (200 ns), and the whole detector at the ten test amplitudes (220 ns). The transconductor's share that reaches X is read as the current through the C2 pair over the current of M1n and M1p, and the law of the current at X against the gate amplitude has a compression knee and an expansion voltage, because on the compact core the share rises by about 2 dB over a range. The rectifier is read against the C2 current of the injection runs, and its efficiency is a log-quadratic law in that current; the band edges are the same law with the current scaled, fitted to two injection runs each. The fits of the sign-off run of 05:12 UTC (before the band edges were cut from four injection runs to two):
+The model bench (benches/model.py) fits model/coord.va at the corner it runs at from 31 runs of the extracted core: the divider's AC ratio and input admittance in each range with the output impedance at A and the next stage (one AC run), nine transient runs of the transconductor against gate amplitude (seven at 2.4 GHz up to 250 mV at RFIN, one at each band edge, 40 ns, the last ten cycles read), eleven runs with a current injected into Y (200 ns), and the whole detector at the ten test amplitudes (220 ns). The transconductor's share that reaches X is read as the current through the C2 pair over the current of M1n and M1p, and the law of the current at X against the gate amplitude has a compression knee and an expansion voltage, because on the compact core the share rises by about 2 dB over a range. The rectifier is read against the C2 current of the injection runs, and its efficiency is a log-quadratic law in that current; the band edges are the same law with the current scaled, fitted to two injection runs each. The fits of the sign-off run in the clean-clone CI run of 06:46 to 07:11 UTC:
 
 ======  =========  ==================  ======================  ==============  ==========
 Corner  Agreement  Transconductor fit  Rectifier fit, 2.4 GHz  Band-edge fits  Output fit
 ======  =========  ==================  ======================  ==============  ==========
-tt      0.27 dB    0.19 dB             0.20 dB                 0.22, 0.13 dB   1.77 dB
-slow    0.43 dB    0.18 dB             0.44 dB                 0.42, 0.37 dB   1.95 dB
-fast    0.26 dB    0.12 dB             0.15 dB                 0.10, 0.10 dB   1.68 dB
+tt      0.27 dB    0.12 dB             0.20 dB                 0.04, 0.14 dB   1.77 dB
+slow    0.43 dB    0.18 dB             0.44 dB                 0.33, 0.42 dB   1.95 dB
+fast    0.26 dB    0.11 dB             0.15 dB                 0.10, 0.05 dB   1.68 dB
 ======  =========  ==================  ======================  ==============  ==========
 
-The worst agreement is at slow, between 112 and 225 mV, where the model sits up to 0.43 dB below the core. The output fit misses by up to 1.95 dB near 10 MHz because the core's output has a second pole there, which matters to settling and not to the levels. The bench at slow gives 0.43 dB with two band-edge runs as well (bench).
+The worst agreement is at slow, between 112 and 225 mV, where the model sits up to 0.43 dB below the core. The output fit misses by up to 1.95 dB near 10 MHz because the core's output has a second pole there, which matters to settling and not to the levels.
 
 Simulation cost
 ---------------
 
-A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core when it runs alone. In the sign-off run of 05:12 to 05:46 UTC (34 minutes on 8 cores) the longest jobs were conformance_stretch at fast (21 minutes), the model bench (18 to 19 minutes a corner, its 200 ns injection runs included) and the settling bench (17 to 19 minutes a corner, four 660 ns transients side by side). The settling steps have since been cut to 520 ns and the model's band-edge injections from eight runs to four, which takes about a sixth off those two benches.
+A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core when it runs alone. In the sign-off run of 05:12 to 05:46 UTC (34 minutes on 8 cores) the longest jobs were conformance_stretch at fast (21 minutes), the model bench (18 to 19 minutes a corner, its 200 ns injection runs included) and the settling bench (17 to 19 minutes a corner, four 660 ns transients side by side). With the settling steps cut to 520 ns and the model's band-edge injections from eight runs to four, the clean-clone CI run of 06:46 to 07:11 UTC took 25.0 minutes in all, and its bench times are in the README.
 
 Attempts by row
 ---------------
@@ -611,7 +611,7 @@ conformance_low and conformance_high (limit 1 dB)
    5. Current-reuse transconductor, new rectifier and bias, extracted core: 4.81 dB at tt, 4.97 dB at slow, 4.74 dB at fast (sign-off). The extracted wiring at X and on the amplifier's nodes is the cause (see the design failures).
    6. The budget view's ten attempts on the rectifier node (feedforward, amplifier bias, width and current, Iq, the cascodes on Y, the degeneration zero, the pair's chain, M8's well and M7's coupler), tabled under Budget view. Before the chain fix the best was 1.56 to 2.37 dB (budget). With it, 1.39 to 2.91 dB over both ranges and corners (budget).
    7. The same circuit on the extracted core: 4.61 to 4.78 dB in both ranges (sign-off). Out of reach with this topology at the supply left, for the reason given under Budget view.
-   8. The compact core (Drawn core, wiring attempts 2 and 3), with R3, Cs and Csw retrimmed and Ma at 4.8 um: 2.00, 0.98 and 2.44 dB at tt, slow and fast in the low range, 1.96, 0.99 and 2.32 dB in the high range (sign-off). Met at slow. The bottom of each range is still expanded at the carrier (Block figures).
+   8. The compact core (Drawn core, wiring attempts 2 and 3), with R3, Cs and Csw retrimmed and Ma at 4.8 um: 1.98, 0.99 and 2.43 dB at tt, slow and fast in the low range, 1.94, 1.00 and 2.31 dB in the high range (CI run of 06:46 UTC). Met at slow. The bottom of each range is still expanded at the carrier (Block figures).
 
 flatness_low and flatness_high (limit 1 dB)
    1. First cut: 2.33 dB at tt (bench).
@@ -619,7 +619,7 @@ flatness_low and flatness_high (limit 1 dB)
    3. As conformance attempt 5: 1.04 dB at tt, 1.56 dB at slow, 0.88 dB at fast (sign-off).
    4. The budget view's attempts (as conformance attempt 6): 4.38 dB at slow in the starting circuit, 3.61 dB with the amplifier's bias and current, 2.65 dB with the pair's chain fixed (budget).
    5. The same circuit on the extracted core: 0.70 to 1.42 dB, worst at slow (sign-off).
-   6. The compact core: 1.88, 2.22 and 1.49 dB at tt, slow and fast, both ranges within 0.07 dB of each other (sign-off). The amplifier's gain falls as 1/f over the band, and more of the current into X now reaches the pair at 2.0 GHz than at 2.8 GHz.
+   6. The compact core: 1.88, 2.22 and 1.49 dB at tt, slow and fast, both ranges within 0.07 dB of each other (CI run of 06:46 UTC). The amplifier's gain falls as 1/f over the band, and more of the current into X now reaches the pair at 2.0 GHz than at 2.8 GHz.
 
 offset (limit 3 mV sigma)
    1. Iq 1 uA, pair 2/0.13 um: 4.94 mV (sign-off, schematic).
@@ -644,7 +644,7 @@ settling (limit 100 ns)
    2. Extracted core with R3 58.5 kOhm: 83 ns at tt, 109 ns at slow, 72 ns at fast (sign-off). R3 had to rise for full scale, and with the 0.5 pF next stage it sets a pole near 35 ns. R4 at 1 kOhm would save only about 6%.
    3. Budget view with R3 near 18 kOhm: 33.8, 40.7 and 30.8 ns at tt, slow and fast (budget). Met.
    4. Extracted core with R3 63.2 kOhm: 102.9 ns at slow (sign-off). It waits for the redrawn core.
-   5. Compact core with R3 near 18 kOhm: 33.4, 41.0 and 29.2 ns at tt, slow and fast (sign-off of 05:12 UTC). Met, and met again at 43.0 ns at slow with the steps' later segments cut to 150 ns (bench).
+   5. Compact core with R3 near 18 kOhm: 33.4, 41.0 and 29.2 ns at tt, slow and fast (sign-off of 05:12 UTC). Met, and met again with the steps' later segments cut to 150 ns: 33.7, 43.0 and 29.2 ns (CI run of 06:46 UTC).
 
 xamp_gain (limit 2.5 at 2.8 GHz)
    1. First circuit: 2.76 at slow (sign-off, schematic with estimated wire loads).
@@ -669,6 +669,6 @@ model_agreement (limit 0.5 dB)
    3. Log-quadratic efficiency law, 80 ns injection runs: 0.18, 0.32 and 0.10 dB at tt, slow and fast (sign-off). Met.
    4. The compact core with the same bench: 0.91, 3.64 and 0.49 dB (sign-off of 04:00 to 04:30 UTC). The injection runs ended while AGND was still slewing (design failures).
    5. Injection runs of 200 ns: 1.13 dB at slow (bench), now from the transconductor's law, which could not follow the share's rise.
-   6. An expansion voltage in the transconductor's law, fitted to runs up to a gate of 0.14 V: 0.27, 0.43 and 0.26 dB (sign-off of 05:12 UTC). Met.
+   6. An expansion voltage in the transconductor's law, fitted to runs up to a gate of 0.14 V: 0.27, 0.43 and 0.26 dB (sign-off of 05:12 UTC, and the same with two band-edge runs in the CI run of 06:46 UTC). Met.
 
 Conformance and flatness have three or more recorded attempts on the compact core's circuit (the budget view's ten and the three wiring attempts of the drawn core), and the analysis under Budget view and Block figures shows them out of reach with this topology at the supply left: the supply row leaves 10 to 12 uA at tt, and the bottom's loss inside the pair at the carrier is still to be found. The wiring rows have three recorded attempts each (Drawn core). Offset, settling, spread_high and xamp_gain are met on the compact core.

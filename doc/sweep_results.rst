@@ -1,11 +1,11 @@
-Both sweeps were run on 2026-12-24 between 08:00 and 09:25 UTC (``make model-fits``, then ``python3 -m scripts.model_sweep amplitude`` and ``python3 -m scripts.model_sweep temperature``), from the fits of ``signoff sim sweeps/coord_model.toml model`` at the nine fitted corners. They write build/sweep_amplitude.csv and build/sweep_temperature.csv. Both completed with every run, and both show the same misses as the extracted core.
+Both sweeps were run on 2026-12-25 between 07:15 and 07:47 UTC (``make model-fits``, then ``python3 -m scripts.model_sweep temperature`` and ``python3 -m scripts.model_sweep amplitude``), from the fits of ``signoff sim sweeps/coord_model.toml model`` on the compact extracted core at the nine fitted corners. They write build/sweep_amplitude.csv and build/sweep_temperature.csv. Both completed with every run, and both show the same misses as the extracted core.
 
 =========  ==============================  ==============================  ===========================  =================================
 Corner     Worst conformance, low range    Worst conformance, high range   2.0 / 2.8 GHz at mid range   Top-of-range level, low / high
 =========  ==============================  ==============================  ===========================  =================================
-tt         +4.85 dB at 20 mV               +4.84 dB at 40 mV               +1.06 / -0.55 dB (low)       389.3 / 397.2 mV
-slow       +5.01 dB at 20 mV               +5.01 dB at 40 mV               +1.58 / -0.81 dB (low)       187.1 / 189.4 mV
-fast       +4.69 dB at 20 mV               +4.67 dB at 40 mV               +0.87 / -0.52 dB (low)       473.9 / 495.5 mV
+tt         +2.27 dB at 20 mV               +2.24 dB at 40 mV               +1.30 / -1.85 dB (low)       417.8 / 422.3 mV
+slow       +1.04 dB at 20 mV               +1.03 dB at 40 mV               +1.24 / -1.85 dB (low)       355.9 / 356.7 mV
+fast       +2.68 dB at 20 mV               +2.59 dB at 40 mV               +1.20 / -1.54 dB (low)       387.6 / 401.7 mV
 =========  ==============================  ==============================  ===========================  =================================
 
-The high range's band edges are within 0.05 dB of the low range's. Over -40 to 85 C the worst conformance error is +4.86 dB at tt, +5.01 dB at slow and +4.69 dB at fast, all at the bottom of the low range, and the level at the top of a range spreads by 0.95 dB at tt, 3.1 dB at slow and 1.2 dB at fast. At slow most of that spread comes from the pair's quiescent current, and with it the zero-input current into A falls from 2.1 uA at 85 C to 0.77 uA at -40 C (izero of the fits). Every figure misses the specification's 1 dB conformance limit, and the 2.0 GHz edge misses the 1 dB flatness limit at tt and slow.
+The high range's band edges are within 0.08 dB of the low range's. Over -40 to 85 C the worst conformance error is +3.14 dB at tt, +3.50 dB at slow and +2.68 dB at fast, each at 85 C at the bottom of the low range, and the level at the top of a range spreads by 1.33 / 1.31 dB (low / high) at tt, 1.63 / 1.54 dB at slow and 0.99 / 0.95 dB at fast. Every corner misses the specification's 1 dB conformance limit at the bottom of the ranges, and the 2.8 GHz edge misses the 1 dB flatness limit at every corner.

@@ -45,48 +45,54 @@ The signal path (coord_core) is drawn by hand as a compact core and extracted, a
 
 ## Results
 
-Figures come from `signoff run signoff/coord.toml` of 2026-12-24, finished 21:45 UTC, on the extracted core (coord_bias and coord_agnd stay schematic), and from `signoff run signoff/coord_core.toml` of the same day, 21:13 UTC, for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples. The budget column gives the worst figure of the same circuit in the budget view (`make budget` and `make budget-rows` of 21:05 to 21:17 UTC), which is outside CI.
+Figures come from the clean-clone run of .ci/run of 2026-12-25, 06:46 to 07:11 UTC: `signoff run signoff/coord.toml` on the extracted core (coord_bias and coord_agnd stay schematic) and `signoff run signoff/coord_core.toml` for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples. Both configurations end SIGNOFF OPEN: every item that fails stands in signoff/pending.
 
-| Row | Figure | Budget view | Limit | Corner | View | Met |
-|---|---|---|---|---|---|---|
-| conformance_low | 4.78 dB | 2.91 dB | at most 1 dB | fast | extracted | no |
-| conformance_high | 4.76 dB | 2.74 dB | at most 1 dB | fast | extracted | no |
-| conformance_low_10mv (stretch) | 8.13 dB | | at most 1 dB | fast | extracted | no |
-| flatness_low | 1.42 dB | 2.65 dB | at most 1 dB | slow | extracted | no |
-| flatness_high | 1.40 dB | 2.65 dB | at most 1 dB | slow | extracted | no |
-| spread_low | 1.13 dB | 1.63 dB | at most 1.5 dB | slow | extracted | yes |
-| spread_high | 2.18 dB | 0.88 dB | at most 1.5 dB | slow | extracted | no |
-| settling | 102.9 ns | 40.7 ns | at most 100 ns | slow | extracted | no |
-| offset | 6.44 mV | 2.05 mV | at most 3 mV | tt | extracted | no |
-| supply_low | 349.0 uA | 415.6 uA | at most 450 uA | tt | extracted | yes |
-| supply_high | 350.1 uA | 420.3 uA | at most 450 uA | tt | extracted | yes |
-| cin_low | 53.7 fF | 45.3 fF | at most 80 fF | slow | extracted | yes |
-| cin_high | 78.9 fF | 74.9 fF | at most 80 fF | slow | extracted | yes |
-| fullscale_low_typical | 0.17 dB | 0.13 dB | at most 0.5 dB | tt | extracted | yes |
-| fullscale_high_typical | 0.08 dB | 0.50 dB | at most 0.5 dB | tt | extracted | yes |
-| fullscale_low_corners | 1.31 dB | 1.50 dB | at most 2 dB | slow | extracted | yes |
-| fullscale_high_corners | 1.08 dB | 1.25 dB | at most 2 dB | slow | extracted | yes |
-| agnd_phase_margin | 75.7 deg | | at least 45 deg | slow | schematic (coord_agnd) | yes |
-| bias_startup | 0.75 us | | at most 5 us | slow, 1 us ramp | schematic (coord_bias) | yes |
-| model_agreement | 0.21 dB | | at most 0.5 dB | slow | model against extracted core | yes |
-| agnd_tracking_low (project) | 9.8 mV | | at most 30 mV | slow | extracted | yes |
-| agnd_tracking_high (project) | 9.8 mV | | at most 30 mV | slow | extracted | yes |
-| iq_source_headroom (project) | 122 mV | 122 mV | at least 100 mV | slow | extracted | yes |
-| xamp_gain (project) | 1.29 | 2.09 | at least 2.5 | slow | extracted | no |
-| servo_loop_phase_margin (project) | 82.9 deg | | at least 45 deg | tt | schematic blocks with extracted wire loads | yes |
-| xamp_loop_phase_margin (project) | 66.6 deg | | at least 45 deg | tt | schematic blocks with extracted wire loads | yes |
-| gm_rs_tracking (project) | 1.49 to 1.53 | | 1.35 to 1.65 | slow | schematic (coord_bias) | yes |
-| iq_loop_phase_margin (project) | 72.3 deg | | at least 45 deg | fast | schematic (coord_bias) | yes |
-| range_step (project) | 5.63 dB | | 5.5 to 6.5 dB | fast | extracted core, model block runs | yes |
-| core_cin_high (coord_core) | 78.6 fF | | at most 80 fF | slow | extracted | yes |
-| tie_distance (coord_core) | 5.8 um | | at most 20 um | | layout | yes |
-| wide_line_space (coord_core) | 0.08 um | | at least 0 um | | layout | yes |
+| Row | Figure | Limit | Corner | View | Met |
+|---|---|---|---|---|---|
+| conformance_low | 2.43 dB (0.99 at slow, 1.98 at tt) | at most 1 dB | fast | extracted | no |
+| conformance_high | 2.31 dB (1.00 at slow, 1.94 at tt) | at most 1 dB | fast | extracted | no |
+| conformance_low_10mv (stretch) | 5.47 dB | at most 1 dB | fast | extracted | no |
+| flatness_low | 2.22 dB | at most 1 dB | slow | extracted | no |
+| flatness_high | 2.16 dB | at most 1 dB | slow | extracted | no |
+| spread_low | 1.45 dB | at most 1.5 dB | slow | extracted | yes |
+| spread_high | 0.63 dB | at most 1.5 dB | slow | extracted | yes |
+| settling | 42.96 ns | at most 100 ns | slow | extracted | yes |
+| offset | 1.83 mV | at most 3 mV | tt | extracted | yes |
+| supply_low | 438.5 uA | at most 450 uA | tt | extracted | yes |
+| supply_high | 440.2 uA | at most 450 uA | tt | extracted | yes |
+| cin_low | 47.3 fF | at most 80 fF | slow | extracted | yes |
+| cin_high | 78.3 fF | at most 80 fF | slow | extracted | yes |
+| fullscale_low_typical | 0.11 dB | at most 0.5 dB | tt | extracted | yes |
+| fullscale_high_typical | 0.24 dB | at most 0.5 dB | tt | extracted | yes |
+| fullscale_low_corners | 1.34 dB | at most 2 dB | slow | extracted | yes |
+| fullscale_high_corners | 1.28 dB | at most 2 dB | slow | extracted | yes |
+| agnd_phase_margin | 62.1 deg | at least 45 deg | slow | schematic (coord_agnd) | yes |
+| bias_startup | 0.75 us | at most 5 us | slow, 1 us ramp | schematic (coord_bias) | yes |
+| model_agreement | 0.43 dB | at most 0.5 dB | slow | model against extracted core | yes |
+| agnd_tracking_low (project) | 10.8 mV | at most 30 mV | fast | extracted | yes |
+| agnd_tracking_high (project) | 11.0 mV | at most 30 mV | fast | extracted | yes |
+| iq_source_headroom (project) | 122 mV | at least 100 mV | slow | extracted | yes |
+| xamp_gain (project) | 2.68 | at least 2.5 | slow | extracted | yes |
+| servo_loop_phase_margin (project) | 83.1 deg | at least 45 deg | fast | schematic blocks with extracted wire loads | yes |
+| xamp_loop_phase_margin (project) | 64.4 deg | at least 45 deg | tt | schematic blocks with extracted wire loads | yes |
+| gm_rs_tracking (project) | 1.49 to 1.53 | 1.35 to 1.65 | slow | schematic (coord_bias) | yes |
+| iq_loop_phase_margin (project) | 72.3 deg | at least 45 deg | fast | schematic (coord_bias) | yes |
+| range_step (project) | 5.72 dB | 5.5 to 6.5 dB | fast | extracted core, model block runs | yes |
+| core_cin_high (coord_core) | 78.3 fF | at most 80 fF | slow | extracted | yes |
+| tie_distance (coord_core) | 16.1 um | at most 20 um | | layout | yes |
+| wide_line_space (coord_core) | 0.00 um | at least 0 um | | layout | yes |
+| wire_gate (coord_core) | 7.41 fF | at most 6 fF | | extracted | no |
+| wire_y (coord_core) | 6.65 fF | at most 6 fF | | extracted | no |
+| wire_x (coord_core) | 7.92 fF | at most 6 fF | | extracted | no |
+| wire_amplifier (coord_core) | 5.43 fF | at most 4 fF | | extracted | no |
+| wire_transconductor (coord_core) | 8.06 fF | at most 5 fF | | extracted | no |
+| couple_x (coord_core) | 0.23 fF | at most 0.5 fF | | extracted | yes |
 
-settling and xamp_gain were met on the schematic before the core was drawn, and they miss on the extracted core only. In the budget view settling is met and xamp_gain reaches 2.09 to 2.33. The same runs planted the range-buffer fault (tests/faults/range_one_stage.patch), which swaps the divider ratios that the model bench reads and takes range_step to -5.7 to -6.0 dB, and the layout fault (tests/faults/no_well_tie.patch), which fails LVS, as they must. The start-up fault (tests/faults/no_startup.patch) is no longer caught, because leakage alone now starts the lighter beta multiplier within 4 us at slow, and it stands in signoff/pending. coord_core is clean in the kit's KLayout DRC and in LVS and covers 19,403 um2. At typical the detector gives 0.392 V at 200 mV in the low range and 0.404 V at 400 mV in the high range, on a zero-input level of 152 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row.
+Settling, offset, spread_high and xamp_gain, open on the one-row core, are met on the compact core, and every row met before is still met. The same run planted the range-buffer fault (tests/faults/range_one_stage.patch), which wires the range switch to the first inverter in the netlist and the layout alike and takes range_step to about -6 dB, and the layout fault (tests/faults/no_well_tie.patch), M8 drawn without its well tie, which fails LVS, as they must. The start-up fault (tests/faults/no_startup.patch) is still not caught and stands in signoff/pending. coord_core covers 12,905 um2 (19,403 um2 for the one-row core). At typical the detector gives 0.405 V at 200 mV in the low range and 0.411 V at 400 mV in the high range (make typical), on a zero-input level of 43 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row, and the wiring of every watched node against the budget view.
 
 ![Transfer curve at typical](doc/transfer.png)
 
-![coord_core layout: MOS devices below, resistors and MIM capacitors above, Metal4 channel between](doc/coord_core_layout.png)
+![coord_core layout: transconductor and rectifier in signal order along the middle, bias above, mirrors and output filter at the right](doc/coord_core_layout.png)
 
 ## Using the project
 
@@ -100,7 +106,8 @@ Run the tests of the measurement code with:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws coord_core into build/gds/coord_core.gds (layout/coord_core.py, device cells from layout/devices.py) |
+| `make layout` | draws coord_core into build/gds/coord_core.gds (layout/coord_core.py and its cluster scripts, device cells from layout/devices.py) |
+| `python3 layout/coord_core.py --cluster NAME` | draws one cluster (transconductor, rectifier, bias, output) alone into build/clusters, with its own subcircuit and a configuration for `signoff extract` |
 | `make doc/coord_core_layout.png` | redraws the layout picture |
 | `make sweep`, `make sizes` | gm/ID tables in build/sweep, and the device sizes from them |
 | `make signoff` | the whole sign-off of both configurations |
@@ -117,30 +124,30 @@ Run the tests of the measurement code with:
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and the project needs it. signoff/coord.toml (kind models) runs every bench at each corner on the extracted core and holds each figure to the specification's limits in signoff/coord.limits.toml, which is an unchanged copy of the locked limits. signoff/coord_core.toml (kind analog) holds the drawn core's DRC, LVS and extraction, its input capacitance, and the layout script's own figures for LU.b and the wide-line spacing rules. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs what it uses, runs `make sweep`, `make layout` and `make test`, then `signoff run` on each configuration in signoff/.
+`signoff` is the project's sign-off tool and the project needs it. signoff/coord.toml (kind models) runs every bench at each corner on the extracted core and holds each figure to the specification's limits in signoff/coord.limits.toml, which is an unchanged copy of the locked limits. signoff/coord_core.toml (kind analog) holds the drawn core's DRC, LVS and extraction, its input capacitance, the layout script's own figures for LU.b and the wide-line spacing rules, and the wiring budget rows of the signal path (gate, Y, X, the X amplifier's nodes, the transconductor's inner nodes and X's coupling to the amplifier's output and to the pair gates). The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs what it uses, runs `make sweep`, `make layout` and `make test`, then `signoff run` on each configuration in signoff/.
 
 Inner nodes and device currents of the core are read through benches/probe_deck.py, which names a device by its nets, because the extracted core is flat and its devices are renumbered. The loop benches (servo_loop, xamp_loop) open a loop inside a block, so they simulate the block files with the extracted wire loads added as bench capacitors.
 
 ## Bench run times
 
-Wall time of each bench at each corner in the coord.toml run of 21:13 to 21:45 UTC, which took 32.5 minutes with the corners and benches running in parallel on 8 cores (the budget-view runs shared the machine for its first four minutes). In that run the settling bench still ran its four steps in one ngspice run. It now runs them side by side (benches/settling.py), which took 196 s at slow on the extracted core alone. The drawn core's configuration (DRC, LVS, extraction, its rows and the layout fault) takes about 15 s. A carrier transient of 220 ns takes about 70 s on the extracted core against 35 s on the schematic. A clean-clone run of .ci/run on the final code (package installs, sweep, layout, tests and both sign-offs, with settling side by side) took 28.7 minutes on 8 cores, from 22:14 to 22:43 UTC, and its figures equal those of the 21:45 UTC run.
+Wall time of each bench at each corner in the clean-clone CI run of 06:46 to 07:11 UTC, with the corners and benches running in parallel on 8 cores. The whole .ci/run (package installs, sweep, layout, tests and both sign-offs) took 1498 s (25.0 minutes); signoff/coord.toml's benches took 1469 s of it and the drawn core's configuration (DRC, LVS, extraction, its rows and the layout fault) about 15 s. A carrier transient of 220 ns takes about 70 s on the extracted core when it runs alone.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conformance_low | 530 s | 540 s | 531 s |
-| conformance_high | 537 s | 536 s | 531 s |
-| conformance_stretch | 350 s | 339 s | 844 s |
-| settling (one ngspice run, before the split) | 1368 s | 1397 s | 1408 s |
-| spread | 88 s | 184 s | 377 s |
-| rectifier_path | 533 s | 343 s | 275 s |
-| model | 667 s | 670 s | 670 s |
+| conformance_low | 446 s | 470 s | 448 s |
+| conformance_high | 439 s | 470 s | 449 s |
+| conformance_stretch | 323 s | 320 s | 927 s |
+| settling (four steps side by side) | 567 s | 577 s | 628 s |
+| spread | 70 s | 268 s | 453 s |
+| rectifier_path | 505 s | 455 s | 439 s |
+| model | 748 s | 752 s | 712 s |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one subcircuit a block: coord_divider, coord_gm, coord_rectifier, coord_ivfilter, coord_core, coord_bias, coord_agnd, coord |
-| layout/ | the core's layout script, its KLayout device and picture helpers |
+| layout/ | the core's layout script and its cluster scripts (transconductor, rectifier, bias, output, joins), the drawing toolkit, the own rule measures, and the KLayout device and picture helpers |
 | benches/ | ngspice decks, their Python post scripts, and the command benches (probe decks, spread, loop benches) |
 | coord_measure/ | the measurements: cycle average, line fit and conformance, dB deviation, settling time, phase margins, and the model's fits |
 | scripts/ | gm/ID sweep, sizing, the transfer plot, the model's fine sweeps and the datasheet's tables and curves |
