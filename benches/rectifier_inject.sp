@@ -1,7 +1,7 @@
 Coord rectifier path with an injected current and a set Iq
 * Run in place of rectifier_path, for example at tt over Iq:
 * signoff sim signoff/coord.toml rectifier_path -D path_deck=rectifier_inject --at iqset=2u,3u,4u,5u,6u --corner tt -j 2
-.param ipk=150u
+.param ipk=150u freq=2.4g
 
 * supply, bias and ground buffer from its 1 kOhm reference
 vdd vdd 0 {vdd}
@@ -20,7 +20,7 @@ iiq vdd iq {iqset}
 xiqload iq_unused 0 0 rppd w=0.5u l=20u
 
 * carrier current into Y in place of the transconductor's, 15 to 150 uA over the five points
-iinj 0 xcore.y dc 0 sin(0 {ipk} 2.4g)
+iinj 0 xcore.y dc 0 sin(0 {ipk} {freq})
 
 * signal path and next stage
 xcore rfin range agnd dcout vdd 0 vgn icn icp isrv iq iamp coord_core
@@ -41,6 +41,8 @@ ix 0 xcore.x dc 0 ac 1
 * probe ma sg13_lv_nmos g=xrectifier_ampin d=xrectifier_ampout
 * probe mar sg13_lv_nmos g=iamp d=iamp
 * node ampout xrectifier_ampout
+* node g7 xrectifier_g7
+* node g8 xrectifier_g8
 
 .control
 save v(xcore.x) v(%ampout%)
@@ -74,11 +76,24 @@ foreach a 0.02 0.0356 0.0632 0.1125 0.2
   let ipk = $a * 7.5e-4
   alterparam ipk=$&ipk
   reset
-  save v(xcore.x) v(xcore.y) v(dcout) v(agnd) i(vdd) %c2:save% %gm:save% %gmp:save%
+  save v(xcore.x) v(xcore.y) v(dcout) v(agnd) i(vdd) v(%g7%) v(%g8%) %c2:save% %gm:save% %gmp:save%
   save %m7:save% %m8:save%
   tran 10p 150n 100n 10p
   let injected = $a * 7.5e-4 * sin(2 * pi * 2.4e9 * time)
-  wrdata path-{$a}.txt %c2% injected %m7% %m8% v(xcore.x) v(xcore.y) v(dcout)-v(agnd) i(vdd)
+  wrdata path-{$a}.txt %c2% injected %m7% %m8% v(xcore.x) v(xcore.y) v(dcout)-v(agnd) i(vdd) v(%g7%) v(%g8%)
+end
+
+* bottom and top at 240 MHz
+alterparam freq=240meg
+foreach a 0.02 0.2
+  let ipk = $a * 7.5e-4
+  alterparam ipk=$&ipk
+  reset
+  save v(xcore.x) v(xcore.y) v(dcout) v(agnd) i(vdd) v(%g7%) v(%g8%) %c2:save% %gm:save% %gmp:save%
+  save %m7:save% %m8:save%
+  tran 100p 300n 130n 100p
+  let injected = $a * 7.5e-4 * sin(2 * pi * 2.4e8 * time)
+  wrdata quasi-{$a}.txt %c2% injected %m7% %m8% v(xcore.x) v(xcore.y) v(dcout)-v(agnd) i(vdd) v(%g7%) v(%g8%)
 end
 .endc
 .end

@@ -33,6 +33,7 @@ ix 0 xcore.x dc 0 ac 1
 * probe mar sg13_lv_nmos g=iamp d=iamp
 * node ampout xrectifier_ampout
 * node g7 xrectifier_g7
+* node g8 xrectifier_g8
 
 .control
 save v(xcore.x) v(%ampout%) v(%g7%)
@@ -67,10 +68,21 @@ wrdata zero.txt %m7% %m8% v(xcore.x)
 foreach a 0.02 0.0356 0.0632 0.1125 0.2
   alterparam amp=$a
   reset
-  save v(xcore.x) v(xcore.y) v(dcout) v(agnd) i(vdd) %c2:save% %gm:save% %gmp:save%
+  save v(xcore.x) v(xcore.y) v(dcout) v(agnd) i(vdd) v(%g7%) v(%g8%) %c2:save% %gm:save% %gmp:save%
   save %m7:save% %m8:save%
   tran 10p 150n 100n 10p
-  wrdata path-{$a}.txt %c2% %gm%-%gmp% %m7% %m8% v(xcore.x) v(xcore.y) v(dcout)-v(agnd) i(vdd)
+  wrdata path-{$a}.txt %c2% %gm%-%gmp% %m7% %m8% v(xcore.x) v(xcore.y) v(dcout)-v(agnd) i(vdd) v(%g7%) v(%g8%)
+end
+
+* bottom and top at 240 MHz, where the node capacitances count ten times less
+alterparam freq=240meg
+foreach a 0.02 0.2
+  alterparam amp=$a
+  reset
+  save v(xcore.x) v(xcore.y) v(dcout) v(agnd) i(vdd) v(%g7%) v(%g8%) %c2:save% %gm:save% %gmp:save%
+  save %m7:save% %m8:save%
+  tran 100p 300n 130n 100p
+  wrdata quasi-{$a}.txt %c2% %gm%-%gmp% %m7% %m8% v(xcore.x) v(xcore.y) v(dcout)-v(agnd) i(vdd) v(%g7%) v(%g8%)
 end
 .endc
 .end

@@ -7,94 +7,127 @@ import sys
 
 import numpy as np
 
-from coord_measure import read_columns
+from coord_measure import cycle_average, fundamental, pair_law_rectified, peak_to_peak, read_columns
 
 CARRIER = 2.4e9
+QUASI_STATIC = 240e6
 CYCLES = 40
-COLUMNS = 16
+QUASI_CYCLES = 20
+COLUMNS = 20
 
 run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def last_cycles(time, value, cycles=CYCLES):
-    """Resample the last whole carrier cycles onto a uniform grid."""
-    period = 1.0 / CARRIER
-    if time[-1] - time[0] < cycles * period:
-        sys.exit(f"record of {(time[-1] - time[0]) * 1e9:.1f} ns is shorter than {cycles} cycles")
-    points = cycles * 64
-    grid = time[-1] - cycles * period + np.arange(points) * period / 64
-    return grid, np.interp(grid, time, value)
+def collect(prefix):
+    runs = {}
+    for path in run.glob(f"{prefix}-*.txt"):
+        match = re.fullmatch(rf"{prefix}-([\d.]+)\.txt", path.name)
+        if not match:
+            sys.exit(f"unexpected file {path.name}")
+        runs[float(match.group(1))] = path
+    return runs
 
 
-def fundamental(time, value):
-    """Complex amplitude of the carrier component, by a Fourier sum over whole cycles."""
-    grid, samples = last_cycles(time, value)
-    return 2.0 * np.mean(samples * np.exp(-2j * np.pi * CARRIER * grid))
+def figures(path, frequency, cycles, quiescent):
+    """Currents, gate drive and swings of one carrier run."""
+    data = read_columns(path, COLUMNS)
+    time = data[:, 0]
+    period = 1.0 / frequency
+    into_x = data[:, 1]
+    straight, inverted = data[:, 5], data[:, 7]
+    differential = straight - inverted
+    x, y, g7, g8 = data[:, 9], data[:, 11], data[:, 17], data[:, 19]
+    print(f"read {path.name}: {len(time)} points", file=sys.stderr)
 
+    # currents at the carrier
+    current_x = fundamental(time, into_x, period, cycles)
+    current_pair = fundamental(time, differential, period, cycles)
+    transconductor = fundamental(time, data[:, 3], period, cycles)
+    mean_straight = cycle_average(time, np.abs(straight), period, cycles)
+    mean_inverted = cycle_average(time, np.abs(inverted), period, cycles)
+    rectified = mean_straight + mean_inverted - quiescent
 
-def mean(time, value):
-    return float(np.mean(last_cycles(time, value)[1]))
+    # static law from the current into X and from the pair's own current
+    law_x = pair_law_rectified(time, into_x, quiescent, period, cycles)
+    law_pair = pair_law_rectified(time, differential, quiescent, period, cycles)
+    product = cycle_average(time, np.abs(straight * inverted), period, cycles) / (quiescent / 2) ** 2
 
-
-def swing(time, value):
-    samples = last_cycles(time, value)[1]
-    return float(samples.max() - samples.min())
+    # gate drive against X
+    swing_x = fundamental(time, x, period, cycles)
+    return {
+        "igm_ua": abs(transconductor) * 1e6,
+        "ix_ua": abs(current_x) * 1e6,
+        "irect_ua": rectified * 1e6,
+        "law_x_ua": law_x * 1e6,
+        "law_pair_ua": law_pair * 1e6,
+        "pair_share": abs(current_pair) / abs(current_x),
+        "product_ratio": product,
+        "i7_ua": mean_straight * 1e6,
+        "i8_ua": mean_inverted * 1e6,
+        "zx_ohm": abs(swing_x / current_x),
+        "zx_deg": np.degrees(np.angle(swing_x / current_x)),
+        "g7_gain": abs(fundamental(time, g7, period, cycles) / swing_x),
+        "g7_deg": np.degrees(np.angle(fundamental(time, g7, period, cycles) / swing_x)),
+        "g8_gain": abs(fundamental(time, g8, period, cycles) / swing_x),
+        "g8_deg": np.degrees(np.angle(fundamental(time, g8, period, cycles) / swing_x)),
+        "gate_ripple_mv": peak_to_peak(time, g7 - g8, period, cycles) * 1e3,
+        "x_swing_mv": peak_to_peak(time, x, period, cycles) * 1e3,
+        "y_swing_mv": peak_to_peak(time, y, period, cycles) * 1e3,
+        "delivered": abs(current_x) / abs(transconductor),
+        "efficiency": rectified / (2.0 / np.pi * abs(current_x)),
+        "data": data,
+    }
 
 
 # pair current at zero input
 zero = read_columns(run / "zero.txt", 6)
-quiescent = mean(zero[:, 0], np.abs(zero[:, 1]) + np.abs(zero[:, 3]))
+quiescent = cycle_average(zero[:, 0], np.abs(zero[:, 1]) + np.abs(zero[:, 3]), 1 / CARRIER, CYCLES)
 print(f"read zero.txt: pair current {quiescent * 1e6:.3f} uA", file=sys.stderr)
 print(f"pair_quiescent_ua = {quiescent * 1e6:.4g}")
 
-# collect the carrier runs
-runs = {}
-for path in run.glob("path-*.txt"):
-    match = re.fullmatch(r"path-([\d.]+)\.txt", path.name)
-    if not match:
-        sys.exit(f"unexpected file {path.name}")
-    runs[float(match.group(1))] = path
+# carrier runs
+runs = collect("path")
 amplitudes = sorted(runs)
 if len(amplitudes) != 5:
-    sys.exit(f"expected five amplitudes, found {len(amplitudes)}")
+    sys.exit(f"expected five amplitudes at 2.4 GHz, found {len(amplitudes)}")
+quasi = collect("quasi")
+if sorted(quasi) != [amplitudes[0], amplitudes[-1]]:
+    sys.exit(f"expected 240 MHz runs at {amplitudes[0]} and {amplitudes[-1]}, found {sorted(quasi)}")
 
-# currents and X impedance at each amplitude
-delivered = []
-efficiency = []
+# figures at each amplitude, 2.4 GHz
+results = {}
 for amplitude in amplitudes:
-    data = read_columns(runs[amplitude], COLUMNS)
-    time = data[:, 0]
-    into_x = fundamental(time, data[:, 1])
-    transconductor = fundamental(time, data[:, 3])
-    pair = np.abs(data[:, 5]) + np.abs(data[:, 7])
-    rectified = mean(time, pair) - quiescent
-    impedance = fundamental(time, data[:, 9]) / into_x
-    delivered.append(abs(into_x) / abs(transconductor))
-    efficiency.append(rectified / (2.0 / np.pi * abs(into_x)))
+    results[amplitude] = figures(runs[amplitude], CARRIER, CYCLES, quiescent)
     label = f"{amplitude * 1e3:.0f}mv"
-    print(f"read {runs[amplitude].name}: {len(time)} points", file=sys.stderr)
-    print(f"igm_ua_{label} = {abs(transconductor) * 1e6:.4g}")
-    print(f"ix_ua_{label} = {abs(into_x) * 1e6:.4g}")
-    print(f"irect_ua_{label} = {rectified * 1e6:.4g}")
-    print(f"zx_ohm_{label} = {abs(impedance):.4g}")
-    print(f"zx_deg_{label} = {np.degrees(np.angle(impedance)):.4g}")
-    print(f"delivered_{label} = {delivered[-1]:.4g}")
-    print(f"efficiency_{label} = {efficiency[-1]:.4g}")
+    for name, value in results[amplitude].items():
+        if name != "data":
+            print(f"{name}_{label} = {value:.4g}")
+
+# figures at the bottom and the top, 240 MHz
+for amplitude in sorted(quasi):
+    result = figures(quasi[amplitude], QUASI_STATIC, QUASI_CYCLES, quiescent)
+    label = f"{amplitude * 1e3:.0f}mv_240m"
+    for name in ("ix_ua", "irect_ua", "law_x_ua", "law_pair_ua", "pair_share", "product_ratio",
+                 "zx_ohm", "g7_gain", "g8_gain", "gate_ripple_mv", "x_swing_mv", "efficiency"):
+        print(f"{name}_{label} = {result[name]:.4g}")
 
 # range figures
+bottom, top = results[amplitudes[0]], results[amplitudes[-1]]
+delivered = [result["delivered"] for result in results.values()]
 print(f"delivered_spread_db = {20 * np.log10(max(delivered) / min(delivered)):.4f}")
-print(f"efficiency_ratio = {efficiency[0] / efficiency[-1]:.4f}")
+print(f"efficiency_ratio = {bottom['efficiency'] / top['efficiency']:.4f}")
+compression = 20 * np.log10(top["igm_ua"] / bottom["igm_ua"] * amplitudes[0] / amplitudes[-1])
+print(f"gm_compression_db = {compression:.4f}")
 
 # top amplitude: peak current, swings, supply and rectifier currents
-data = read_columns(runs[amplitudes[-1]], COLUMNS)
+data = top["data"]
 time = data[:, 0]
-peak = last_cycles(time, np.abs(data[:, 1]))[1].max()
-print(f"ix_peak_ua = {peak * 1e6:.4g}")
-print(f"x_swing_mv = {swing(time, data[:, 9]) * 1e3:.4g}")
-print(f"y_swing_mv = {swing(time, data[:, 11]) * 1e3:.4g}")
-print(f"x_dc_top_mv = {mean(time, data[:, 9]) * 1e3:.4g}")
-print(f"level_top_mv = {mean(time, data[:, 13]) * 1e3:.4g}")
-print(f"supply_ua = {-mean(time, data[:, 15]) * 1e6:.4g}")
-straight = mean(time, np.abs(data[:, 5]))
-inverted = mean(time, np.abs(data[:, 7]))
-print(f"rectifier_path_ua = {(1.25 * straight + 1.5 * inverted) * 1e6:.4g}")
+period = 1.0 / CARRIER
+window = time >= time[-1] - CYCLES * period
+print(f"ix_peak_ua = {np.abs(data[window, 1]).max() * 1e6:.4g}")
+print(f"x_swing_mv = {top['x_swing_mv']:.4g}")
+print(f"y_swing_mv = {top['y_swing_mv']:.4g}")
+print(f"x_dc_top_mv = {cycle_average(time, data[:, 9], period, CYCLES) * 1e3:.4g}")
+print(f"level_top_mv = {cycle_average(time, data[:, 13], period, CYCLES) * 1e3:.4g}")
+print(f"supply_ua = {-cycle_average(time, data[:, 15], period, CYCLES) * 1e6:.4g}")
+print(f"rectifier_path_ua = {(1.25 * top['i7_ua'] + 1.5 * top['i8_ua']):.4g}")

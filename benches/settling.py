@@ -8,14 +8,14 @@ import subprocess
 import sys
 import time
 
-from benches.simulate import BenchError, check_log, start
+from benches.simulate import BenchError, run_when_free
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "settling_deck.sp"
 FIXTURE = ROOT / "benches" / "coord_fixture.spi"
 
 # step amplitudes and driver input of each case, peak volts at RFIN
-# The four transients are independent, so they run as four ngspice jobs rather than one deck.
+# The four transients are independent, so they run as separate ngspice jobs rather than one deck.
 CASES = {
     "low-full": (0.1, 0.2, "{vdd}"),
     "low-bottom": (0.02, 0.04, "{vdd}"),
@@ -31,23 +31,19 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     (folder / "coord.spice").write_text((ROOT / "netlist" / "coord.spice").read_text())
 
-    # write and start every case
+    # write every case
     started = time.monotonic()
-    jobs = {}
+    decks = []
     for case, (low, high, range_input) in CASES.items():
         deck = folder / f"{case}.sp"
         deck.write_text(string.Template(TEMPLATE.read_text()).substitute(
             case=case, header=header, netlist=netlist, fixture=FIXTURE,
             low=low, high=high, range_input=range_input, wave=f"{case}.txt"))
-        jobs[case] = start(folder, deck.name)
-    print(f"running {len(jobs)} steps side by side", flush=True)
+        decks.append(deck.name)
 
-    # wait for all before judging any
-    codes = {case: process.wait() for case, (process, log) in jobs.items()}
-    for case, (process, log) in jobs.items():
-        if codes[case] != 0:
-            raise BenchError(f"{log.name}: ngspice exited with {codes[case]}")
-        check_log(log, temperature)
+    # run them side by side on the free cores
+    print(f"running {len(decks)} steps on the cores left free", flush=True)
+    run_when_free(folder, decks, temperature)
     print(f"steps took {time.monotonic() - started:.0f} s", flush=True)
 
     # read the figures

@@ -7,7 +7,14 @@ from coord_measure.linearity import (
     worst_db_deviation,
 )
 from coord_measure.loop import crossing_margins, phase_margin
-from coord_measure.waveform import cycle_average, read_columns, settling_time
+from coord_measure.rectifier import pair_law_rectified
+from coord_measure.waveform import (
+    cycle_average,
+    fundamental,
+    peak_to_peak,
+    read_columns,
+    settling_time,
+)
 from coord_measure.wiring import coupling, drawn_pairs, spice_value, wiring_by_net
 
 __all__ = [
@@ -17,7 +24,10 @@ __all__ = [
     "cycle_average",
     "db_deviation",
     "drawn_pairs",
+    "fundamental",
     "line_fit",
+    "pair_law_rectified",
+    "peak_to_peak",
     "phase_margin",
     "read_columns",
     "settling_time",

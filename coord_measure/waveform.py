@@ -87,6 +87,30 @@ def cycle_average(time, value, period, cycles=20):
     return float(trapezoid(segment_value, segment_time) / (segment_time[-1] - segment_time[0]))
 
 
+def fundamental(time, value, period, cycles=20, points=64):
+    """Complex amplitude of the component at 1/period over the last whole cycles.
+
+    The cycles are resampled onto a uniform grid of points a cycle, so that the
+    Fourier sum holds on the simulator's uneven time steps. A cosine of
+    amplitude A and phase p gives A exp(jp).
+    """
+    segment_time, segment_value = last_cycles(time, value, period, cycles)
+    count = int(points)
+    if count < 8:
+        raise ValueError(f"points must be 8 or more, got {points!r}")
+
+    # Resample and sum
+    grid = segment_time[-1] - int(cycles) * period + (np.arange(int(cycles) * count) + 0.5) * period / count
+    samples = np.interp(grid, segment_time, segment_value)
+    return complex(2.0 * np.mean(samples * np.exp(-2j * np.pi * grid / period)))
+
+
+def peak_to_peak(time, value, period, cycles=20):
+    """Peak-to-peak swing of value over the last whole cycles of period."""
+    segment_value = last_cycles(time, value, period, cycles)[1]
+    return float(segment_value.max() - segment_value.min())
+
+
 def settling_time(time, value, step_time, final, band=0.1):
     """Seconds after step_time until value stays within band * |final| of final."""
     time, value = _waveform(time, value)

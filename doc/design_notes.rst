@@ -238,6 +238,97 @@ Sign-off of 05:12 to 05:46 UTC on 2026-12-25, compact extracted core (rectifier_
 
 Against the one-row core (CN 100 to 108 fF, gain 1.18 to 1.66, half the transconductor's current at X) the compact core delivers 0.66 of the current to X at 20 mV and 0.85 at 200 mV (tt), so the share now rises over the range by 2 dB, and the pair rectifies 0.18 to 0.24 of it at the bottom against 0.76 to 0.83 at the top. That expansion at the bottom is the conformance error at tt and fast.
 
+The loss at the bottom of a range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rectifier_path splits the rectified current at each amplitude into the steps that lose it. The pair's static law (i7 i8 held at the square of half the zero-input pair current, so that i7 + i8 is the square root of the differential current squared plus the zero-input sum squared) is applied first to the whole current into X and then to the pair's own differential current i7 - i8, beside the measured i7 + i8 less its zero-input value. The bench also prints the amplitude and phase of both pair gates against X, the ripple of VGS7 + VSG8 (g7 - g8), each half's mean current, X's and Y's swing and X's large-signal impedance, at 2.4 GHz and again at 240 MHz, where every coupling still passes and the node capacitances count ten times less. The figures below come from ``signoff sim signoff/coord.toml rectifier_path --corner tt,slow,fast`` on the compact extracted core (2026-12-25, 08:37 to 08:46 UTC), low range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At 20 mV (200 mV)
+     - tt
+     - slow
+     - fast
+   * - Current into X over the transconductor's (delivered)
+     - 0.70 (0.90)
+     - 0.72 (0.91)
+     - 0.67 (0.84)
+   * - X's impedance, ohm
+     - 1147 (691)
+     - 1169 (706)
+     - 1084 (702)
+   * - Share of X's current in the pair, at the carrier
+     - 0.66 (0.96)
+     - 0.62 (0.93)
+     - 0.68 (0.91)
+   * - Static law on all of X's current, uA
+     - 3.84 (90.9)
+     - 4.42 (82.7)
+     - 3.30 (88.3)
+   * - Static law on the pair's own current, uA
+     - 1.93 (81.5)
+     - 2.07 (70.4)
+     - 1.66 (74.2)
+   * - Measured rectified current, uA
+     - 1.65 (81.1)
+     - 1.82 (70.0)
+     - 1.40 (73.4)
+   * - Gate gain from X, g7 and g8
+     - 2.68, 2.64
+     - 2.65, 2.64
+     - 2.73, 2.68
+   * - Gate phase from X, g7 and g8, degrees
+     - 100.1, 100.5
+     - 97.9, 98.3
+     - 102.9, 103.5
+   * - Ripple of VGS7 + VSG8, mV pp
+     - 1.4 (16.7)
+     - 1.1 (16.9)
+     - 1.6 (18.5)
+   * - Zero-input pair current, uA
+     - 7.51
+     - 5.11
+     - 9.60
+   * - At 240 MHz: share in the pair, X's impedance, efficiency
+     - 0.95, 477, 0.47
+     - 0.96, 467, 0.56
+     - 0.93, 510, 0.39
+
+The conformance error of each step's current at the five test amplitudes (the line fit of the measurement code, with 2/pi of the carrier amplitudes for the transconductor's and X's currents) shows where the error grows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - tt (dB)
+     - slow (dB)
+     - fast (dB)
+   * - Transconductor
+     - 0.50
+     - 1.16
+     - 0.33
+   * - Into X
+     - 1.01
+     - 0.33
+     - 1.15
+   * - Static law on X's current
+     - 1.51
+     - 0.42
+     - 1.90
+   * - Static law on the pair's own current
+     - 2.58
+     - 1.01
+     - 2.90
+   * - Measured rectified current
+     - 2.70
+     - 1.06
+     - 3.05
+
+The gates are driven alike: their gains differ by 1.5% and their phases by 0.6 degrees, and VGS7 + VSG8 ripples by 1.1 to 1.6 mV at 20 mV, so the pair follows its static law within 0.84 to 0.88 at the bottom and 0.99 at the top. The couplers' balance is no lever. The bottom is lost in two shunt divisions. The pair's admittance at zero input is its quiescent transconductance (about 0.22 mS for both devices at tt in weak inversion) times 1 - A, where A is the gate gain from X. That gain has turned to quadrature at the carrier (100 degrees), so 1 - A has an in-phase part of only 1.47. X's large-signal impedance is therefore 1.1 to 1.2 kOhm at 20 mV. Against it, the capacitance on Y (the cascode drains, C2b's plate and the servo's Miller capacitor) keeps 30% of the transconductor's current, and the capacitance on X (C2a's plate, the pair's sources, the amplifier's couplers and the wiring) keeps a third of the rest. As the amplitude rises, the conducting device's transconductance grows with its current, X's impedance falls to 0.7 kOhm and both shares rise to 0.9 or more. At 240 MHz the same pair takes 0.93 to 0.96 of X's current at 20 mV. Because the law is square at the bottom, the pair's share counts twice there, so the share at X costs more than the delivered fraction does. At slow the transconductor's compression (1.16 dB, the headroom table) runs the other way and cancels most of it.
+
+The levers that follow lower X's impedance at the bottom against the capacitance of Y and X, or cut that capacitance. More quiescent current in the pair raises the share but steepens the law (the Iq sweep of rectifier_inject, at the end of this section, left the efficiency ratio within 0.02 over 2 to 6 uA), so the pair current is near its optimum. The in-phase part of 1 - A follows the amplifier's phase at the carrier. A faster amplifier (the npn13G2 trial of the budget view, 3.26 at 2.8 GHz) raises it, whereas a resistive load lowers the magnitude of 1 - A at 2.4 GHz (finding E3). The capacitance of Y and X is set by the wiring rows and the cascode widths of the headroom table, so the headroom sizing and the bottom are one trade. More signal current shifts the bottom up the pair's curve, within the headroom table and the supply.
+
 Headroom at the top amplitude, low range (sign-off and crossing, compact extracted core):
 
 .. list-table::
