@@ -61,6 +61,12 @@ let gain_phase = ph(gain) * 180 / pi
 meas ac cn_x_ff find cn at=2.4g
 meas ac amp_gain_2g8 find gain_magnitude at=2.8g
 meas ac amp_phase_deg find gain_phase at=2.8g
+meas ac amp_gain_2g0 find gain_magnitude at=2.0g
+meas ac amp_phase_2g0_deg find gain_phase at=2.0g
+meas ac amp_gain_2g4 find gain_magnitude at=2.4g
+meas ac amp_phase_2g4_deg find gain_phase at=2.4g
+let loop_factor = mag(1 - gain)
+meas ac loop_factor_2g4 find loop_factor at=2.4g
 let cn_effective_ff = cn_x_ff / (1 + amp_gain_2g8)
 print cn_effective_ff
 

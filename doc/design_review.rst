@@ -5,7 +5,7 @@ The architecture plan was reviewed before any circuit was designed. In the first
 
 After the first circuit the plan was revised for a complementary current-reuse transconductor, 4:1 mirrors and a bias that tracks the signal current. The revised plan, the first circuit's netlists and the limits were read again, and concrete cases were worked by arithmetic, with the pair law and the five-point fit evaluated numerically. That round found C1 to C5.
 
-After the drawn core, the plan was revised for the rectifier node, the pair's bias chain, the supply and a hand-placed layout, and read once more against the netlists, the limits and the pending list. Cases were worked by arithmetic and the floor of D1 was compared with the rectifier_path figures of the budget view. That round found D1 to D5. The plan carries the fixes for every finding, and no requirement was eased. The working that a finding rests on is given in its row below: each failing case names the figures it was computed from.
+After the drawn core, the plan was revised for the rectifier node, the pair's bias chain, the supply and a hand-placed layout, and read once more against the netlists, the limits and the pending list. Cases were worked by arithmetic and the floor of D1 was compared with the rectifier_path figures of the budget view. That round found D1 to D5. After the third circuit the plan was revised again from runs of its budget view with the wiring removed and halved and with less pair current, and read against the netlists, these notes, the budget view's figures and the gm/ID sweeps. Cases were worked by arithmetic, and the servo's crossover was checked against the design notes. That round found E1 to E5. The plan carries the fixes for every finding, and no requirement was eased. The working that a finding rests on is given in its row below: each failing case names the figures it was computed from.
 
 Simulated figures below come from the runs named in the README. If you change the architecture, the change must be reviewed in the same way before it is built.
 
@@ -95,7 +95,7 @@ Findings
      - Each stack holds its Rs drop at I0 + ip, not at I0. With the constant-gm bias at 85 C and 0.28 V of Y swing, the stacks need 1.22 V at 1.08 V and 85 C, and 1.10 V at the slow corner.
      - high
      - The stacks are budgeted at Rs (I0 + ip) at 85 C, Y's reference sits at 0.52 of VDD for equal margin, and M1n's current follows 1/Rs rather than the reference.
-     - The conformance benches print ``vds_m1n_min_mv``, ``vds_m2n_min_mv``, ``vsd_m2p_min_mv``, ``vsd_m1p_min_mv`` and ``y_swing_mv`` at every corner, and ``make crossings`` runs conformance_low at 1.08 V and 85 C (slow_hot_low and fast_hot_low).
+     - The conformance benches print ``vds_m1n_min_mv``, ``vds_m2n_min_mv``, ``vsd_m2p_min_mv``, ``vsd_m1p_min_mv`` and ``y_swing_mv`` at every corner, and ``make crossings`` runs conformance_low at 1.08 V and 85 C (slow_hot_low and fast_hot_low). Still open: on the compact extracted core M1n and M1p keep 71 and 63 mV at slow, Y swings 204 to 221 mV peak to peak, and the project row ``gm_compression`` (rectifier_path) reads -0.46, -0.90 and -0.35 dB at tt, slow and fast against 0.3 dB (E1).
    * - C2
      - Y sees only two cascoded drains and C2, so its pole is near 3 MHz. A servo driving M1p directly crosses near 18 MHz with about 9 degrees.
      - high
@@ -141,19 +141,42 @@ Findings
      - high
      - The committed R3, Cs and Csw stay trimmed on the drawn core, and the budget view carries its own trim in ``budget/overlay.toml``.
      - Rows ``fullscale_low_typical``, ``fullscale_high_typical`` and ``range_step`` on the extracted core in ``signoff run signoff/coord.toml``, and the cin bench of ``make budget-rows``, which prints the budget view's own range ratio.
+   * - E1
+     - At 1.08 V and 85 C, at the peak of the top amplitude, M2n (6/0.13 um) and M2p (8/0.13 um) carry I0 + ip, about 343 uA, with saturation voltages near 0.19 and 0.28 V from the gm/ID sweeps rather than the table's 0.12 V. The stacks then need about 1.26 V, and a row of 100 mV of VDS passes a cascode in triode.
+     - high
+     - Each stack device is budgeted at its own saturation voltage (the model's vdss) at I0 + ip with 50 mV above it, and the table closes by sizing (cascode width against Y's capacitance, Rs, the peak current, I0 at 85 C) before the cascode biases place the margin.
+     - The conformance benches print VDS and vdss of M1n, M2n, M1p and M2p over the top cycle at every corner, and ``make crossings`` runs them at slow_hot_low and fast_hot_low. The project row ``gm_compression`` holds the transconductor's current at 200 mV within 0.3 dB of ten times that at 20 mV at every corner. Open (C1).
+   * - E2
+     - Y's swing is about 2 sqrt((dVGS / \|1 + A\|)^2 + (Ip / (omega C2))^2). With dVGS of 0.24 to 0.31 V from 3.75 to 150 uA and \|1 + A\| of 2.74 that is 183 to 214 mV peak to peak, as measured, and 150 mV would need \|1 + A\| of 3.5 to 4, nearly all of the current that the supply leaves.
+     - high
+     - Y is budgeted at 0.2 V peak to peak plus its excursion through the 6 dB steps, and closed together with E1.
+     - rectifier_path prints X's and Y's swing at every amplitude and ``loop_factor_2g4`` (the magnitude of 1 + A at 2.4 GHz, zero input), the conformance benches print ``y_swing_mv`` at the top, and the settling bench prints Y's excursion, at every corner and at the crossings, beside the supply rows. Y swings 204 to 221 mV at the top on the compact extracted core. Open.
+   * - E3
+     - A resistive load on the amplifier at the same transconductance lowers the gain at 2.4 GHz from 2.56 to 1.66 and \|1 + A\| from 2.74 to 2.51 (-0.77 dB) where conformance is judged, cuts the quadrature part that gives X its negative capacitance, and raises X's and Y's swing by about 9%.
+     - high
+     - A resistive load is judged at 2.4 GHz as well as at the band edges, and taken only with the transconductance that holds \|1 + A\| at 2.4 GHz or with its pole above the band. xamp_gain stays.
+     - rectifier_path prints the amplifier's gain and phase at 2.0, 2.4 and 2.8 GHz (``amp_gain_2g0`` to ``amp_phase_deg``), the gates' gain and phase against X at each amplitude, the bottom efficiency and the swings, and conformance and flatness run in both ranges at every corner with the supply rows. No resistive load is in the design; its budget-view trial is recorded in the design notes.
+   * - E4
+     - The compression grows toward slow (0.21, 0.38 and 0.94 dB at fast, tt and slow) and the expansion toward fast, so no one bias serves both, and cancelling a 2 dB spread of the delivered fraction would break the 0.3 dB compression row six times over.
+     - medium
+     - A compression designed to cancel the expansion is not used.
+     - The project row ``gm_compression`` at every corner, and ``make crossings``.
+   * - E5
+     - The servo crosses at 2 to 4 MHz with a first-stage transconductance near 6 to 13 uS. A resistor of 20 to 50 kOhm in series with its Miller capacitor puts a zero at 6 to 16 MHz beside Rgp's pole at 5.3 MHz and flattens the loop gain, and at the carrier it loads Y with about 5% of X's conductance.
+     - medium
+     - The servo is described as the Miller loop that it is, and a series resistor is bounded to about 9 to 24 kOhm, with Y's step excursion in the headroom table.
+     - Row ``servo_loop_phase_margin`` at zero-input and peak bias at every corner, and servo_loop in ``make crossings``, with the resistor in place when it is tried. The settling bench prints Y's excursion. rectifier_path prints the delivered fraction at the bottom with and without it. No series resistor is in the design yet.
 
 State of the coverage
 ---------------------
 
-Every finding has its covering run, and all the rows named above ran in the sign-off named in the README, on the extracted core. D1 to D3 were also run in the budget view (``make budget``, ``make budget-rows`` and rectifier_floor), whose figures are in the design notes. The crossing runs of S4, C1 and D2 were made once with ``make crossings`` and are tabled in the design notes.
+Every finding has its covering run, and all the rows named above ran in the sign-off named in the README, on the extracted core, except the series resistor of E5 and the resistive load of E3, which are not in the design. D1 to D3 were also run in the budget view (``make budget``, ``make budget-rows`` and rectifier_floor), whose figures are in the design notes. The crossing runs of S4, C1 and D2 were made with ``make crossings`` and are tabled in the design notes.
 
 These rows stand in ``signoff/pending``. They are still run and printed, and no release is cut while any of them remains.
 
-* Rows ``conformance_*`` and ``flatness_*`` (R1, C3, D1): the one-row wiring leaves the X amplifier a gain of about 1.3 at 2.8 GHz on the extracted core. In the budget view the same circuit gives 1.4 to 2.9 dB of conformance and up to 2.65 dB of flatness, and the floor runs of D1 show that the grounded capacitance of Y and X needs a gain near 11 at 2.8 GHz, which the supply cannot pay for.
-* Row ``xamp_gain`` (R1): 1.29 at slow on the extracted core and 2.09 in the budget view.
-* Row ``spread_high`` (C1, C3): 2.18 dB at slow on the extracted core, 0.88 dB in the budget view. spread_low and the full-scale rows at the corners are met since the pair's chain was fixed (D2).
-* Row ``offset`` (C4, D5): 6.4 mV sigma on the extracted core with R3 at 63.2 kOhm, 2.05 mV in the budget view with R3 near 18 kOhm.
-* Row ``settling`` (S3, D5): 102.9 ns at slow on the extracted core, 40.7 ns in the budget view.
-* The planted start-up fault (R6) is no longer caught by bias_startup, because leakage alone now starts the lighter beta multiplier within 4 us at slow.
+* Rows ``conformance_*`` and ``flatness_*`` (R1, C3, D1, E3): on the compact extracted core conformance is 1.98, 0.99 and 2.43 dB at tt, slow and fast in the low range and flatness up to 2.22 dB. The loss at the bottom is the shunt of the node capacitances on Y and X against the pair's impedance at the carrier (design notes, Block figures).
+* Row ``gm_compression`` (C1, E1, E4): -0.90 dB at slow.
+* The wiring rows of signoff/coord_core.toml (D1): gate, Y, X, the amplifier's nodes and the transconductor's inner nodes are 0.65 to 3.1 fF over their budgets after three recorded attempts.
+* The planted start-up fault (R6) is not caught by bias_startup, because leakage alone starts the beta multiplier within 4 us at slow.
 
 A row must be removed from ``signoff/pending`` once nothing fails under it.
