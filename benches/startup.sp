@@ -1,4 +1,4 @@
-coord_bias start-up from a VDD ramp, against a forced start
+coord_bias start-up from a VDD ramp and from a held dead state, against a forced start
 
 * consumer loads, each behind a 0 V ammeter
 .subckt bias_loads vgn icn icp isrv iq iamp iag vdd vss
@@ -36,6 +36,18 @@ xforce vdd_force 0 vgn_f icn_f icp_f isrv_f iq_f iamp_f iag_f vref coord_bias
 xloads_f vgn_f icn_f icp_f isrv_f iq_f iamp_f iag_f vdd_force 0 bias_loads
 .ic v(xforce.vn)=0.22 v(xforce.vp)=0.77 v(vgn_f)=0.67 v(xforce.nrep)=0.53
 
+* held start, loops kept at zero current until the ramp ends
+* Switches hold the loop nodes because .ic at the zero-current point fails the operating point at slow,
+* and ngspice then starts from the running state. Their off state adds under 1 fA to each node.
+xhold vdd_ramp 0 vgn_h icn_h icp_h isrv_h iq_h iamp_h iag_h vref coord_bias
+xloads_h vgn_h icn_h icp_h isrv_h iq_h iamp_h iag_h vdd_ramp 0 bias_loads
+vhold hold 0 pwl(0 1 {ramp} 1 {ramp + 10n} 0)
+shold_vn xhold.vn 0 hold 0 hold_switch
+shold_vp xhold.vp vdd_ramp hold 0 hold_switch
+shold_vgn vgn_h 0 hold 0 hold_switch
+shold_nrep xhold.nrep vdd_ramp hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.2 ron=1 roff=1e15
+
 .tran {min(ramp / 200, 50n)} {ramp + 10u}
 
 .control
@@ -43,6 +55,8 @@ save @n.xramp.xmn1.nsg13_lv_nmos[ids] @n.xramp.xmp1.nsg13_lv_pmos[ids]
 save @n.xforce.xmn1.nsg13_lv_nmos[ids] @n.xforce.xmp1.nsg13_lv_pmos[ids]
 save @n.xramp.xmrep.nsg13_lv_nmos[ids] @n.xramp.xmsu_rep.nsg13_lv_nmos[ids]
 save @n.xforce.xmrep.nsg13_lv_nmos[ids] @n.xforce.xmsu_rep.nsg13_lv_nmos[ids]
+save @n.xhold.xmn1.nsg13_lv_nmos[ids] @n.xhold.xmp1.nsg13_lv_pmos[ids]
+save @n.xhold.xmrep.nsg13_lv_nmos[ids] @n.xhold.xmsu_rep.nsg13_lv_nmos[ids]
 save v(vdd_ramp) i(v.xloads_r.vicn) i(v.xloads_f.vicn) i(v.xloads_r.viq)
 run
 
@@ -56,8 +70,13 @@ let irep_r = @n.xramp.xmrep.nsg13_lv_nmos[ids]
 let isurep_r = @n.xramp.xmsu_rep.nsg13_lv_nmos[ids]
 let irep_f = @n.xforce.xmrep.nsg13_lv_nmos[ids]
 let isurep_f = @n.xforce.xmsu_rep.nsg13_lv_nmos[ids]
+* the held copy's reference and replica loops
+let iref_h = @n.xhold.xmn1.nsg13_lv_nmos[ids]
+let isu_h = iref_h - abs(@n.xhold.xmp1.nsg13_lv_pmos[ids])
+let irep_h = @n.xhold.xmrep.nsg13_lv_nmos[ids]
+let isurep_h = @n.xhold.xmsu_rep.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat iref_r isu_r iref_f isu_f v(vdd_ramp) i(v.xloads_r.vicn) i(v.xloads_r.viq) irep_r isurep_r irep_f isurep_f
+wrdata startup.dat iref_r isu_r iref_f isu_f v(vdd_ramp) i(v.xloads_r.vicn) i(v.xloads_r.viq) irep_r isurep_r irep_f isurep_f iref_h isu_h irep_h isurep_h
 .endc
 .end

@@ -12,11 +12,12 @@ STARTUP_SHARE = 0.01
 # load the waveforms
 run_dir = os.environ.get("SIGNOFF_DIR", ".")
 data = np.loadtxt(os.path.join(run_dir, "startup.dat"), skiprows=1)
-if data.ndim != 2 or data.shape[1] < 12:
-    sys.exit("startup.dat lacks the reference or replica columns")
+if data.ndim != 2 or data.shape[1] < 16:
+    sys.exit("startup.dat lacks the reference, replica or held columns")
 time = data[:, 0]
 iref_ramp, isu_ramp, iref_forced, isu_forced, vdd_ramp = data[:, 1:6].T
 irep_ramp, isurep_ramp, irep_forced, isurep_forced = data[:, 8:12].T
+iref_held, isu_held, irep_held, isurep_held = data[:, 12:16].T
 print(f"read {len(time)} points to {time[-1] * 1e6:.2f} us", file=sys.stderr)
 
 # find the end of the ramp
@@ -45,12 +46,16 @@ def check(name, ramp, startup, forced, startup_forced):
     return None
 
 
-# judge the reference and the M1n replica loop
-settle_ref = check("iref", iref_ramp, isu_ramp, iref_forced, isu_forced)
-settle_rep = check("irep", irep_ramp, isurep_ramp, irep_forced, isurep_forced)
+# judge the reference and the M1n replica loop, ramped and held
+settles = [
+    check("iref", iref_ramp, isu_ramp, iref_forced, isu_forced),
+    check("irep", irep_ramp, isurep_ramp, irep_forced, isurep_forced),
+    check("held_iref", iref_held, isu_held, iref_forced, isu_forced),
+    check("held_irep", irep_held, isurep_held, irep_forced, isurep_forced),
+]
 
-# print the figure only for live loops with their start-up devices off
-if settle_ref is not None and settle_rep is not None:
-    print(f"settle_us = {max(settle_ref, settle_rep) * 1e6:.4g}")
+# print the worst case only for live loops with their start-up devices off
+if None not in settles:
+    print(f"settle_us = {max(settles) * 1e6:.4g}")
 else:
     print("start-up check failed, settle_us not printed", file=sys.stderr)
