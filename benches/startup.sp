@@ -37,8 +37,8 @@ xloads_f vgn_f icn_f icp_f isrv_f iq_f iamp_f iag_f vdd_force 0 bias_loads
 .ic v(xforce.vn)=0.22 v(xforce.vp)=0.77 v(vgn_f)=0.67 v(xforce.nrep)=0.53
 
 * held start, loops kept at zero current until the ramp ends
-* Switches hold the loop nodes because .ic at the zero-current point fails the operating point at slow,
-* and ngspice then starts from the running state. Their off state adds under 1 fA to each node.
+* Switches hold the loop nodes, because .ic at the zero-current point fails the operating point at slow
+* and ngspice then starts from the running state. Their off state adds at most about 1 fA to a node.
 xhold vdd_ramp 0 vgn_h icn_h icp_h isrv_h iq_h iamp_h iag_h vref coord_bias
 xloads_h vgn_h icn_h icp_h isrv_h iq_h iamp_h iag_h vdd_ramp 0 bias_loads
 vhold hold 0 pwl(0 1 {ramp} 1 {ramp + 10n} 0)
@@ -47,6 +47,10 @@ shold_vp xhold.vp vdd_ramp hold 0 hold_switch
 shold_vgn vgn_h 0 hold 0 hold_switch
 shold_nrep xhold.nrep vdd_ramp hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.2 ron=1 roff=1e15
+
+* Raise the DC iteration limit, because with three copies the operating point at slow otherwise
+* falls back to a transient one.
+.option itl1=1000
 
 .tran {min(ramp / 200, 50n)} {ramp + 10u}
 
