@@ -76,6 +76,59 @@ Replica loop stuck at slow
 Slow start with a 1.25 uA reference
    With 4 um long 1:4 output mirrors (about 10 pF on vp) the 1 us ramp settled in 5.2 us at slow. 2 um mirrors bring it to 1.3 us.
 
+Start-up fault hidden by leakage
+   Once the beta multiplier's outputs were cut to the cascode source and two single units, the circuit without its start-up device (tests/faults/no_startup.patch) still started on both ramps. It settled in 3.97 us at slow on the 1 us ramp, and on the 100 us ramp at slow it reached half its reference at 85 us (VDD 0.92 V), before the ramp ended. The ramp itself lifts the loop out of its zero-current state, so neither ramp shows whether the start-up device works. The case that needs the device is the dead state, in which the ramp ends with both loops at zero current (vn and vgn at VSS, vp and nrep at VDD). There xmp1 carries 11 fA at slow, and only the leakage on vp (0.19 nA at slow, 24 nA at tt and 0.39 uA at fast, read in an operating point with vn and vp held) pulls vp down until the mirrors conduct. Without the start-up device the held reference took 604 us after the ramp to settle at slow, 7.3 us at tt and 0.86 us at fast, in a 2 ms run of the held copy alone with its loads, made outside the bench at 08:45 UTC. The startup bench now carries a third copy of coord_bias whose loop nodes are held at the dead state by switches until the ramp ends, and settle_us is the worst of the reference and the replica loop in the ramped and the held copy. The same checks against the forced start and on the start-up device's share apply to the held copy.
+
+   The figures below come from ``signoff sim signoff/coord.toml startup --corner tt,slow,fast --schematic -j 2``, run at 09:11 UTC on the design and at 09:12 UTC on a copy with the fault applied. Without the start-up device the held reference is still at 2 to 4 fA at slow when the run ends, so the bench prints no figure and the row fails.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ramp
+        - Ramped copy (us)
+        - Held copy (us)
+        - settle_us (us)
+        - settle_us without xmsu (us)
+      * - tt
+        - 1 us
+        - 0.20
+        - 0.37
+        - 0.37
+        - 7.27
+      * - tt
+        - 100 us
+        - 0
+        - 0.44
+        - 0.44
+        - 7.50
+      * - slow
+        - 1 us
+        - 0.75
+        - 0.73
+        - 0.75
+        - none
+      * - slow
+        - 100 us
+        - 0
+        - 0.76
+        - 0.76
+        - none
+      * - fast
+        - 1 us
+        - 0.07
+        - 0.27
+        - 0.27
+        - 0.86
+      * - fast
+        - 100 us
+        - 0
+        - 0.30
+        - 0.30
+        - 0.91
+
+   In the fault check of ``signoff run signoff/coord.toml --only faults -j 2`` (08:59 UTC), the patched copy failed bias_startup in the same way. That run was stopped at 09:11 UTC before its clean baseline, which runs every row of the configuration, had finished, so the check itself gave no verdict.
+
 AGND followed VDD
    The level-shift PMOS had its body on VDD, so AGND moved about 0.1 V/V. An own well, matched inversion levels and a short follower give -10.8 to +11.9 mV at every corner (bench agnd_loop).
 

@@ -50,7 +50,7 @@ Findings
      - A loop that never starts, or a start-up device that stays on, still gives a steady current and a short settle time. On the 100 us ramp, DIBL can also hold the reference 6 to 10% off for reasons unrelated to start-up.
      - medium
      - The startup bench prints ``settle_us`` only when the final state of the ramp matches a forced start within 2% and the start-up device carries under 1% of the reference. The beta multiplier uses L of 2 um.
-     - Row ``bias_startup``, and the planted fault ``tests/faults/no_startup.patch``, which removes the start-up device and must fail ``spec:bias_startup``. In simulation the loop starts from leakage at every corner since the beta multiplier's outputs were cut to the cascode source and two single units (3.97 us at slow on the 1 us ramp), so the fault is no longer caught and stands in signoff/pending.
+     - Row ``bias_startup``, and the planted fault ``tests/faults/no_startup.patch``, which removes the start-up device and must fail ``spec:bias_startup``. Leakage alone starts the loop from either ramp, so the startup bench also holds one copy at zero current until the ramp ends, and the fault fails the row at tt and slow (design notes, Start-up fault hidden by leakage).
    * - R7
      - With M1 at 240 uA the gate carries about 23 fF, which makes the low-range gate node about 38 fF and the high-range Cin about 78 fF at cap wcs, against 80 fF.
      - medium
@@ -154,6 +154,5 @@ These rows stand in ``signoff/pending``. They are still run and printed, and no 
 * Row ``spread_high`` (C1, C3): 2.18 dB at slow on the extracted core, 0.88 dB in the budget view. spread_low and the full-scale rows at the corners are met since the pair's chain was fixed (D2).
 * Row ``offset`` (C4, D5): 6.4 mV sigma on the extracted core with R3 at 63.2 kOhm, 2.05 mV in the budget view with R3 near 18 kOhm.
 * Row ``settling`` (S3, D5): 102.9 ns at slow on the extracted core, 40.7 ns in the budget view.
-* The planted start-up fault (R6) is no longer caught by bias_startup, because leakage alone now starts the lighter beta multiplier within 4 us at slow.
 
 A row must be removed from ``signoff/pending`` once nothing fails under it.

@@ -88,7 +88,7 @@ Figures come from the clean-clone run of .ci/run of 2026-12-25, 06:46 to 07:11 U
 | wire_transconductor (coord_core) | 8.06 fF | at most 5 fF | | extracted | no |
 | couple_x (coord_core) | 0.23 fF | at most 0.5 fF | | extracted | yes |
 
-Settling, offset, spread_high and xamp_gain, open on the one-row core, are met on the compact core, and every row met before is still met. The same run planted the range-buffer fault (tests/faults/range_one_stage.patch), which wires the range switch to the first inverter in the netlist and the layout alike and takes range_step to about -6 dB, and the layout fault (tests/faults/no_well_tie.patch), M8 drawn without its well tie, which fails LVS, as they must. The start-up fault (tests/faults/no_startup.patch) is still not caught and stands in signoff/pending. coord_core covers 12,905 um2 (19,403 um2 for the one-row core). At typical the detector gives 0.405 V at 200 mV in the low range and 0.411 V at 400 mV in the high range (make typical), on a zero-input level of 43 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row, and the wiring of every watched node against the budget view.
+Settling, offset, spread_high and xamp_gain, open on the one-row core, are met on the compact core, and every row met before is still met. The same run planted the range-buffer fault (tests/faults/range_one_stage.patch), which wires the range switch to the first inverter in the netlist and the layout alike and takes range_step to about -6 dB, and the layout fault (tests/faults/no_well_tie.patch), M8 drawn without its well tie, which fails LVS, as they must. The start-up fault (tests/faults/no_startup.patch) is caught since the startup bench also holds one copy of coord_bias at zero current until the ramp ends. That bench was changed after this run and was run alone, at tt, slow and fast (design notes, Start-up fault hidden by leakage). coord_core covers 12,905 um2 (19,403 um2 for the one-row core). At typical the detector gives 0.405 V at 200 mV in the low range and 0.411 V at 400 mV in the high range (make typical), on a zero-input level of 43 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row, and the wiring of every watched node against the budget view.
 
 ![Transfer curve at typical](doc/transfer.png)
 
