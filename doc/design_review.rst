@@ -50,7 +50,7 @@ Findings
      - A loop that never starts, or a start-up device that stays on, still gives a steady current and a short settle time. On the 100 us ramp, DIBL can also hold the reference 6 to 10% off for reasons unrelated to start-up.
      - medium
      - The startup bench prints ``settle_us`` only when the final state of the ramp matches a forced start within 2% and the start-up device carries under 1% of the reference. The beta multiplier uses L of 2 um.
-     - Row ``bias_startup``, and the planted fault ``tests/faults/no_startup.patch``, which removes the start-up device and must fail ``spec:bias_startup``. In simulation the loop starts from leakage at every corner since the beta multiplier's outputs were cut to the cascode source and two single units (3.97 us at slow on the 1 us ramp), so the fault is no longer caught and stands in signoff/pending.
+     - Row ``bias_startup``, and the planted fault ``tests/faults/no_startup.patch``, which removes the start-up device and must fail ``spec:bias_startup``. Leakage alone starts the loop from either ramp, so the startup bench also holds one copy at zero current until the ramp ends, and the fault fails the row at tt and slow (design notes, Start-up fault hidden by leakage).
    * - R7
      - With M1 at 240 uA the gate carries about 23 fF, which makes the low-range gate node about 38 fF and the high-range Cin about 78 fF at cap wcs, against 80 fF.
      - medium
@@ -177,6 +177,5 @@ These rows stand in ``signoff/pending``. They are still run and printed, and no 
 * Rows ``conformance_*`` and ``flatness_*`` (R1, C3, D1, E3): on the compact extracted core conformance is 1.98, 0.99 and 2.43 dB at tt, slow and fast in the low range and flatness up to 2.22 dB. The loss at the bottom is the shunt of the node capacitances on Y and X against the pair's impedance at the carrier (design notes, Block figures).
 * Row ``gm_compression`` (C1, E1, E4): -0.90 dB at slow.
 * The wiring rows of signoff/coord_core.toml (D1): gate, Y, X, the amplifier's nodes and the transconductor's inner nodes are 0.65 to 3.1 fF over their budgets after three recorded attempts.
-* The planted start-up fault (R6) is not caught by bias_startup, because leakage alone starts the beta multiplier within 4 us at slow.
 
 A row must be removed from ``signoff/pending`` once nothing fails under it.
