@@ -15,6 +15,8 @@ rsrc rfsrc rfin 50
 * probe c2 cap_cmim plus=y minus=x
 * probe m1n sg13_lv_nmos g=gate s=xgm_xstage_src_n
 * probe m1p sg13_lv_pmos g=xgm_xstage_pgate s=xgm_xstage_src_p
+* probe m2n sg13_lv_nmos g=icn d=y
+* probe m2p sg13_lv_pmos g=icp d=y
 * node src_n xgm_xstage_src_n
 * node mid_n xgm_xstage_mid_n
 * node mid_p xgm_xstage_mid_p
@@ -26,7 +28,7 @@ rsrc rfsrc rfin 50
 * zero input, for the ground error
 alterparam amp=0
 reset
-save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(%src_n%) v(%mid_n%) v(%mid_p%) v(%src_p%) %c2:save% %m1n:save% %m1p:save%
+save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(%src_n%) v(%mid_n%) v(%mid_p%) v(%src_p%) %c2:save% %m1n:save% %m1p:save% %m1n:vdss% %m2n:vdss% %m2p:vdss% %m1p:vdss%
 tran 20p 60n
 wrdata zero.txt v(agnd)-v(vref) v(dcout)-v(agnd)
 
@@ -34,9 +36,9 @@ wrdata zero.txt v(agnd)-v(vref) v(dcout)-v(agnd)
 foreach a 0.02 0.0356 0.0632 0.1125 0.2
   alterparam amp=$a
   reset
-  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(%src_n%) v(%mid_n%) v(%mid_p%) v(%src_p%) %c2:save% %m1n:save% %m1p:save%
+  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(%src_n%) v(%mid_n%) v(%mid_p%) v(%src_p%) %c2:save% %m1n:save% %m1p:save% %m1n:vdss% %m2n:vdss% %m2p:vdss% %m1p:vdss%
   tran 10p 220n 0 10p
-  wrdata f2.4g-{$a}.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(%mid_n%)-v(%src_n%) v(xdut.xcore.y)-v(%mid_n%) v(%mid_p%)-v(xdut.xcore.y) v(%src_p%)-v(%mid_p%) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) %c2% %m1n% %m1p%
+  wrdata f2.4g-{$a}.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(%mid_n%)-v(%src_n%) v(xdut.xcore.y)-v(%mid_n%) v(%mid_p%)-v(xdut.xcore.y) v(%src_p%)-v(%mid_p%) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) %c2% %m1n% %m1p% %m1n:vdss% %m2n:vdss% %m2p:vdss% %m1p:vdss%
 end
 
 * mid amplitude at the band edges
@@ -44,9 +46,9 @@ foreach f 2.0g 2.8g
   alterparam amp=0.0632
   alterparam freq=$f
   reset
-  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(%src_n%) v(%mid_n%) v(%mid_p%) v(%src_p%) %c2:save% %m1n:save% %m1p:save%
+  save v(dcout) v(agnd) v(vref) v(vdd) i(vdd) v(xdut.xcore.x) v(xdut.xcore.y) v(xdut.xcore.a) v(%src_n%) v(%mid_n%) v(%mid_p%) v(%src_p%) %c2:save% %m1n:save% %m1p:save% %m1n:vdss% %m2n:vdss% %m2p:vdss% %m1p:vdss%
   tran 10p 220n 0 10p
-  wrdata f{$f}-0.0632.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(%mid_n%)-v(%src_n%) v(xdut.xcore.y)-v(%mid_n%) v(%mid_p%)-v(xdut.xcore.y) v(%src_p%)-v(%mid_p%) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) %c2% %m1n% %m1p%
+  wrdata f{$f}-0.0632.txt v(dcout)-v(agnd) i(vdd) v(xdut.xcore.x) v(%mid_n%)-v(%src_n%) v(xdut.xcore.y)-v(%mid_n%) v(%mid_p%)-v(xdut.xcore.y) v(%src_p%)-v(%mid_p%) v(agnd)-v(vref) v(vdd)-v(xdut.xcore.a) v(xdut.xcore.y) %c2% %m1n% %m1p% %m1n:vdss% %m2n:vdss% %m2p:vdss% %m1p:vdss%
 end
 .endc
 .end

@@ -12,14 +12,18 @@ from coord_measure import (
     conformance,
     cycle_average,
     db_deviation,
+    fundamental,
     read_columns,
+    saturation_margin,
     worst_db_deviation,
 )
 
 FULL_SCALE = 0.4
 CARRIER = 2.4e9
 CYCLES = 20
-COLUMNS = 26
+COLUMNS = 34
+STACK = ("m1n", "m2n", "m2p", "m1p")
+STACK_VOLTAGE = {"m1n": "vds_m1n", "m2n": "vds_m2n", "m2p": "vsd_m2p", "m1p": "vsd_m1p"}
 
 run = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
@@ -46,6 +50,10 @@ def load(path, frequency):
         "current_x": data[:, 21],
         "m1n": data[:, 23],
         "m1p": data[:, 25],
+        "vdss_m1n": data[:, 27],
+        "vdss_m2n": data[:, 29],
+        "vdss_m2p": data[:, 31],
+        "vdss_m1p": data[:, 33],
     }
     return time, period, columns
 
@@ -103,6 +111,7 @@ print(f"supply_ua = {cycle_average(time, columns['supply'], period, CYCLES) * 1e
 print(f"x_dc_mv = {cycle_average(time, columns['x'], period, CYCLES) * 1e3:.2f}")
 print(f"y_dc_mv = {cycle_average(time, columns['y'], period, CYCLES) * 1e3:.2f}")
 print(f"y_swing_mv = {np.ptp(columns['y'][last]) * 1e3:.1f}")
+print(f"x_swing_mv = {np.ptp(columns['x'][last]) * 1e3:.1f}")
 print(f"current_x_peak_ua = {np.abs(columns['current_x'][last]).max() * 1e6:.1f}")
 for name in ("m1n", "m1p"):
     branch = cycle_average(time, columns[name], period, CYCLES)
@@ -111,6 +120,26 @@ for name in ("m1n", "m1p"):
     print(f"{name}_signal_ratio = {signal / branch:.3f}")
 for name in ("vds_m1n", "vds_m2n", "vsd_m2p", "vsd_m1p", "vsd_output"):
     print(f"{name}_min_mv = {columns[name][last].min() * 1e3:.1f}")
+
+# stack margins above the model's saturation voltage over the top cycles
+margins = {}
+for name in STACK:
+    margin, saturation = saturation_margin(columns[STACK_VOLTAGE[name]][last], columns[f"vdss_{name}"][last])
+    margins[name] = margin
+    print(f"{name}_sat_margin_mv = {margin * 1e3:.1f}")
+    print(f"{name}_vdss_mv = {saturation * 1e3:.1f}")
+print(f"stack_sat_margin_mv = {min(margins.values()) * 1e3:.1f}")
+
+# transconductor current at the top over the bottom, scaled by the amplitude ratio
+bottom = amplitudes[0]
+currents = {}
+for amplitude in (bottom, top):
+    record_time, record_period, record = load(runs[(CARRIER, amplitude)], CARRIER)
+    currents[amplitude] = abs(fundamental(record_time, record["m1n"] - record["m1p"], record_period, CYCLES))
+compression = 20 * np.log10(currents[top] / currents[bottom] * bottom / top)
+print(f"igm_top_ua = {currents[top] * 1e6:.2f}")
+print(f"igm_bottom_ua = {currents[bottom] * 1e6:.3f}")
+print(f"igm_compression_db = {compression:.3f}")
 
 # ground error at zero and full-scale input
 zero = read_columns(run / "zero.txt", 4)

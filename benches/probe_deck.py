@@ -5,7 +5,9 @@
 # A deck run through here names each device by its nets instead, in lines such as
 #     * probe m6 sg13_lv_pmos g=xrectifier_d6 s=vdd
 # and uses %m6% for the summed current of every matching device, or %m6:save% for the
-# vectors to save. Nets are the core's, with inner nets as the extraction names them
+# vectors to save, and %m6:vdss% for the PSP saturation voltage of the first matching device
+# (the fingers of one extracted device share their nets and their current density, so any one
+# of them gives the device's vdss). Nets are the core's, with inner nets as the extraction names them
 # (xrectifier_d6 for d6 inside xrectifier). Drain and source match either way round, and so
 # do a capacitor's plates, whose current then counts with its sign turned.
 # A line such as
@@ -27,6 +29,7 @@ TERMINALS = {
     "sg13_lv_pmos": ("d", "g", "s", "b"),
     "cap_cmim": ("plus", "minus"),
 }
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PROBE = re.compile(r"^\*\s*probe\s+(\w+)\s+(\w+)\s+(.*)$", re.MULTILINE)
 PREFIX = re.compile(r"^\*\s*probes in\s+(\S+)\s*$", re.MULTILINE)
 NODE = re.compile(r"^\*\s*node\s+(\w+)\s+(\S+)\s*$", re.MULTILINE)
@@ -94,6 +97,12 @@ def vector(path, model):
     return f"@n.{path}.n{model}[ids]"
 
 
+def saturation(path, model):
+    if model not in MOS:
+        raise BenchError(f"{model} has no saturation voltage")
+    return f"@n.{path}.n{model}[vdss]"
+
+
 def summed(paths, model):
     terms = [("- " if sign < 0 else "+ ") + vector(path, model) for path, sign in paths]
     return "(" + " ".join(terms).lstrip("+ ") + ")"
@@ -123,9 +132,11 @@ def expand(template, netlist_text):
             raise BenchError(f"probe {name}: no {model} with {spec} in {CORE}")
         vectors = [vector(path, model) for path, _ in paths]
         print(f"probe {name}: {len(paths)} devices", flush=True)
+        if f"%{name}:vdss%" in template:
+            template = template.replace(f"%{name}:vdss%", saturation(paths[0][0], model))
         template = template.replace(f"%{name}:save%", " ".join(vectors))
         template = template.replace(f"%{name}%", summed(paths, model))
-    leftover = re.findall(r"%\w+(?::save)?%", template)
+    leftover = re.findall(r"%\w+(?::\w+)?%", template)
     if leftover:
         raise BenchError(f"no probe for {sorted(set(leftover))}")
     return template

@@ -13,6 +13,7 @@ from coord_measure.waveform import (
     fundamental,
     peak_to_peak,
     read_columns,
+    saturation_margin,
     settling_time,
 )
 from coord_measure.wiring import coupling, drawn_pairs, spice_value, wiring_by_net
@@ -30,6 +31,7 @@ __all__ = [
     "peak_to_peak",
     "phase_margin",
     "read_columns",
+    "saturation_margin",
     "settling_time",
     "spice_value",
     "wiring_by_net",

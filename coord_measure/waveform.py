@@ -141,3 +141,20 @@ def settling_time(time, value, step_time, final, band=0.1):
     slope = (value[last + 1] - value[last]) / (time[last + 1] - time[last])
     crossing = time[last] + (edge - value[last]) / slope
     return max(0.0, float(crossing - step_time))
+
+
+def saturation_margin(voltage, saturation):
+    """Least of |voltage| - |saturation| over a record, and |saturation| at that sample.
+
+    voltage is a device's drain-source voltage and saturation the model's vdss, sample by sample.
+    """
+    voltage = finite_array(voltage, "voltage")
+    saturation = finite_array(saturation, "saturation")
+    same_length(voltage, saturation, "voltage", "saturation")
+
+    # A vdss of zero everywhere means the vector was not the model's
+    if not np.any(saturation):
+        raise ValueError("saturation voltage is zero throughout")
+    margin = np.abs(voltage) - np.abs(saturation)
+    worst = int(np.argmin(margin))
+    return float(margin[worst]), float(abs(saturation[worst]))

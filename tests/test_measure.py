@@ -10,9 +10,11 @@ from coord_measure import (
     crossing_margins,
     cycle_average,
     db_deviation,
+    fundamental,
     line_fit,
     phase_margin,
     read_columns,
+    saturation_margin,
     settling_time,
     worst_db_deviation,
 )
@@ -487,3 +489,74 @@ def test_crossing_margins_rejects_bad_input(case):
         freq, loop = garbled_loop(freq, loop, case)
     with pytest.raises(ValueError):
         crossing_margins(freq, loop)
+
+
+# fundamental
+
+
+def test_fundamental_amplitude_and_phase():
+    time = np.linspace(0, 30 * CARRIER_PERIOD, 30 * 200 + 1)
+    value = 0.3 + 2e-4 * np.cos(2 * np.pi * time / CARRIER_PERIOD - 0.5) + 5e-5 * np.cos(4 * np.pi * time / CARRIER_PERIOD)
+    phasor = fundamental(time, value, CARRIER_PERIOD, 20)
+    assert abs(phasor) == pytest.approx(2e-4, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_fundamental_uses_last_cycles():
+    time = np.linspace(0, 30 * CARRIER_PERIOD, 30 * 200 + 1)
+    amplitude = np.where(time < 10 * CARRIER_PERIOD, 1.0, 3.0)
+    phasor = fundamental(time, amplitude * np.sin(2 * np.pi * time / CARRIER_PERIOD), CARRIER_PERIOD, 20)
+    assert abs(phasor) == pytest.approx(3.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "length"])
+def test_fundamental_rejects_bad_input(case):
+    time = np.linspace(0, 30 * CARRIER_PERIOD, 3001)
+    value = np.sin(2 * np.pi * time / CARRIER_PERIOD)
+    cycles = 20
+    if case == "short":
+        cycles = 40
+    elif case == "nan":
+        value[5] = np.nan
+    else:
+        value = value[1:]
+    with pytest.raises(ValueError):
+        fundamental(time, value, CARRIER_PERIOD, cycles)
+
+
+# saturation_margin
+
+
+def test_saturation_margin_known_answer():
+    phase = np.linspace(0, 2 * np.pi, 401)
+    voltage = 0.25 - 0.15 * np.sin(phase)
+    saturation = 0.12 + 0.02 * np.sin(phase)
+    margin, at = saturation_margin(voltage, saturation)
+    assert margin == pytest.approx(0.25 - 0.15 - 0.14, abs=1e-6)
+    assert at == pytest.approx(0.14, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_saturation_margin_picks_least_in_either_order(order):
+    voltage = np.array([0.30, 0.20, 0.25])[::order]
+    saturation = np.array([0.10, 0.18, 0.05])[::order]
+    margin, at = saturation_margin(voltage, saturation)
+    assert margin == pytest.approx(0.02)
+    assert at == pytest.approx(0.18)
+
+
+def test_saturation_margin_reads_pmos_magnitudes():
+    margin, at = saturation_margin(np.array([-0.3, -0.2]), np.array([-0.1, -0.15]))
+    assert margin == pytest.approx(0.05)
+    assert at == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("voltage, saturation", [
+    ([0.2, 0.3], [0.1]),
+    ([0.2, np.nan], [0.1, 0.1]),
+    ([], []),
+    ([0.2, 0.3], [0.0, 0.0]),
+])
+def test_saturation_margin_rejects_bad_input(voltage, saturation):
+    with pytest.raises(ValueError):
+        saturation_margin(voltage, saturation)
