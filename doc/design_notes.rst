@@ -432,7 +432,7 @@ Headroom at the top amplitude, low range (sign-off and crossing, compact extract
 
 At slow M1n and M1p keep only 71 and 63 mV at the signal peak, and Y swings 204 to 230 mV peak to peak against the 0.2 V of the plan, as the architecture's headroom section expects of this circuit. The Y servo keeps 83 to 85 degrees at every corner and crossing (row servo_loop_phase_margin), and the X amplifier's local loop 64 to 77 degrees at the corners and 64 degrees or more at every crossing (xamp_loop).
 
-The conformance benches also print each stack device's least margin of VDS over the model's saturation voltage (PSP's vdss) over the top cycles. On the compact extracted core (``signoff sim signoff/coord.toml conformance_low --corner tt,slow,fast``, 2026-12-25, 09:15 to 09:24 UTC) the margins are:
+The conformance benches also print each stack device's least margin of VDS over the model's saturation voltage (PSP's vdss) over the top cycles. On the compact extracted core (``signoff sim signoff/coord.toml conformance_low --corner tt,slow,fast``, 2026-12-25, 09:15 to 09:24 UTC, and ``signoff sim crossings/coord_crossings.toml conformance_low rectifier_path --corner slow_hot_low,fast_hot_low``, 09:47 to 09:57 UTC) the margins are:
 
 .. list-table::
    :header-rows: 1
@@ -461,8 +461,20 @@ The conformance benches also print each stack device's least margin of VDS over 
      - -201 (393)
      - -47 (222)
      - -0.35
+   * - 1.08 V, 85 C, ss (slow_hot_low)
+     - -94 (195)
+     - -84 (251)
+     - -91 (321)
+     - -155 (222)
+     - -0.83
+   * - 1.08 V, 85 C, ff (fast_hot_low)
+     - -69 (208)
+     - -147 (292)
+     - -185 (365)
+     - -123 (225)
+     - -0.62
 
-Every corner misses the 50 mV margin on at least three of the four devices, most of all the cascodes at fast, where the peak current is highest and vdss reaches 0.31 and 0.39 V. The compression row misses at every corner, worst at slow, where M1n and M1p have the least room.
+Every corner and both crossings miss the 50 mV margin on at least three of the four devices, most of all the cascodes at fast, where the peak current is highest and vdss reaches 0.31 and 0.39 V. The compression row misses at every corner, worst at slow, where M1n and M1p have the least room. At slow_hot_low the amplifier's gain at 2.8 GHz falls to 2.37, the pair takes 0.52 of X's current at 20 mV and the efficiency there is 0.12, so conformance_low is 3.37 dB at that crossing.
 
 The Iq sweep of the rectifier with an injected current (15 to 150 uA into Y, schematic bench ``signoff sim signoff/coord.toml rectifier_path -D path_deck=rectifier_inject --at iqset=2u,3u,4u,5u,6u``, before the new transconductor was merged) gave efficiency ratios of 0.27, 0.28, 0.28, 0.27 and 0.26 at tt and 0.25, 0.26, 0.25, 0.23 and 0.22 at fast for 2 to 6 uA. The bottom-amplitude efficiency stays at 0.2 to 0.25 for any Iq, so the loss at the bottom is capacitive current at X, not the pair law.
 
