@@ -294,7 +294,7 @@ Against the one-row core (CN 100 to 108 fF, gain 1.18 to 1.66, half the transcon
 The loss at the bottom of a range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-rectifier_path splits the rectified current at each amplitude into the steps that lose it. The pair's static law (i7 i8 held at the square of half the zero-input pair current, so that i7 + i8 is the square root of the differential current squared plus the zero-input sum squared) is applied first to the whole current into X and then to the pair's own differential current i7 - i8, beside the measured i7 + i8 less its zero-input value. The bench also prints the amplitude and phase of both pair gates against X, the ripple of VGS7 + VSG8 (g7 - g8), each half's mean current, X's and Y's swing and X's large-signal impedance, at 2.4 GHz and again at 240 MHz, where every coupling still passes and the node capacitances count ten times less. The figures below come from ``signoff sim signoff/coord.toml rectifier_path --corner tt,slow,fast`` on the compact extracted core (2026-12-25, 08:37 to 08:46 UTC), low range.
+rectifier_path splits the rectified current at each amplitude into the steps that lose it. The pair's static law (i7 i8 held at the square of half the zero-input pair current, so that i7 + i8 is the square root of the differential current squared plus the zero-input sum squared) is applied first to the whole current into X and then to the pair's own differential current i7 - i8, beside the measured i7 + i8 less its zero-input value. The bench also prints the amplitude and phase of both pair gates against X, the ripple of VGS7 + VSG8 (g7 - g8), each half's mean current, X's and Y's swing and X's large-signal impedance, at 2.4 GHz and again at 240 MHz, where every coupling still passes and the node capacitances count ten times less. The figures below come from ``signoff sim signoff/coord.toml rectifier_path --corner tt,slow,fast`` on the compact extracted core (2026-12-25, 08:38 to 08:43 UTC), low range.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +432,7 @@ Headroom at the top amplitude, low range (sign-off and crossing, compact extract
 
 At slow M1n and M1p keep only 71 and 63 mV at the signal peak, and Y swings 204 to 230 mV peak to peak against the 0.2 V of the plan, as the architecture's headroom section expects of this circuit. The Y servo keeps 83 to 85 degrees at every corner and crossing (row servo_loop_phase_margin), and the X amplifier's local loop 64 to 77 degrees at the corners and 64 degrees or more at every crossing (xamp_loop).
 
-The conformance benches also print each stack device's least margin of VDS over the model's saturation voltage (PSP's vdss) over the top cycles. On the compact extracted core (``signoff sim signoff/coord.toml conformance_low --corner tt,slow,fast``, 2026-12-25, 09:15 to 09:24 UTC, and ``signoff sim crossings/coord_crossings.toml conformance_low rectifier_path --corner slow_hot_low,fast_hot_low``, 09:47 to 09:57 UTC) the margins are:
+The conformance benches also print each stack device's least margin of VDS over the model's saturation voltage (PSP's vdss) over the top cycles. On the compact extracted core (``signoff sim signoff/coord.toml conformance_low --corner tt,slow,fast``, 2026-12-25, 09:14 to 09:23 UTC, and ``signoff sim crossings/coord_crossings.toml conformance_low rectifier_path --corner slow_hot_low,fast_hot_low``, 09:35 to 09:44 UTC) the margins are:
 
 .. list-table::
    :header-rows: 1
