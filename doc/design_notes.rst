@@ -673,6 +673,137 @@ The circuit
 Why conformance and flatness stay out of reach
    Conformance and flatness have had ten recorded attempts in the view (the table above), and the best circuit that also meets the pair's headroom row gives 2.91 dB of conformance (fast) and 2.65 dB of flatness (slow). The bottom of each range is set by the delivered fraction, and the delivered fraction by CN/(1 + A) at X. The floor runs show that the grounded 57 to 59 fF of Y and X is the part that counts, so the 5 fF of the plan needs 1 + A near 12 at 2.8 GHz. The amplifier works as an integrator there, with a gain of its transconductance over about 30 fF, most of it the pair gates through their couplers, so a gain of 11 needs five times its transconductance, which takes at least five times its 89 uA. The supply row leaves 10 to 15 uA at tt. The pair's gates cannot shrink either, because the headroom row needs the long M7. Every lever left in this topology moves conformance by tenths of a decibel, so the rows are carried at these figures until the topology at X changes.
 
+Stack headroom at the top amplitude
+   The conformance benches print, for M1n, M2n, M2p and M1p, the least magnitude of VDS over the last 20 carrier cycles at the top amplitude, the least of that magnitude minus the PSP model's vdss over the same cycles (``m1n_sat_margin_mv`` and so on), vdss at that instant (``m1n_vdss_mv``), the worst margin of the four (``stack_sat_margin_mv``), X's swing, and the transconductor's compression (``igm_compression_db``, the carrier component of M1n's current minus M1p's at the top amplitude over ten times that at the bottom). The headroom table's budget asks for 50 mV of margin on every device. On the committed compact extracted core the worst margin is -109, -107 and -201 mV at tt, slow and fast (M2p, M1p and M2p), and the compression -0.46, -0.90 and -0.35 dB (``signoff sim signoff/coord.toml conformance_low``, 09:41 to 09:50 UTC).
+
+   That budget cannot be met in this stack. PSP's vdss does not fall below about five thermal voltages: the kit's 10/0.13 um NMOS in deep weak inversion reads 125 mV at tt, 91 mV at ss and -40 C, 134 mV at ss and 85 C and 148 mV at ff and 85 C, the PMOS within 3 mV of it. Halving the gate drive leaves it unchanged, and it moves by under 0.01 mV with VDS from 0.05 to 0.6 V (bench vdss_floor, ``signoff sim signoff/coord.toml vdss_floor --corner tt,slow,fast`` and ``signoff sim crossings/coord_crossings.toml vdss_floor --corner slow_hot_low,fast_hot_low``, 2026-12-25, 10:02 to 10:06 UTC). Four devices at 50 mV above that floor, two Rs drops at gm Rs = 1.35 and the 0.2 V of Y need at least 1.16 V at ff, 1.08 V and 85 C and about 1.09 V at ss, 1.08 V and 85 C, whatever the widths. At tt the budget fits only with all four devices in deep weak inversion, hundreds of um wide. The margins are therefore printed and balanced, and the compression row (0.3 dB) is the target of the sizing trials below.
+
+   Y's swing is X's swing plus the current through C2, and at the top amplitude it is within 7 mV of X's (218 to 241 mV peak to peak in every trial). X's swing is set by the pair and its amplifier, so the 0.2 V of the headroom table is not reached by the transconductor's sizing.
+
+   Sizing trials in the view (budget, ``signoff sim budget/coord_budget.toml conformance_low --corner C``, 2026-12-25 08:38 to 09:26 UTC). The margin is the worst of the four devices, and the trials are cumulative from the row above unless the change says otherwise:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial
+        - Change
+        - Worst margin, tt / slow / fast (mV)
+        - Compression, tt / slow / fast (dB)
+        - Conformance, tt / slow / fast (dB)
+        - Flatness, tt / slow / fast (dB)
+        - Y swing at tt (mV pp)
+        - Supply at tt (uA)
+      * - 0
+        - committed circuit, M2n 6 um, M2p 8 um
+        - -115 / -102 / -205
+        - -0.47 / -0.90 / -0.34
+        - 2.50 / 1.21 / 2.73
+        - 1.95 / 2.47 / 1.49
+        - 233
+        - 434.7
+      * - 1
+        - M2n 12 um, M2p 16 um, replicas kept
+        - -135 / -51 / -221
+        - -0.33 / -0.45 / -0.31
+        - 3.01 / 1.63 / 3.32
+        - 2.13 / 2.74 / 1.72
+        - 235
+        - 443.0
+      * - 2
+        - half of each cascode current from VREF/R, Y at half of VDD
+        - -61 / -56 / -87
+        - -0.36 / -0.47 / -0.30
+        - 2.73 / 1.60 / 2.61
+        - 2.10 / 2.74 / 1.60
+        - 237
+        - 436.8
+      * - 3
+        - M2n 18 um, M2p 24 um
+        - -71 / -31 / -98
+        - -0.30 / -0.35 / -0.25
+        - 3.18 / 2.15 / 2.98
+        - 2.30 / 2.86 / 1.73
+        - 234
+        - 438.8
+      * - 4
+        - VREF/R shares raised by 6 to 10%, which gives M1n and M1p 5 to 16 mV more
+        - -91 / -43 / (not run)
+        - -0.29 / -0.33 / (not run)
+        - 3.23 / 2.17 / (not run)
+        - 2.32 / 2.87 / (not run)
+        - 233
+        - 440.3
+      * - 5
+        - M2n 24 um, M2p 32 um
+        - -95 / -46 / -124
+        - -0.26 / -0.28 / -0.22
+        - 3.64 / 2.69 / 3.40
+        - 2.53 / 3.19 / 1.90
+        - 226
+        - 437.6
+      * - 6
+        - M2n 18 um, M2p 24 um, shares raised by another 9 to 11%
+        - -123 / -52 / -156
+        - -0.29 / -0.31 / -0.25
+        - 3.38 / 2.19 / 3.21
+        - 2.37 / 2.88 / 1.79
+        - 230
+        - 440.4
+      * - 7
+        - M2n 21 um, M2p 28 um
+        - -125 / -54 / -158
+        - -0.28 / -0.29 / -0.24
+        - 3.62 / 2.51 / 3.43
+        - 2.49 / 3.09 / 1.88
+        - 225
+        - 438.5
+
+   Trial 7 (M2n 21 um, M2p 28 um, part of each cascode current from VREF/R, Y at half of VDD) meets the compression row. Its compression is within 0.3 dB at every corner, and at the crossings too: -0.29 dB at fast_hot_low and -0.26 dB at slow_hot_low, against -0.61 and -0.77 dB for the committed circuit (budget view with the crossings' corners, ``signoff sim`` of conformance_low, 09:26 and 09:31 UTC). Conformance at those crossings rises from 3.16 and 3.83 dB to 4.13 and 4.51 dB, and full scale falls from 2.63 and 3.38 dB low to 3.37 and 3.55 dB low. Its four margins at the top amplitude:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - M1n (mV)
+        - M2n (mV)
+        - M2p (mV)
+        - M1p (mV)
+        - Y swing (mV pp)
+      * - tt
+        - 23
+        - -87
+        - -125
+        - 53
+        - 225
+      * - slow
+        - -2
+        - -54
+        - -41
+        - 1
+        - 227
+      * - fast
+        - 35
+        - -101
+        - -158
+        - 61
+        - 223
+      * - fast_hot_low
+        - 3
+        - -161
+        - -182
+        - -6
+        - 209
+      * - slow_hot_low
+        - -11
+        - -125
+        - -111
+        - -41
+        - 229
+
+   The compression follows the margins of M1n and M1p several times more strongly than those of the cascodes (trials 3 to 5), so the bias gives the input devices the room and leaves the cascodes short. Every trial that takes compression out takes conformance with it. Less compression no longer hides part of the bottom's expansion (finding E4), and the wider cascodes add their drains to Y, so conformance at tt rises from 2.50 to 3.62 dB and flatness at slow from 2.47 to 3.09 dB. rectifier_path in the view puts the cost at X: CN rises from 43.7 to 66.3 fF at tt and from 46.6 to 67.8 fF at slow, while the amplifier's gain at 2.8 GHz stays at 2.52 and 2.41 (budget, 09:50 to 10:00 UTC). The gain at slow is under the 2.5 of xamp_gain in the view for the committed circuit too, against 2.68 on the extracted core. The other rows hold with trial 7: supply 438.5 uA in the low range and 441.3 uA in the high range at tt (budget; for the committed circuit the extracted core draws 3.8 uA more than the view in the low range), cin_high 74.2 fF at slow (budget, range ratio 0.507 to 0.519, so Cs and Csw keep their trim), iq_source_headroom 122 mV at slow (budget, pair_bias), settling 42.3 ns at slow with Y's DC inside 517 to 549 mV through the steps (budget, 40.7 ns before), gm_rs_tracking 1.49 to 1.53 (schematic, bias_track), iq_loop_phase_margin 76.6 degrees or more (schematic), servo_loop_phase_margin 82.8 degrees or more and xamp_loop_phase_margin 60.3 degrees or more at tt, slow and fast (block files of trial 7 with the committed layout's extracted wire loads).
+
+   The design keeps M2n at 6 um, M2p at 8 um, its cascode bias and Y at 0.52 of VDD. Trial 7 buys the project's compression row with about 1 dB of the specification's conformance and 0.6 dB of its flatness at every corner, and the margin above vdss stays out of reach at any width, so it was not drawn. These seven trials are the recorded attempts on gm_compression and on the headroom table. The levers left for them are the ones that do not add capacitance to Y: less peak current in each half (the bottom's need sets it) and a larger supply share for the stacks, which the 1.08 V rail does not give.
+
 Crossings
 ---------
 
