@@ -16,7 +16,7 @@ from coord_measure import cycle_average, read_columns
 CARRIER = 2.4e9
 CORNERS = ("tt", "slow", "fast")
 RANGES = ("low", "high")
-CONFORMANCE_COLUMNS = 26
+CONFORMANCE_COLUMNS = 34
 SETTLING_COLUMNS = 4
 
 

@@ -45,7 +45,7 @@ The signal path (coord_core) is drawn by hand as a compact core and extracted, a
 
 ## Results
 
-Figures come from the clean-clone run of .ci/run of 2026-12-25, 06:46 to 07:11 UTC: `signoff run signoff/coord.toml` on the extracted core (coord_bias and coord_agnd stay schematic) and `signoff run signoff/coord_core.toml` for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples. Both configurations end SIGNOFF OPEN: every item that fails stands in signoff/pending.
+Figures come from the clean-clone run of .ci/run of 2026-12-25, 10:05 to 10:35 UTC: `signoff run signoff/coord.toml` on the extracted core (coord_bias and coord_agnd stay schematic) and `signoff run signoff/coord_core.toml` for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples. Both configurations end SIGNOFF OPEN: every item that fails stands in signoff/pending.
 
 | Row | Figure | Limit | Corner | View | Met |
 |---|---|---|---|---|---|
@@ -67,12 +67,13 @@ Figures come from the clean-clone run of .ci/run of 2026-12-25, 06:46 to 07:11 U
 | fullscale_low_corners | 1.34 dB | at most 2 dB | slow | extracted | yes |
 | fullscale_high_corners | 1.28 dB | at most 2 dB | slow | extracted | yes |
 | agnd_phase_margin | 62.1 deg | at least 45 deg | slow | schematic (coord_agnd) | yes |
-| bias_startup | 0.75 us | at most 5 us | slow, 1 us ramp | schematic (coord_bias) | yes |
+| bias_startup | 0.76 us | at most 5 us | slow, 100 us ramp, held start | schematic (coord_bias) | yes |
 | model_agreement | 0.43 dB | at most 0.5 dB | slow | model against extracted core | yes |
 | agnd_tracking_low (project) | 10.8 mV | at most 30 mV | fast | extracted | yes |
 | agnd_tracking_high (project) | 11.0 mV | at most 30 mV | fast | extracted | yes |
 | iq_source_headroom (project) | 122 mV | at least 100 mV | slow | extracted | yes |
 | xamp_gain (project) | 2.68 | at least 2.5 | slow | extracted | yes |
+| gm_compression (project) | -0.90 dB (-0.46 at tt, -0.35 at fast) | -0.3 to 0.3 dB | slow | extracted | no |
 | servo_loop_phase_margin (project) | 83.1 deg | at least 45 deg | fast | schematic blocks with extracted wire loads | yes |
 | xamp_loop_phase_margin (project) | 64.4 deg | at least 45 deg | tt | schematic blocks with extracted wire loads | yes |
 | gm_rs_tracking (project) | 1.49 to 1.53 | 1.35 to 1.65 | slow | schematic (coord_bias) | yes |
@@ -88,7 +89,7 @@ Figures come from the clean-clone run of .ci/run of 2026-12-25, 06:46 to 07:11 U
 | wire_transconductor (coord_core) | 8.06 fF | at most 5 fF | | extracted | no |
 | couple_x (coord_core) | 0.23 fF | at most 0.5 fF | | extracted | yes |
 
-Settling, offset, spread_high and xamp_gain, open on the one-row core, are met on the compact core, and every row met before is still met. The same run planted the range-buffer fault (tests/faults/range_one_stage.patch), which wires the range switch to the first inverter in the netlist and the layout alike and takes range_step to about -6 dB, and the layout fault (tests/faults/no_well_tie.patch), M8 drawn without its well tie, which fails LVS, as they must. The start-up fault (tests/faults/no_startup.patch) is caught since the startup bench also holds one copy of coord_bias at zero current until the ramp ends. That bench was changed after this run and was run alone, at tt, slow and fast (design notes, Start-up fault hidden by leakage). coord_core covers 12,905 um2 (19,403 um2 for the one-row core). At typical the detector gives 0.405 V at 200 mV in the low range and 0.411 V at 400 mV in the high range (make typical), on a zero-input level of 43 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row, and the wiring of every watched node against the budget view.
+Settling, offset, spread_high and xamp_gain, open on the one-row core, are met on the compact core, and every row met before is still met. The same run planted the range-buffer fault (tests/faults/range_one_stage.patch), which wires the range switch to the first inverter in the netlist and the layout alike and takes range_step to about -6 dB, and the layout fault (tests/faults/no_well_tie.patch), M8 drawn without its well tie, which fails LVS, as they must. The start-up fault (tests/faults/no_startup.patch), the start-up device removed, fails bias_startup as it must, because the startup bench also holds one copy of coord_bias at zero current until the ramp ends (design notes, Start-up fault hidden by leakage). The new project row gm_compression holds the transconductor's current at 200 mV within 0.3 dB of ten times that at 20 mV and is missed at every corner. The stacks' margin of 50 mV over the model's saturation voltage is missed too, and signoff/pending gives the reasons (design notes, Stack headroom at the top amplitude). coord_core covers 12,905 um2 (19,403 um2 for the one-row core). At typical the detector gives 0.405 V at 200 mV in the low range and 0.411 V at 400 mV in the high range (make typical), on a zero-input level of 43 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row, and the wiring of every watched node against the budget view.
 
 ![Transfer curve at typical](doc/transfer.png)
 
@@ -96,7 +97,7 @@ Settling, offset, spread_high and xamp_gain, open on the one-row core, are met o
 
 ## Using the project
 
-You need the sign-off tool `signoff`, ngspice, OpenVAF, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and make. The first make target that needs Python installs the packages of requirements.txt (numpy, scipy, matplotlib, pytest, gdstk and klayout). The main job draws the core, simulates the whole detector at typical in both ranges on the extracted core, prints the output at the five test amplitudes with the conformance, and writes doc/transfer.png:
+You need the sign-off tool `signoff`, ngspice, OpenVAF, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and make. The first make target that needs Python installs the packages of requirements.txt (numpy, scipy, matplotlib, pytest, gdstk and klayout, at the versions pinned there). The main job draws the core, simulates the whole detector at typical in both ranges on the extracted core, prints the output at the five test amplitudes with the conformance, and writes doc/transfer.png:
 
     make typical
 
@@ -130,17 +131,17 @@ Inner nodes and device currents of the core are read through benches/probe_deck.
 
 ## Bench run times
 
-Wall time of each bench at each corner in the clean-clone CI run of 06:46 to 07:11 UTC, with the corners and benches running in parallel on 8 cores. The whole .ci/run (package installs, sweep, layout, tests and both sign-offs) took 1498 s (25.0 minutes); signoff/coord.toml's benches took 1469 s of it and the drawn core's configuration (DRC, LVS, extraction, its rows and the layout fault) about 15 s. A carrier transient of 220 ns takes about 70 s on the extracted core when it runs alone.
+Wall time of each bench at each corner in the clean-clone CI run of 10:05 to 10:35 UTC, with the corners and benches running in parallel on 8 cores. The whole .ci/run (package installs, sweep, layout, tests and both sign-offs) took 1770 s (29.5 minutes); signoff/coord.toml's benches took 1734 s of it and the drawn core's configuration (DRC, LVS, extraction, its rows and the layout fault) about 15 s. A carrier transient of 220 ns takes about 70 s on the extracted core when it runs alone. The settling bench starts a step only while the machine's run queue leaves a core free, so while the model bench's 24 runs were going its steps ran one or two at a time. That bench took twice as long as when its four steps ran side by side (567 to 628 s in the run of 06:46 UTC), and rectifier_path, which now adds two 240 MHz runs, started late at slow and fast.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conformance_low | 446 s | 470 s | 448 s |
-| conformance_high | 439 s | 470 s | 449 s |
-| conformance_stretch | 323 s | 320 s | 927 s |
-| settling (four steps side by side) | 567 s | 577 s | 628 s |
-| spread | 70 s | 268 s | 453 s |
-| rectifier_path | 505 s | 455 s | 439 s |
-| model | 748 s | 752 s | 712 s |
+| conformance_low | 512 s | 529 s | 522 s |
+| conformance_high | 487 s | 520 s | 510 s |
+| conformance_stretch | 361 s | 366 s | 791 s |
+| settling (steps on the free cores) | 1142 s | 1141 s | 1213 s |
+| spread | 76 s | 163 s | 284 s |
+| rectifier_path | 710 s | 502 s | 303 s |
+| model | 815 s | 810 s | 812 s |
 
 ## Files
 
