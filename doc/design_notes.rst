@@ -990,4 +990,8 @@ model_agreement (limit 0.5 dB)
    5. Injection runs of 200 ns: 1.13 dB at slow (bench), now from the transconductor's law, which could not follow the share's rise.
    6. An expansion voltage in the transconductor's law, fitted to runs up to a gate of 0.14 V: 0.27, 0.43 and 0.26 dB (sign-off of 05:12 UTC, and the same with two band-edge runs in the CI run of 06:46 UTC). Met.
 
-Conformance and flatness have three or more recorded attempts on the compact core's circuit (the budget view's ten and the three wiring attempts of the drawn core), and the analysis under Budget view and Block figures shows them out of reach with this topology at the supply left: the supply row leaves 10 to 12 uA at tt, and the bottom's loss inside the pair at the carrier is still to be found. The wiring rows have three recorded attempts each (Drawn core). Offset, settling, spread_high and xamp_gain are met on the compact core.
+gm_compression (project row, within 0.3 dB)
+   1. Compact extracted core: -0.46, -0.90 and -0.35 dB at tt, slow and fast (CI run of 10:05 UTC).
+   2. Seven sizing trials in the budget view (Budget view, Stack headroom at the top amplitude): M2n and M2p at 21 and 28 um with part of the cascode bias from VREF/R and Y at half of VDD give -0.28, -0.29 and -0.24 dB (budget), but conformance rises to 3.62, 2.51 and 3.43 dB and flatness at slow to 3.09 dB, so no trial was drawn.
+
+Conformance and flatness have three or more recorded attempts on the compact core's circuit (the budget view's ten and the three wiring attempts of the drawn core), and the analysis under Budget view and Block figures shows them out of reach with this topology at the supply left: the supply row leaves 10 to 12 uA at tt. The bottom's loss is the shunt of the capacitances on Y and X against the pair's impedance at the carrier (Block figures, The loss at the bottom of a range), and the levers at X that follow from it are still to be tried. The wiring rows have three recorded attempts each (Drawn core). Offset, settling, spread_high and xamp_gain are met on the compact core.
