@@ -931,6 +931,7 @@ conformance_low and conformance_high (limit 1 dB)
    6. The budget view's ten attempts on the rectifier node (feedforward, amplifier bias, width and current, Iq, the cascodes on Y, the degeneration zero, the pair's chain, M8's well and M7's coupler), tabled under Budget view. Before the chain fix the best was 1.56 to 2.37 dB (budget). With it, 1.39 to 2.91 dB over both ranges and corners (budget).
    7. The same circuit on the extracted core: 4.61 to 4.78 dB in both ranges (sign-off). Out of reach with this topology at the supply left, for the reason given under Budget view.
    8. The compact core (Drawn core, wiring attempts 2 and 3), with R3, Cs and Csw retrimmed and Ma at 4.8 um: 1.98, 0.99 and 2.43 dB at tt, slow and fast in the low range, 1.94, 1.00 and 2.31 dB in the high range (CI run of 06:46 UTC). Met at slow. The bottom of each range is still expanded at the carrier (Block figures).
+   9. A 15 kOhm rhigh in series with the servo's Miller capacitor on Y's side (finding E5), to keep the servo node's capacitance off Y at the carrier, in the budget view (``signoff sim budget/coord_budget.toml conformance_low rectifier_path --corner tt,slow,fast``, 10:43 to 10:48 UTC): 2.48, 1.18 and 2.71 dB against 2.50, 1.21 and 2.73 dB for the committed circuit in the same view (Stack headroom, trial 0), and flatness 1.93, 2.42 and 1.49 dB against 1.95, 2.47 and 1.49 dB. The delivered fraction at 20 mV rises from 0.694, 0.707 and 0.669 to 0.699, 0.714 and 0.675 (rectifier_path in the view, 10:44 to 10:52 UTC without the resistor). With it the servo keeps 90.2 to 96.3 degrees at tt, slow and fast (``signoff sim signoff/coord.toml servo_loop --schematic``, no wire loads, against 83.2 to 83.8 degrees without it), and settling at slow is 43.5 ns with Y's DC between 537 and 568 mV through the steps (budget). It gains 0.02 to 0.05 dB, so it was not drawn, and the crossings were not run with it. Y's capacitance from the servo path is a small part of Y's shunt.
 
 flatness_low and flatness_high (limit 1 dB)
    1. First cut: 2.33 dB at tt (bench).
