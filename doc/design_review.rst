@@ -165,7 +165,7 @@ Findings
      - The servo crosses at 2 to 4 MHz with a first-stage transconductance near 6 to 13 uS. A resistor of 20 to 50 kOhm in series with its Miller capacitor puts a zero at 6 to 16 MHz beside Rgp's pole at 5.3 MHz and flattens the loop gain, and at the carrier it loads Y with about 5% of X's conductance.
      - medium
      - The servo is described as the Miller loop that it is, and a series resistor is bounded to about 9 to 24 kOhm, with Y's step excursion in the headroom table.
-     - Row ``servo_loop_phase_margin`` at zero-input and peak bias at every corner, and servo_loop in ``make crossings``, with the resistor in place when it is tried. The settling bench prints Y's excursion. rectifier_path prints the delivered fraction at the bottom with and without it. No series resistor is in the design yet.
+     - Row ``servo_loop_phase_margin`` at zero-input and peak bias at every corner, and servo_loop in ``make crossings``, with the resistor in place when it is tried. The settling bench prints Y's excursion. rectifier_path prints the delivered fraction at the bottom with and without it. No series resistor is in the design. Its budget-view trial at 15 kOhm kept the servo at 90 degrees or more (schematic) and gained 0.02 to 0.05 dB of conformance (design notes, conformance attempt 9).
 
 State of the coverage
 ---------------------
