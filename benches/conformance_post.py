@@ -12,7 +12,6 @@ from coord_measure import (
     conformance,
     cycle_average,
     db_deviation,
-    fundamental,
     read_columns,
     saturation_margin,
     worst_db_deviation,
@@ -129,17 +128,6 @@ for name in STACK:
     print(f"{name}_sat_margin_mv = {margin * 1e3:.1f}")
     print(f"{name}_vdss_mv = {saturation * 1e3:.1f}")
 print(f"stack_sat_margin_mv = {min(margins.values()) * 1e3:.1f}")
-
-# transconductor current at the top over the bottom, scaled by the amplitude ratio
-bottom = amplitudes[0]
-currents = {}
-for amplitude in (bottom, top):
-    record_time, record_period, record = load(runs[(CARRIER, amplitude)], CARRIER)
-    currents[amplitude] = abs(fundamental(record_time, record["m1n"] - record["m1p"], record_period, CYCLES))
-compression = 20 * np.log10(currents[top] / currents[bottom] * bottom / top)
-print(f"igm_top_ua = {currents[top] * 1e6:.2f}")
-print(f"igm_bottom_ua = {currents[bottom] * 1e6:.3f}")
-print(f"igm_compression_db = {compression:.3f}")
 
 # ground error at zero and full-scale input
 zero = read_columns(run / "zero.txt", 4)

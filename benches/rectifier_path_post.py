@@ -54,7 +54,9 @@ def figures(path, frequency, cycles, quiescent):
 
     # gate drive against X
     swing_x = fundamental(time, x, period, cycles)
-    return {
+    gate7 = fundamental(time, g7, period, cycles) / swing_x
+    gate8 = fundamental(time, g8, period, cycles) / swing_x
+    return data, {
         "igm_ua": abs(transconductor) * 1e6,
         "ix_ua": abs(current_x) * 1e6,
         "irect_ua": rectified * 1e6,
@@ -66,16 +68,15 @@ def figures(path, frequency, cycles, quiescent):
         "i8_ua": mean_inverted * 1e6,
         "zx_ohm": abs(swing_x / current_x),
         "zx_deg": np.degrees(np.angle(swing_x / current_x)),
-        "g7_gain": abs(fundamental(time, g7, period, cycles) / swing_x),
-        "g7_deg": np.degrees(np.angle(fundamental(time, g7, period, cycles) / swing_x)),
-        "g8_gain": abs(fundamental(time, g8, period, cycles) / swing_x),
-        "g8_deg": np.degrees(np.angle(fundamental(time, g8, period, cycles) / swing_x)),
+        "g7_gain": abs(gate7),
+        "g7_deg": np.degrees(np.angle(gate7)),
+        "g8_gain": abs(gate8),
+        "g8_deg": np.degrees(np.angle(gate8)),
         "gate_ripple_mv": peak_to_peak(time, g7 - g8, period, cycles) * 1e3,
         "x_swing_mv": peak_to_peak(time, x, period, cycles) * 1e3,
         "y_swing_mv": peak_to_peak(time, y, period, cycles) * 1e3,
         "delivered": abs(current_x) / abs(transconductor),
         "efficiency": rectified / (2.0 / np.pi * abs(current_x)),
-        "data": data,
     }
 
 
@@ -96,16 +97,16 @@ if sorted(quasi) != [amplitudes[0], amplitudes[-1]]:
 
 # figures at each amplitude, 2.4 GHz
 results = {}
+records = {}
 for amplitude in amplitudes:
-    results[amplitude] = figures(runs[amplitude], CARRIER, CYCLES, quiescent)
+    records[amplitude], results[amplitude] = figures(runs[amplitude], CARRIER, CYCLES, quiescent)
     label = f"{amplitude * 1e3:.0f}mv"
     for name, value in results[amplitude].items():
-        if name != "data":
-            print(f"{name}_{label} = {value:.4g}")
+        print(f"{name}_{label} = {value:.4g}")
 
 # figures at the bottom and the top, 240 MHz
 for amplitude in sorted(quasi):
-    result = figures(quasi[amplitude], QUASI_STATIC, QUASI_CYCLES, quiescent)
+    result = figures(quasi[amplitude], QUASI_STATIC, QUASI_CYCLES, quiescent)[1]
     label = f"{amplitude * 1e3:.0f}mv_240m"
     for name in ("ix_ua", "irect_ua", "law_x_ua", "law_pair_ua", "pair_share", "product_ratio",
                  "zx_ohm", "g7_gain", "g8_gain", "gate_ripple_mv", "x_swing_mv", "efficiency"):
@@ -120,7 +121,7 @@ compression = 20 * np.log10(top["igm_ua"] / bottom["igm_ua"] * amplitudes[0] / a
 print(f"gm_compression_db = {compression:.4f}")
 
 # top amplitude: peak current, swings, supply and rectifier currents
-data = top["data"]
+data = records[amplitudes[-1]]
 time = data[:, 0]
 period = 1.0 / CARRIER
 window = time >= time[-1] - CYCLES * period

@@ -92,6 +92,7 @@ def run_when_free(folder, decks, temperature=None, poll=2.0):
             if code != 0:
                 for other, _ in running.values():
                     other.kill()
+                    other.wait()
                 raise BenchError(f"{log.name}: ngspice exited with {code}")
             texts[deck] = check_log(log, temperature)
     return texts

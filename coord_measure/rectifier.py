@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from coord_measure.checks import finite_scalar
-from coord_measure.waveform import cycle_average, last_cycles
+from coord_measure.checks import finite_array, finite_scalar
+from coord_measure.waveform import cycle_average
 
 
 def pair_law_rectified(time, current, quiescent, period, cycles=20):
@@ -17,6 +17,5 @@ def pair_law_rectified(time, current, quiescent, period, cycles=20):
     quiescent = finite_scalar(quiescent, "quiescent")
     if quiescent < 0:
         raise ValueError(f"quiescent must not be negative, got {quiescent}")
-    segment_time, segment_value = last_cycles(time, current, period, cycles)
-    total = np.sqrt(segment_value ** 2 + quiescent ** 2)
-    return cycle_average(segment_time, total, period, cycles) - quiescent
+    total = np.sqrt(finite_array(current, "current") ** 2 + quiescent ** 2)
+    return cycle_average(time, total, period, cycles) - quiescent

@@ -674,7 +674,7 @@ Why conformance and flatness stay out of reach
    Conformance and flatness have had ten recorded attempts in the view (the table above), and the best circuit that also meets the pair's headroom row gives 2.91 dB of conformance (fast) and 2.65 dB of flatness (slow). The bottom of each range is set by the delivered fraction, and the delivered fraction by CN/(1 + A) at X. The floor runs show that the grounded 57 to 59 fF of Y and X is the part that counts, so the 5 fF of the plan needs 1 + A near 12 at 2.8 GHz. The amplifier works as an integrator there, with a gain of its transconductance over about 30 fF, most of it the pair gates through their couplers, so a gain of 11 needs five times its transconductance, which takes at least five times its 89 uA. The supply row leaves 10 to 15 uA at tt. The pair's gates cannot shrink either, because the headroom row needs the long M7. Every lever left in this topology moves conformance by tenths of a decibel, so the rows are carried at these figures until the topology at X changes.
 
 Stack headroom at the top amplitude
-   The conformance benches print, for M1n, M2n, M2p and M1p, the least magnitude of VDS over the last 20 carrier cycles at the top amplitude, the least of that magnitude minus the PSP model's vdss over the same cycles (``m1n_sat_margin_mv`` and so on), vdss at that instant (``m1n_vdss_mv``), the worst margin of the four (``stack_sat_margin_mv``), X's swing, and the transconductor's compression (``igm_compression_db``, the carrier component of M1n's current minus M1p's at the top amplitude over ten times that at the bottom). The headroom table's budget asks for 50 mV of margin on every device. On the committed compact extracted core the worst margin is -109, -107 and -201 mV at tt, slow and fast (M2p, M1p and M2p), and the compression -0.46, -0.90 and -0.35 dB (``signoff sim signoff/coord.toml conformance_low``, 09:41 to 09:50 UTC).
+   The conformance benches print, for M1n, M2n, M2p and M1p, the least magnitude of VDS over the last 20 carrier cycles at the top amplitude, the least of that magnitude minus the PSP model's vdss over the same cycles (``m1n_sat_margin_mv`` and so on), vdss at that instant (``m1n_vdss_mv``), the worst margin of the four (``stack_sat_margin_mv``) and X's swing. The transconductor's compression is the row gm_compression, which rectifier_path prints (``gm_compression_db``). When the trials below were run, conformance_low also printed it as ``igm_compression_db`` from M1n's current minus M1p's, and both gave the same figure on the committed core (-0.457 dB at tt). That copy has since been removed, so only rectifier_path prints it. The headroom table's budget asks for 50 mV of margin on every device. On the committed compact extracted core the worst margin is -109, -107 and -201 mV at tt, slow and fast (M2p, M1p and M2p), and the compression -0.46, -0.90 and -0.35 dB (``signoff sim signoff/coord.toml conformance_low``, 09:41 to 09:50 UTC).
 
    That budget cannot be met in this stack. PSP's vdss does not fall below about five thermal voltages: the kit's 10/0.13 um NMOS in deep weak inversion reads 125 mV at tt, 91 mV at ss and -40 C, 134 mV at ss and 85 C and 148 mV at ff and 85 C, the PMOS within 3 mV of it. Halving the gate drive leaves it unchanged, and it moves by under 0.01 mV with VDS from 0.05 to 0.6 V (bench vdss_floor, ``signoff sim signoff/coord.toml vdss_floor --corner tt,slow,fast`` and ``signoff sim crossings/coord_crossings.toml vdss_floor --corner slow_hot_low,fast_hot_low``, 2026-12-25, 10:02 to 10:06 UTC). Four devices at 50 mV above that floor, two Rs drops at gm Rs = 1.35 and the 0.2 V of Y need at least 1.16 V at ff, 1.08 V and 85 C and about 1.09 V at ss, 1.08 V and 85 C, whatever the widths. At tt the budget fits only with all four devices in deep weak inversion, hundreds of um wide. The margins are therefore printed and balanced, and the compression row (0.3 dB) is the target of the sizing trials below.
 
