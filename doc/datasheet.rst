@@ -5,7 +5,7 @@ Coord is a current-mode RF amplitude detector for built-in self-test and gain ca
 
 The carrier is rectified in current mode. A capacitive divider sets the gate amplitude of a complementary, degenerated and cascoded transconductor, whose current drives a class-AB pair in weak inversion through C2. A local inverting amplifier drives the pair's AC-coupled gates, so that the pair's source node X moves little. One half-cycle is mirrored straight into node A and the other through a second mirror, both at 4:1, and R3 turns the sum into a voltage above AGND. R4 and C3 with your next stage form the output low-pass.
 
-This release meets settling, offset, spread, full scale, supply and input capacitance at every corner, but not conformance at tt and fast (2.0 and 2.4 dB against 1 dB) or flatness (up to 2.2 dB): the bottom of each range stands above the straight line through the five test amplitudes, so calibrate against a table of levels. The section on electrical characteristics lists every row with its figure, and the section on open rows says why each misses.
+This release meets settling, offset, spread, full scale, supply and input capacitance at every corner in the clean-clone CI run of 2026-12-25, 10:05 UTC. It does not meet conformance at tt and fast (2.0 and 2.4 dB against 1 dB) or flatness (up to 2.2 dB): the bottom of each range stands above the straight line through the five test amplitudes, so calibrate against a table of levels. The section on electrical characteristics lists every row with its figure, and the section on open rows says why each misses.
 
 Block diagram
 -------------
@@ -78,8 +78,9 @@ Open rows
 
 Each open row is listed in signoff/pending with its cause, and doc/design_notes.rst records the attempts on it. The figures below come from the sign-off run named above.
 
-- Conformance (2.0 dB at tt and 2.4 dB at fast in the low range, met at slow) and the stretch row at 10 mV (up to 5.5 dB). At 20 mV the pair rectifies about a fifth of the current that reaches X, against four fifths at 200 mV, because part of its current circulates with the capacitance at X through the amplifier's drive, which turns to quadrature at the carrier. The bottom of each range therefore sits above the line.
+- Conformance (2.0 dB at tt and 2.4 dB at fast in the low range, met at slow) and the stretch row at 10 mV (up to 5.5 dB). At 20 mV the pair rectifies about a fifth of the current that reaches X, against four fifths at 200 mV. At low signal the pair's impedance at the carrier is high (1.1 to 1.2 kOhm at X), so the capacitance on Y keeps about 30% of the transconductor's current and the capacitance on X a third of the rest. At 200 mV the pair takes more than 0.9 of it. These shares come from rectifier_path on the extracted core at tt, slow and fast (2026-12-25, 08:38 UTC, design notes). The bottom of each range therefore sits above the line.
 - Flatness (up to 2.2 dB at slow), for the same reason, since the amplifier's gain falls as 1/f over the band.
+- Transconductor compression (project row gm_compression, -0.90 dB at slow against 0.3 dB). At the peak of 200 mV the stack devices sit below the model's saturation voltage, and sizing that closes the row costs about 1 dB of conformance, so the drawn core keeps its sizes.
 
 Typical curves
 --------------
@@ -140,7 +141,7 @@ Choosing the range
     Select the range whose top is just above the largest amplitude you expect, because the output is steepest near the top of a range. The ranges are 2:1 apart in divider ratio (row range_step), so a calibration taken in one range carries into the other with a 6 dB step in amplitude. Change RANGE only between measurements, and allow the settling time after a change.
 
 Reading DCOUT against AGND
-    Read DCOUT differentially against AGND, never against VSS, because AGND carries the R3 current and follows VREF. At zero input DCOUT sits about 43 mV above AGND at tt (28 mV at slow, 54 mV at fast, conformance benches), and the zero-input level moves with mismatch by about 1.8 mV sigma (offset row), so take a zero-input reading for each part when you calibrate. After a step of the carrier from zero to full scale, AGND itself moves for about 100 ns at slow while the ground buffer takes up the R3 current (22 uA at full scale), so wait that long after such a step, or after switching the carrier on, before you read.
+    Read DCOUT differentially against AGND, never against VSS, because AGND carries the R3 current and follows VREF. At zero input DCOUT sits about 43 mV above AGND at tt (28 mV at slow, 54 mV at fast, conformance benches of the CI run of 10:05 UTC), and the zero-input level moves with mismatch by about 1.8 mV sigma (offset row), so take a zero-input reading for each part when you calibrate. After a step of the carrier from zero to full scale, AGND itself moves for about 100 ns at slow while the ground buffer takes up the R3 current (22 uA at full scale), so wait that long after such a step, or after switching the carrier on, before you read.
 
 Loading
     The output is rated for 0.5 pF to VSS and 1 MOhm to AGND. A larger capacitance slows the output pole in proportion. A resistance to AGND below 1 MOhm lowers the full scale, because it shunts R3 (about 18 kOhm) through R4. Keep the RFIN tap short, because every femtofarad of wiring on RFIN adds to the input capacitance that your LNA or driver sees.

@@ -4,7 +4,7 @@ Coord is a current-mode RF amplitude detector for built-in self-test and gain ca
 
 The datasheet, written as a user guide with the electrical characteristics, curves, the behavioural model and application notes, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The signal path (coord_core) is drawn by hand as a compact core and extracted, and every whole-detector row is judged on the extracted core. The core is clean in DRC and LVS and covers 12,905 um2. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.43 dB. Settling, offset, both spreads, full scale, supply, input capacitance and the X amplifier's gain are met. Conformance is met at slow and misses at tt and fast (2.0 and 2.4 dB), and flatness misses at every corner (up to 2.2 dB): the bottom of each range is still expanded at the carrier, and the signal path's wiring misses its budget on the gate, Y, X, the amplifier's output and M1p's drain, mostly in the MIM bottom plates and the devices' own strips. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
+The signal path (coord_core) is drawn by hand as a compact core and extracted, and every whole-detector row is judged on the extracted core. The figures of this paragraph come from the clean-clone CI run of 2026-12-25, 10:05 UTC (Results). The core is clean in DRC and LVS and covers 12,905 um2. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.43 dB. Settling, offset, both spreads, full scale, supply, input capacitance and the X amplifier's gain are met. Conformance is met at slow and misses at tt and fast (2.0 and 2.4 dB), and flatness misses at every corner (up to 2.2 dB): the bottom of each range is still expanded at the carrier, and the signal path's wiring misses its budget on the gate, Y, X, the amplifier's output and M1p's drain, mostly in the MIM bottom plates and the devices' own strips. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
 
 ## Block diagram
 
@@ -89,7 +89,7 @@ Figures come from the clean-clone run of .ci/run of 2026-12-25, 10:05 to 10:35 U
 | wire_transconductor (coord_core) | 8.06 fF | at most 5 fF | | extracted | no |
 | couple_x (coord_core) | 0.23 fF | at most 0.5 fF | | extracted | yes |
 
-Settling, offset, spread_high and xamp_gain, open on the one-row core, are met on the compact core, and every row met before is still met. The same run planted the range-buffer fault (tests/faults/range_one_stage.patch), which wires the range switch to the first inverter in the netlist and the layout alike and takes range_step to about -6 dB, and the layout fault (tests/faults/no_well_tie.patch), M8 drawn without its well tie, which fails LVS, as they must. The start-up fault (tests/faults/no_startup.patch), the start-up device removed, fails bias_startup as it must, because the startup bench also holds one copy of coord_bias at zero current until the ramp ends (design notes, Start-up fault hidden by leakage). The new project row gm_compression holds the transconductor's current at 200 mV within 0.3 dB of ten times that at 20 mV and is missed at every corner. The stacks' margin of 50 mV over the model's saturation voltage is missed too, and signoff/pending gives the reasons (design notes, Stack headroom at the top amplitude). coord_core covers 12,905 um2 (19,403 um2 for the one-row core). At typical the detector gives 0.405 V at 200 mV in the low range and 0.411 V at 400 mV in the high range (make typical), on a zero-input level of 43 mV. doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row, and the wiring of every watched node against the budget view.
+Settling, offset, spread_high and xamp_gain, open on the one-row core, are met on the compact core, and every row met before is still met. The same run planted the range-buffer fault (tests/faults/range_one_stage.patch), which wires the range switch to the first inverter in the netlist and the layout alike and takes range_step to about -6 dB, and the layout fault (tests/faults/no_well_tie.patch), M8 drawn without its well tie, which fails LVS, as they must. The start-up fault (tests/faults/no_startup.patch), the start-up device removed, fails bias_startup as it must, because the startup bench also holds one copy of coord_bias at zero current until the ramp ends (design notes, Start-up fault hidden by leakage). The new project row gm_compression holds the transconductor's current at 200 mV within 0.3 dB of ten times that at 20 mV and is missed at every corner. The stacks' margin of 50 mV over the model's saturation voltage is missed too, and signoff/pending gives the reasons (design notes, Stack headroom at the top amplitude). coord_core covers 12,905 um2 (19,403 um2 for the one-row core). At typical the detector gives 0.405 V at 200 mV in the low range and 0.411 V at 400 mV in the high range, on a zero-input level of 43 mV (conformance benches of the same run; `make typical` runs the same benches at tt). doc/transfer.png shows the transfer curve at typical, and doc/design_notes.rst gives the cause and the attempts behind each open row, and the wiring of every watched node against the budget view.
 
 ![Transfer curve at typical](doc/transfer.png)
 
