@@ -4,7 +4,7 @@ Coord is a current-mode RF amplitude detector for built-in self-test and gain ca
 
 The datasheet, written as a user guide with the electrical characteristics, curves, the behavioural model and application notes, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The signal path (coord_core) is drawn by hand as a compact core and extracted, and every whole-detector row is judged on the extracted core. The figures of this paragraph come from the clean-clone CI run of 2026-12-25, 10:05 UTC (Results). The core is clean in DRC and LVS and covers 12,905 um2. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.43 dB. Settling, offset, both spreads, full scale, supply, input capacitance and the X amplifier's gain are met. Conformance is met at slow and misses at tt and fast (2.0 and 2.4 dB), and flatness misses at every corner (up to 2.2 dB): the bottom of each range is still expanded at the carrier, and the signal path's wiring misses its budget on the gate, Y, X, the amplifier's output and M1p's drain, mostly in the MIM bottom plates and the devices' own strips. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
+The signal path (coord_core) is drawn by hand as a compact core and extracted, and every whole-detector row is judged on the extracted core. The figures of this paragraph come from the clean-clone CI run of 2026-12-25, 10:58 UTC (Results). The core is clean in DRC and LVS and covers 12,905 um2. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.43 dB. Settling, offset, both spreads, full scale, supply, input capacitance and the X amplifier's gain are met. Conformance is met at slow and misses at tt and fast (2.0 and 2.4 dB), and flatness misses at every corner (up to 2.2 dB): the bottom of each range is still expanded at the carrier, and the signal path's wiring misses its budget on the gate, Y, X, the amplifier's output and M1p's drain, mostly in the MIM bottom plates and the devices' own strips. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ The signal path (coord_core) is drawn by hand as a compact core and extracted, a
 
 ## Results
 
-Figures come from the clean-clone run of .ci/run of 2026-12-25, 10:05 to 10:35 UTC: `signoff run signoff/coord.toml` on the extracted core (coord_bias and coord_agnd stay schematic) and `signoff run signoff/coord_core.toml` for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples. Both configurations end SIGNOFF OPEN: every item that fails stands in signoff/pending.
+Figures come from the clean-clone run of .ci/run of 2026-12-25, 10:58 to 11:29 UTC: `signoff run signoff/coord.toml` on the extracted core (coord_bias and coord_agnd stay schematic) and `signoff run signoff/coord_core.toml` for the drawn core's own rows. The worst corner is given. Every row was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples. Both configurations end SIGNOFF OPEN: every item that fails stands in signoff/pending.
 
 | Row | Figure | Limit | Corner | View | Met |
 |---|---|---|---|---|---|
@@ -131,17 +131,17 @@ Inner nodes and device currents of the core are read through benches/probe_deck.
 
 ## Bench run times
 
-Wall time of each bench at each corner in the clean-clone CI run of 10:05 to 10:35 UTC, with the corners and benches running in parallel on 8 cores. The whole .ci/run (package installs, sweep, layout, tests and both sign-offs) took 1770 s (29.5 minutes); signoff/coord.toml's benches took 1734 s of it and the drawn core's configuration (DRC, LVS, extraction, its rows and the layout fault) about 15 s. A carrier transient of 220 ns takes about 70 s on the extracted core when it runs alone. The settling bench starts a step only while the machine's run queue leaves a core free, so while the model bench's 24 runs were going its steps ran one or two at a time. That bench took twice as long as when its four steps ran side by side (567 to 628 s in the run of 06:46 UTC), and rectifier_path, which now adds two 240 MHz runs, started late at slow and fast.
+Wall time of each bench at each corner in the clean-clone CI run of 10:58 to 11:29 UTC, with the corners and benches running in parallel on 8 cores. The whole .ci/run (package installs, sweep, layout, tests and both sign-offs) took 1866 s (31.1 minutes), over the 30-minute aim, and an earlier clean-clone run of the same circuit and benches (10:05 to 10:35 UTC) took 1770 s. A carrier transient of 220 ns takes about 70 s on the extracted core when it runs alone. The settling bench starts a step only while the machine's run queue leaves a core free, so while the model bench's 24 runs were going its steps ran one or two at a time. It took about twice as long as when its four steps ran side by side (567 to 628 s in the run of 06:46 UTC), and it sets the end of the run together with rectifier_path, which now adds two 240 MHz runs.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conformance_low | 512 s | 529 s | 522 s |
-| conformance_high | 487 s | 520 s | 510 s |
-| conformance_stretch | 361 s | 366 s | 791 s |
-| settling (steps on the free cores) | 1142 s | 1141 s | 1213 s |
-| spread | 76 s | 163 s | 284 s |
-| rectifier_path | 710 s | 502 s | 303 s |
-| model | 815 s | 810 s | 812 s |
+| conformance_low | 487 s | 509 s | 530 s |
+| conformance_high | 495 s | 538 s | 515 s |
+| conformance_stretch | 357 s | 366 s | 885 s |
+| settling (steps on the free cores) | 1264 s | 1316 s | 1235 s |
+| spread | 80 s | 164 s | 286 s |
+| rectifier_path | 831 s | 492 s | 295 s |
+| model | 913 s | 927 s | 908 s |
 
 ## Files
 
