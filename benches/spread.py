@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Corner spread of the detector level."""
 
+import argparse
 import os
 import pathlib
 import re
@@ -18,12 +19,17 @@ LEVELS_ABOVE = ("coord.spice",)
 
 CARRIER = 2.4e9
 CYCLES = 20
+FULL_SCALE = 0.4
 TYPICAL_TEMP = 27
 TYPICAL_VDD = 1.2
 SUPPLY_TOLERANCE = 1e-3
 
 # driver input for each range
 RANGES = {"low": "{vdd}", "high": "0"}
+
+# runs of a header: name, range, amplitude at RFIN in volts
+SPREAD_RUNS = (("low", "low", 0.2), ("high", "high", 0.2))
+FULL_SCALE_RUN = ("high_full", "high", 0.4)
 
 # corner libraries and their sections
 LIBRARIES = {
@@ -101,10 +107,11 @@ def models_only(text):
     return [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
-def write_deck(folder, name, range_name, header, netlist):
+def write_deck(folder, name, range_name, amplitude, header, netlist):
     deck = folder / f"{name}.sp"
     text = string.Template(TEMPLATE.read_text()).substitute(
         range=range_name,
+        amplitude=amplitude,
         models=name.split("_")[0],
         header=header,
         netlist=netlist,
@@ -123,29 +130,32 @@ def level(folder, name, supply):
     return cycle_average(data[:, 0], data[:, 1], 1.0 / CARRIER, CYCLES)
 
 
-def simulate(folder, models, header, netlist, temperature, supply):
-    """Run both ranges side by side on one header. Returns {range: level in volts}."""
+def simulate(folder, models, header, netlist, temperature, supply, runs=SPREAD_RUNS):
+    """Run the given runs side by side on one header. Returns {run: level in volts}."""
     started = time.monotonic()
     jobs = {}
-    for range_name in RANGES:
-        name = f"{models}_{range_name}"
-        deck = write_deck(folder, name, range_name, header, netlist)
+    for key, range_name, amplitude in runs:
+        name = f"{models}_{key}"
+        deck = write_deck(folder, name, range_name, amplitude, header, netlist)
         process, log = start(folder, deck.name)
-        jobs[range_name] = (name, log, process)
+        jobs[key] = (name, log, process)
 
-    # wait for both before judging either
-    codes = {range_name: process.wait() for range_name, (name, log, process) in jobs.items()}
+    # wait for every run before judging any
+    codes = {key: process.wait() for key, (name, log, process) in jobs.items()}
     levels = {}
-    for range_name, (name, log, process) in jobs.items():
-        if codes[range_name] != 0:
-            raise BenchError(f"{log.name}: ngspice exited with {codes[range_name]}")
+    for key, (name, log, process) in jobs.items():
+        if codes[key] != 0:
+            raise BenchError(f"{log.name}: ngspice exited with {codes[key]}")
         check_log(log, temperature)
-        levels[range_name] = level(folder, name, supply)
+        levels[key] = level(folder, name, supply)
     print(f"{models} runs took {time.monotonic() - started:.0f} s", flush=True)
     return levels
 
 
 def main():
+    parser = argparse.ArgumentParser(description="corner spread of the detector level")
+    parser.add_argument("--full-scale", action="store_true", help="also run 400 mV in the high range at the corner")
+    options = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
@@ -166,8 +176,9 @@ def main():
     same = models_only(corner_text) == models_only(typical_text)
 
     # simulate the corner
-    print(f"simulating the {corner} corner, both ranges", flush=True)
-    measured = simulate(folder, "corner", header, netlist, corner_temp, corner_vdd)
+    runs = SPREAD_RUNS + ((FULL_SCALE_RUN,) if options.full_scale else ())
+    print(f"simulating the {corner} corner, {', '.join(key for key, _, _ in runs)}", flush=True)
+    measured = simulate(folder, "corner", header, netlist, corner_temp, corner_vdd, runs)
 
     # simulate typical, unless the corner already is
     if same:
@@ -183,6 +194,12 @@ def main():
         print(f"{range_name}_corner_v = {measured[range_name]:.6g}")
         print(f"{range_name}_typical_v = {reference[range_name]:.6g}")
         print(f"{range_name}_db = {spread:.4f}")
+
+    # full scale at the top of each range
+    print(f"low_fullscale_db = {abs(db_deviation(measured['low'], FULL_SCALE)):.4f}")
+    if options.full_scale:
+        print(f"high_full_corner_v = {measured['high_full']:.6g}")
+        print(f"high_fullscale_db = {abs(db_deviation(measured['high_full'], FULL_SCALE)):.4f}")
 
 
 if __name__ == "__main__":

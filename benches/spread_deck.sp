@@ -1,8 +1,8 @@
-Coord corner spread, $range range, $models models
+Coord corner spread, $range range at $amplitude V, $models models
 .include "$header"
 .include "$netlist"
 .include coord.spice
-.param amp=0.2 freq=2.4g
+.param amp=$amplitude freq=2.4g
 
 * 50 Ohm source standing for an LNA output at 0.6 V
 vrf rfsrc 0 dc 0.6 sin(0.6 {amp} {freq})
