@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/coord.toml
 STAMP := build/python.stamp
 
-.PHONY: all typical test sweep sizes layout signoff crossings bias-mismatch budget-view budget budget-rows model model-fits sweep-amplitude sweep-temperature datasheet-curves clean
+.PHONY: all typical test sweep sizes layout signoff crossings crossing-trials crossing-causes settling-middle bias-mismatch budget-view budget budget-rows model model-fits sweep-amplitude sweep-temperature datasheet-curves clean
 
 all: typical
 
@@ -57,6 +57,37 @@ crossings: $(STAMP) layout
 	signoff sim crossings/coord_crossings.toml cin servo_loop xamp_loop rectifier_path bias_track pair_bias agnd_loop --corner $(CROSSINGS) --out build/crossings/blocks
 	signoff sim crossings/coord_crossings.toml startup --corner $(CROSSINGS) --at ramp=1u --out build/crossings/startup
 	signoff sim crossings/coord_crossings.toml conformance_low --corner $(CROSSINGS) --out build/crossings/conformance
+
+# 6 dB steps in the middle of each range at slow, outside CI
+settling-middle: $(STAMP) layout
+	signoff sim crossings/coord_crossings.toml settling_middle --corner slow_cold --out build/crossings/settling_middle
+
+# trials against the spread at the crossings, on the extracted core with each trial's edits, outside CI
+TRIALS := m14_cascode ptat_bias combined
+TRIAL_CORNERS := tt,slow,fast,tt_low_hot,ss_low_hot,ff_low_hot,tt_high_cold,ss_high_cold
+
+crossing-trials: $(STAMP) layout
+	signoff extract signoff/coord_core.toml coord_core
+	for trial in $(TRIALS); do \
+		$(PYTHON) -m scripts.trial_view $$trial || exit 1; \
+		signoff sim crossings/coord_trials.toml spread --corner $(TRIAL_CORNERS) -D trial=$$trial --out build/trials/$$trial/spread || exit 1; \
+		signoff sim crossings/coord_trials.toml conformance_low conformance_high --corner slow -D trial=$$trial --out build/trials/$$trial/conformance || exit 1; \
+	done
+
+# diagnostic views of the spread's causes: blocks on a fixed supply at 1.08 V, and the level against Iq and the amplifier's bias
+SUPPLY_VIEWS := as_drawn fixed_inverted_mirror fixed_straight_mirror fixed_amplifier fixed_pmos_stage
+BIAS_VIEWS := iq_plus_20 amplifier_plus_20
+
+crossing-causes: $(STAMP) layout
+	signoff extract signoff/coord_core.toml coord_core
+	for view in $(SUPPLY_VIEWS); do \
+		$(PYTHON) -m scripts.trial_view $$view || exit 1; \
+		signoff sim crossings/coord_trials.toml spread --corner tt_low -D trial=$$view --out build/trials/$$view/spread || exit 1; \
+	done
+	for view in $(BIAS_VIEWS); do \
+		$(PYTHON) -m scripts.trial_view $$view || exit 1; \
+		signoff sim crossings/coord_trials.toml spread --corner tt,tt_low_hot,tt_high_cold -D trial=$$view --out build/trials/$$view/spread || exit 1; \
+	done
 
 # mismatch spread of M1n's bias and of Iq, 30 seeds inside the bench, outside CI
 bias-mismatch: $(STAMP)

@@ -108,6 +108,21 @@ def summed(paths, model):
     return "(" + " ".join(terms).lstrip("+ ") + ")"
 
 
+def read_netlist(path, depth=0):
+    """A netlist's text with its .include lines written out, as ngspice reads them."""
+    if depth > 8:
+        raise BenchError(f"{path}: includes nested too deep")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".include", ".inc"):
+            included = pathlib.Path(words[1].strip("\"'"))
+            lines.append(read_netlist(included if included.is_absolute() else path.parent / included, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def expand(template, netlist_text):
     cells = subcircuits(netlist_text)
     if CORE not in cells:
@@ -152,7 +167,7 @@ def main():
 
     # write the run deck with the corner's header and netlist
     title, body = template.split("\n", 1)
-    body = expand(body, netlist.read_text()).replace("$ROOT", str(ROOT))
+    body = expand(body, read_netlist(netlist)).replace("$ROOT", str(ROOT))
     deck = folder / "run.sp"
     deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}")
 
