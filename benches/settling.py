@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Coord settling after 6 dB steps, four steps side by side."""
+"""Coord settling after 6 dB steps, the steps side by side."""
 
+import argparse
 import os
 import pathlib
 import string
@@ -23,8 +24,17 @@ CASES = {
     "high-bottom": (0.04, 0.08, "0"),
 }
 
+# steps in the middle of each range, run apart from the sign-off's steps
+MIDDLE = {
+    "low-middle": (0.05, 0.1, "{vdd}"),
+    "high-middle": (0.1, 0.2, "0"),
+}
+
 
 def main():
+    parser = argparse.ArgumentParser(description="settling after 6 dB steps")
+    parser.add_argument("--middle", action="store_true", help="step in the middle of each range instead")
+    cases = MIDDLE if parser.parse_args().middle else CASES
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
@@ -34,7 +44,7 @@ def main():
     # write every case
     started = time.monotonic()
     decks = []
-    for case, (low, high, range_input) in CASES.items():
+    for case, (low, high, range_input) in cases.items():
         deck = folder / f"{case}.sp"
         deck.write_text(string.Template(TEMPLATE.read_text()).substitute(
             case=case, header=header, netlist=netlist, fixture=FIXTURE,
@@ -47,7 +57,7 @@ def main():
     print(f"steps took {time.monotonic() - started:.0f} s", flush=True)
 
     # read the figures
-    result = subprocess.run([sys.executable, "-m", "benches.settling_post"], cwd=ROOT, env=os.environ)
+    result = subprocess.run([sys.executable, "-m", "benches.settling_post", *cases], cwd=ROOT, env=os.environ)
     if result.returncode != 0:
         raise BenchError(f"settling_post exited with {result.returncode}")
 

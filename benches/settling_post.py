@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import sys
 
 import numpy as np
 
@@ -12,9 +13,10 @@ CARRIER = 2.4e9
 CYCLES = 20
 STEP_UP = 220e-9
 STEP_DOWN = 370e-9
-CASES = ("low-full", "low-bottom", "high-full", "high-bottom")
-
 run = pathlib.Path(os.environ["SIGNOFF_DIR"])
+cases = sys.argv[1:]
+if not cases:
+    sys.exit("settling_post: no step cases given")
 period = 1.0 / CARRIER
 worst = 0.0
 y_low, y_high = [], []
@@ -30,7 +32,7 @@ def running_mean(time, value):
 
 
 # settle each step against the level held before the next one
-for case in CASES:
+for case in cases:
     data = read_columns(run / f"{case}.txt", 4)
     time, level, y = data[:, 0], data[:, 1], data[:, 3]
     up = time <= STEP_DOWN
