@@ -47,8 +47,7 @@ doc/coord_core_layout.png: $(STAMP)
 	$(PYTHON) layout/coord_core.py --out build/gds --picture $@
 
 signoff: $(STAMP) layout
-	signoff run signoff/coord_core.toml
-	signoff run $(CONFIG)
+	status=0; for config in signoff/coord_core.toml $(CONFIG) signoff/coord_spread.toml; do signoff run $$config || status=1; done; exit $$status
 
 # crossings of the supply, temperature and passive ranges, outside CI
 CROSSINGS := slow_cold,fast_hot_low,slow_hot_low,slow_bcs,fast_wcs

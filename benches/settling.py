@@ -9,7 +9,7 @@ import subprocess
 import sys
 import time
 
-from benches.simulate import BenchError, run_when_free
+from benches.simulate import BenchError, run_side_by_side
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "settling_deck.sp"
@@ -51,9 +51,9 @@ def main():
             low=low, high=high, range_input=range_input, wave=f"{case}.txt"))
         decks.append(deck.name)
 
-    # run them side by side on the free cores
-    print(f"running {len(decks)} steps on the cores left free", flush=True)
-    run_when_free(folder, decks, temperature)
+    # run them side by side
+    print(f"running {len(decks)} steps side by side", flush=True)
+    run_side_by_side(folder, decks, temperature)
     print(f"steps took {time.monotonic() - started:.0f} s", flush=True)
 
     # read the figures

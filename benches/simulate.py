@@ -4,7 +4,6 @@ import os
 import pathlib
 import re
 import subprocess
-import time
 
 # One OpenMP thread that sleeps while idle: spinning threads slow runs side by side about ten times.
 QUIET_THREADS = {"OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "passive"}
@@ -55,44 +54,13 @@ def run(folder, deck, temperature=None):
     return check_log(log, temperature)
 
 
-def busy_cores():
-    """Runnable tasks on the machine now, this process left out, from /proc/loadavg."""
-    try:
-        fields = pathlib.Path("/proc/loadavg").read_text().split()
-        return max(0, int(fields[3].split("/")[0]) - 1)
-    except (OSError, IndexError, ValueError) as error:
-        raise BenchError(f"cannot read the run queue from /proc/loadavg: {error}") from error
-
-
-def run_when_free(folder, decks, temperature=None, poll=2.0):
-    """Run decks side by side on the cores that the rest of the machine leaves free.
-
-    One deck always runs, so the bench moves on however busy the machine is. Returns
-    each deck's checked log text.
-    """
-    cores = len(os.sched_getaffinity(0))
-    waiting = list(decks)
-    running = {}
+def run_side_by_side(folder, decks, temperature=None):
+    """Start every deck at once, wait for all, and return each deck's checked log text."""
+    jobs = {deck: start(folder, deck) for deck in decks}
+    codes = {deck: process.wait() for deck, (process, log) in jobs.items()}
     texts = {}
-    while waiting or running:
-
-        # start what the free cores allow
-        while waiting and (not running or busy_cores() < cores):
-            deck = waiting.pop(0)
-            running[deck] = start(folder, deck)
-            time.sleep(0.2)
-
-        # collect finished runs
-        time.sleep(poll)
-        for deck, (process, log) in list(running.items()):
-            code = process.poll()
-            if code is None:
-                continue
-            del running[deck]
-            if code != 0:
-                for other, _ in running.values():
-                    other.kill()
-                    other.wait()
-                raise BenchError(f"{log.name}: ngspice exited with {code}")
-            texts[deck] = check_log(log, temperature)
+    for deck, (process, log) in jobs.items():
+        if codes[deck] != 0:
+            raise BenchError(f"{log.name}: ngspice exited with {codes[deck]}")
+        texts[deck] = check_log(log, temperature)
     return texts

@@ -9,7 +9,7 @@ import string
 import sys
 import time
 
-from benches.simulate import BenchError, check_log, start
+from benches.simulate import BenchError, run_side_by_side
 from coord_measure import cycle_average, db_deviation, read_columns
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -133,21 +133,11 @@ def level(folder, name, supply):
 def simulate(folder, models, header, netlist, temperature, supply, runs=SPREAD_RUNS):
     """Run the given runs side by side on one header. Returns {run: level in volts}."""
     started = time.monotonic()
-    jobs = {}
-    for key, range_name, amplitude in runs:
-        name = f"{models}_{key}"
-        deck = write_deck(folder, name, range_name, amplitude, header, netlist)
-        process, log = start(folder, deck.name)
-        jobs[key] = (name, log, process)
-
-    # wait for every run before judging any
-    codes = {key: process.wait() for key, (name, log, process) in jobs.items()}
-    levels = {}
-    for key, (name, log, process) in jobs.items():
-        if codes[key] != 0:
-            raise BenchError(f"{log.name}: ngspice exited with {codes[key]}")
-        check_log(log, temperature)
-        levels[key] = level(folder, name, supply)
+    names = {key: f"{models}_{key}" for key, _, _ in runs}
+    decks = [write_deck(folder, names[key], range_name, amplitude, header, netlist).name
+             for key, range_name, amplitude in runs]
+    run_side_by_side(folder, decks, temperature)
+    levels = {key: level(folder, name, supply) for key, name in names.items()}
     print(f"{models} runs took {time.monotonic() - started:.0f} s", flush=True)
     return levels
 
