@@ -5,7 +5,7 @@ Coord is a current-mode RF amplitude detector for built-in self-test and gain ca
 
 The carrier is rectified in current mode. A capacitive divider sets the gate amplitude of a complementary, degenerated and cascoded transconductor, whose current drives a class-AB pair in weak inversion through C2. A local inverting amplifier drives the pair's AC-coupled gates, so that the pair's source node X moves little. One half-cycle is mirrored straight into node A and the other through a second mirror, both at 4:1, and R3 turns the sum into a voltage above AGND. R4 and C3 with your next stage form the output low-pass.
 
-This release meets settling, offset, spread, full scale, supply and input capacitance at every corner in the clean-clone CI run of 2026-12-25, 10:58 UTC. It does not meet conformance at tt and fast (2.0 and 2.4 dB against 1 dB) or flatness (up to 2.2 dB): the bottom of each range stands above the straight line through the five test amplitudes, so calibrate against a table of levels. The section on electrical characteristics lists every row with its figure, and the section on open rows says why each misses.
+This release meets settling, offset, spread, full scale, supply and input capacitance at tt, slow and fast in the clean-clone CI run of 2026-12-26, 03:39 to 05:01 UTC. Spread and full scale miss at the other crossings of the supply and temperature ends: at 1.08 V and 85 C the output at 200 mV is up to 2.8 dB below typical in the low range and 3.7 dB in the high range, and at 1.32 V and -40 C up to 1.7 and 2.1 dB above it, against 1.5 dB (Open rows). It does not meet conformance at tt and fast (2.0 and 2.4 dB against 1 dB) or flatness (up to 2.2 dB): the bottom of each range stands above the straight line through the five test amplitudes, so calibrate against a table of levels. The section on electrical characteristics lists every row with its figure, and the section on open rows says why each misses.
 
 Block diagram
 -------------
@@ -67,9 +67,11 @@ RANGE                        0 or VDD, with edges of 100 ps or slower    V
 Electrical characteristics
 --------------------------
 
-The table comes from ``signoff run signoff/coord.toml`` in the clean-clone CI run of 2026-12-25, 10:58 to 11:29 UTC, and is written from that run by ``make datasheet-curves``. Every row was run at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and capacitors). Rows that the specification gives at tt alone show that corner only, and the offset row is the sigma of 30 fixed-seed mismatch samples at tt. Each figure is the worst at its corner. The whole-detector rows simulate the extracted core with the bias generator and the ground buffer as schematics. The loop rows simulate the block's schematic with the extracted wire loads added, and the model rows compare the behavioural model with the extracted core. The sign-off labels these figures "schematic" because coord_bias and coord_agnd are not drawn.
+The table comes from ``signoff run signoff/coord.toml`` in the clean-clone CI run of 2026-12-26, 03:39 to 05:01 UTC, and is written from that run by ``make datasheet-curves``. Every row was run at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and capacitors). Rows that the specification gives at tt alone show that corner only, and the offset row is the sigma of 30 fixed-seed mismatch samples at tt. Each figure is the worst at its corner. The whole-detector rows simulate the extracted core with the bias generator and the ground buffer as schematics. The loop rows simulate the block's schematic with the extracted wire loads added, and the model rows compare the behavioural model with the extracted core. The sign-off labels these figures "schematic" because coord_bias and coord_agnd are not drawn.
 
 .. include:: characteristics.rst
+
+Three rows cover less than their names suggest. The settling row steps between half and full scale and between the bottom of each range and twice the bottom, up and down. A 6 dB step in the middle of a range settles more slowly at slow, within the 100 ns limit: 80.8 ns for the step up from 50 to 100 mV in the low range and from 100 to 200 mV in the high range, and 39.6 ns for the steps down (``make settling-middle``, extracted core, 2026-12-25 from 23:41 to 23:58 UTC). The bias start-up row covers the beta multiplier's reference current and the gm Rs loop of M1n. Iq and the X amplifier's bias, which the OTA over the Iq resistor sets, can take longer (Power-up, under Application notes). The model's agreement is taken at a 10 ps maximum step in both the model and the extracted core, and the model's levels rise with a finer step.
 
 The drawn core's own configuration (``signoff run signoff/coord_core.toml``, in the same CI run) holds the input capacitance of the high range on the extracted core alone, 78.3 fF at slow against 80 fF, and the core is clean in the kit's KLayout DRC and in LVS.
 
@@ -80,6 +82,24 @@ Each open row is listed in signoff/pending with its cause, and doc/design_notes.
 
 - Conformance (2.0 dB at tt and 2.4 dB at fast in the low range, met at slow) and the stretch row at 10 mV (up to 5.5 dB). At 20 mV the pair rectifies about a fifth of the current that reaches X, against four fifths at 200 mV. At low signal the pair's impedance at the carrier is high (1.1 to 1.2 kOhm at X), so the capacitance on Y keeps about 30% of the transconductor's current and the capacitance on X a third of the rest. At 200 mV the pair takes more than 0.9 of it. These shares come from rectifier_path on the extracted core at tt, slow and fast (2026-12-25, 08:38 UTC, design notes). The bottom of each range therefore sits above the line.
 - Flatness (up to 2.2 dB at slow), for the same reason, since the amplifier's gain falls as 1/f over the band.
+- Spread and full scale at the crossings of the supply and temperature ends that are not the slow and fast corners (``signoff run signoff/coord_spread.toml``, same CI run, extracted core, passives following the process). The output at 200 mV against typical, and full scale against 0.4 V (200 mV in the low range, 400 mV in the high range), in dB:
+
+  ============  ======================  ===========  ============  ===============  ================
+  Crossing      Corner                  200 mV, low  200 mV, high  Full scale, low  Full scale, high
+  ============  ======================  ===========  ============  ===============  ================
+  tt_low_cold   tt, 1.08 V, -40 C       -0.83        -0.28         -0.72            -0.54
+  tt_low_hot    tt, 1.08 V, 85 C        -2.60        -2.99         -2.49            -2.24
+  tt_high_cold  tt, 1.32 V, -40 C       +1.19        +1.79         +1.30            +1.38
+  tt_high_hot   tt, 1.32 V, 85 C        -0.07        -0.37         +0.04            +0.16
+  ss_low_hot    ss, 1.08 V, 85 C, wcs   -2.80        -3.66         -2.70            -2.55
+  ss_high_cold  ss, 1.32 V, -40 C, wcs  +1.71        +2.05         +1.82            +1.73
+  ss_high_hot   ss, 1.32 V, 85 C, wcs   +0.47        -0.34         +0.58            +0.52
+  ff_low_cold   ff, 1.08 V, -40 C, bcs  -1.15        -0.29         -1.05            -0.70
+  ff_low_hot    ff, 1.08 V, 85 C, bcs   -2.74        -2.57         -2.64            -2.22
+  ff_high_cold  ff, 1.32 V, -40 C, bcs  +0.62        +1.56         +0.73            +1.01
+  ============  ======================  ===========  ============  ===============  ================
+
+  The output falls with the supply and with temperature. The slow corner pairs the low supply with cold and the fast corner the high supply with hot, so the two partly cancel there and add at 1.08 V with 85 C and at 1.32 V with -40 C. The supply dependence is spread over the mirrors, the X amplifier and the PMOS half, and the temperature dependence is the pair's and the amplifier's transconductance, whose currents come from VREF over an rppd. Three recorded trials at these causes gain at most 0.6 dB (design notes, Spread at the crossings).
 - Transconductor compression (project row gm_compression, -0.90 dB at slow against 0.3 dB). At the peak of 200 mV the stack devices sit below the model's saturation voltage, and sizing that closes the row costs about 1 dB of conformance, so the drawn core keeps its sizes.
 
 Typical curves
@@ -119,7 +139,7 @@ The signal path (divider, transconductor, rectifier, I-to-V resistor and filter)
 Behavioural model
 -----------------
 
-model/coord.va is a Verilog-A model of the whole detector with the ports of the top cell (vdd, vss, rfin, range, vref, agnd, dcout). It is continuous-time only, so you can use it in any transient around the transceiver. It finds the carrier's peak amplitude and frequency from the mean squares of RFIN and of its slope, each through two 1 ns low-pass stages. It then applies, in order, the divider ratio of the selected range, the transconductance with its compression and the expansion of the share of the current that reaches X, that share, the rectifier efficiency against that current, and the 4:1 mirrors. The result, with the zero-input current, drives node A into R3, R4, the capacitance at A and C3, so your own load sets the output pole as on silicon. The input capacitance of each range and the supply current at zero and full-scale input are parameters too. Between the three fitted frequencies every parameter is taken on a quadratic in frequency, and outside 2.0 to 2.8 GHz the band edge's values hold.
+model/coord.va is a Verilog-A model of the whole detector with the ports of the top cell (vdd, vss, rfin, range, vref, agnd, dcout). It is continuous-time only. It runs where RFIN carries the carrier from t = 0 under ngspice's default integration (trapezoidal, reltol 1e-3), which is how the model bench and the fine sweeps run it. It can fail to run while RFIN carries no carrier, at zero input or before a carrier that switches on after a zero start, so start your transients with the carrier present. It finds the carrier's peak amplitude and frequency from the mean squares of RFIN and of its slope, each through two 1 ns low-pass stages. It then applies, in order, the divider ratio of the selected range, the transconductance with its compression and the expansion of the share of the current that reaches X, that share, the rectifier efficiency against that current, and the 4:1 mirrors. The result, with the zero-input current, drives node A into R3, R4, the capacitance at A and C3, so your own load sets the output pole as on silicon. The input capacitance of each range and the supply current at zero and full-scale input are parameters too. Between the three fitted frequencies every parameter is taken on a quadratic in frequency, and outside 2.0 to 2.8 GHz the band edge's values hold.
 
 Compile it with ``make model`` (OpenVAF, into build/model/coord.osdi), and load it in ngspice with ``pre_osdi`` inside the deck's ``.control`` block or with ``osdi`` in .spiceinit. An instance starts with N:
 
@@ -128,7 +148,7 @@ Compile it with ``make model`` (OpenVAF, into build/model/coord.osdi), and load 
     ncoord vdd 0 rfin range vref agnd dcout coord_tt
     .model coord_tt coord ratio_low_2g4=0.478 ...
 
-The model bench (``signoff sim signoff/coord.toml model --corner tt``) fits every parameter at the corner it runs at and prints it, and leaves the set in parameters.json of its run folder. It runs the divider's AC ratio, the transconductor's current against gate amplitude, the rectifier with a current injected into Y at six amplitudes at 2.4 GHz and two at 2.0 and 2.8 GHz, and the output impedance at A with the next stage. Then it runs the model and the extracted core at the five test amplitudes of each range and prints the worst difference (row model_agreement). The parameters of the sign-off run:
+The model bench (``signoff sim signoff/coord.toml model --corner tt``) fits every parameter at the corner it runs at and prints it, and leaves the set in parameters.json of its run folder. It runs the divider's AC ratio, the transconductor's current against gate amplitude, the rectifier with a current injected into Y at six amplitudes at 2.4 GHz and two at 2.0 and 2.8 GHz, and the output impedance at A with the next stage. Then it runs the model and the extracted core at the five test amplitudes of each range, both at a 10 ps maximum step, and prints the worst difference (row model_agreement). The model's levels rise with a finer step, so the agreement holds at that step. The parameters of the sign-off run:
 
 .. include:: model_parameters.rst
 
@@ -141,7 +161,13 @@ Choosing the range
     Select the range whose top is just above the largest amplitude you expect, because the output is steepest near the top of a range. The ranges are 2:1 apart in divider ratio (row range_step), so a calibration taken in one range carries into the other with a 6 dB step in amplitude. Change RANGE only between measurements, and allow the settling time after a change.
 
 Reading DCOUT against AGND
-    Read DCOUT differentially against AGND, never against VSS, because AGND carries the R3 current and follows VREF. At zero input DCOUT sits about 43 mV above AGND at tt (28 mV at slow, 54 mV at fast, conformance benches of the CI run of 10:58 UTC), and the zero-input level moves with mismatch by about 1.8 mV sigma (offset row), so take a zero-input reading for each part when you calibrate. After a step of the carrier from zero to full scale, AGND itself moves for about 100 ns at slow while the ground buffer takes up the R3 current (22 uA at full scale), so wait that long after such a step, or after switching the carrier on, before you read.
+    Read DCOUT differentially against AGND, never against VSS, because AGND carries the R3 current and follows VREF. At zero input DCOUT sits about 43 mV above AGND at tt (28 mV at slow, 54 mV at fast, conformance benches of the CI run of 2026-12-26, 03:39 UTC), and the zero-input level moves with mismatch by about 1.8 mV sigma (offset row), so take a zero-input reading for each part when you calibrate. After a step of the carrier from zero to full scale, AGND itself moves for about 100 ns at slow while the ground buffer takes up the R3 current (22 uA at full scale), so wait that long after such a step, or after switching the carrier on, before you read.
+
+Supply and temperature
+    The output at a given amplitude moves with the supply and the temperature together, by up to 3.7 dB from typical at the crossings of 1.08 to 1.32 V with -40 to 85 C (Open rows). Where a reading must hold to better than that, take the calibration reading against a known carrier at the supply and temperature of use.
+
+Power-up
+    At slow, after a supply ramp of 1 us or faster, Iq and the X amplifier's bias, which the OTA over the Iq resistor sets, take longer than 5 us to settle, so take the first reading only after the zero-input level has settled. The bias start-up row covers the reference current alone.
 
 Loading
     The output is rated for 0.5 pF to VSS and 1 MOhm to AGND. A larger capacitance slows the output pole in proportion. A resistance to AGND below 1 MOhm lowers the full scale, because it shunts R3 (about 18 kOhm) through R4. Keep the RFIN tap short, because every femtofarad of wiring on RFIN adds to the input capacitance that your LNA or driver sees.

@@ -171,6 +171,12 @@ Narrow cascodes starved M1
 Feedforward cut the gate drive
    Capacitors from M1n's source to the pair gates (finding D3) split each gate between the amplifier and the source, so the gain from X to the gates fell from 2.00 to 0.56 and conformance rose to 4.2 dB. The trial was dropped.
 
+Corners that hid the supply and temperature together
+   The slow corner pairs 1.08 V with -40 C and the fast corner 1.32 V with 85 C. The level at 200 mV falls with the supply and with temperature, so the two partly cancel at both corners, and the spread was not run at the other crossings of the specification's ranges. There they add: at ss, 1.08 V and 85 C the level is 2.80 dB below typical in the low range and 3.66 dB in the high range. signoff/coord_spread.toml now holds the spread and full scale at the ten other crossings in CI (Spread at the crossings).
+
+Settling steps that waited for free cores
+   The settling bench started a step only while the machine's run queue left a core free, so while the model bench's 24 runs were going its four steps ran one at a time. On a machine that ran each bench about twice as long as in the earlier CI runs (conformance_low 902 s at tt against 487 s), a clean-clone CI run on 2026-12-26 from 02:31 UTC took 15 minutes for the first step at each corner, and the steps' runs stopped 30 minutes after the bench began, at the sign-off's limit for a bench, with the second step unfinished and two not yet started. A bench that runs out of time fails, and the clean-clone CI run of the same commit elsewhere ended with exit 1 after 4111 s. The steps now start together, as the spread bench's runs do: in the CI run of 03:39 to 05:01 UTC the bench took 1407 to 1582 s beside the model bench. The same run took 2262 s for conformance_stretch at fast, so the four longest command benches now have 45 minutes each and the model bench 40.
+
 Drawn core
 ----------
 
@@ -899,6 +905,66 @@ Crossings
 
 Every block works at every crossing: the loops keep 62 degrees or more, the bias starts within 0.75 us, the Iq source keeps 109 mV or more, and cin_high keeps 1.5 fF of margin at fast_wcs. Three crossings fail a row that holds at the corners, and signoff/pending lists them: the amplifier's gain is 2.37 at slow_hot_low against 2.5, where the hot ss devices lose transconductance at the same current, and full scale is 2.6 to 3.3 dB low at fast_hot_low, slow_hot_low and slow_bcs against the 2 dB of the corners' row, where the rppd corner and the transconductor's gm Rs no longer track (gm Rs 1.40 at fast_hot_low, bias_track). Conformance is 0.82 to 3.37 dB, open at the corners already.
 
+Spread at the crossings
+-----------------------
+
+The specification's corners run over 1.08 to 1.32 V and -40 to 85 C. signoff/coord_spread.toml runs the spread bench at the ten crossings of those ends with tt, ss and ff that are not the slow and fast corners, with the passives following the process, and holds spread_low, spread_high and full scale in both ranges there (the bench's ``--full-scale`` adds 400 mV in the high range). The levels below are signed, negative below typical, and come from that configuration in the clean-clone CI run of 2026-12-26, 03:39 to 05:01 UTC (extracted core).
+
+Level at 200 mV against typical (404.9 mV in the low range, 202.4 mV in the high range), and full scale against 0.4 V (200 mV in the low range, 400 mV in the high range), in dB:
+
+============  ======================  ===========  ============  ===============  ================
+Crossing      Corner                  200 mV, low  200 mV, high  Full scale, low  Full scale, high
+============  ======================  ===========  ============  ===============  ================
+tt_low_cold   tt, 1.08 V, -40 C       -0.83        -0.28         -0.72            -0.54
+tt_low_hot    tt, 1.08 V, 85 C        -2.60        -2.99         -2.49            -2.24
+tt_high_cold  tt, 1.32 V, -40 C       +1.19        +1.79         +1.30            +1.38
+tt_high_hot   tt, 1.32 V, 85 C        -0.07        -0.37         +0.04            +0.16
+ss_low_hot    ss, 1.08 V, 85 C, wcs   -2.80        -3.66         -2.70            -2.55
+ss_high_cold  ss, 1.32 V, -40 C, wcs  +1.71        +2.05         +1.82            +1.73
+ss_high_hot   ss, 1.32 V, 85 C, wcs   +0.47        -0.34         +0.58            +0.52
+ff_low_cold   ff, 1.08 V, -40 C, bcs  -1.15        -0.29         -1.05            -0.70
+ff_low_hot    ff, 1.08 V, 85 C, bcs   -2.74        -2.57         -2.64            -2.22
+ff_high_cold  ff, 1.32 V, -40 C, bcs  +0.62        +1.56         +0.73            +1.01
+============  ======================  ===========  ============  ===============  ================
+
+The limits are 1.5 dB for the spread and 2 dB for full scale, so the spread misses at all three 1.08 V, 85 C crossings and at ss, 1.32 V, -40 C in the low range, and at the same four and at tt and ff, 1.32 V, -40 C in the high range. Full scale misses at the three 1.08 V, 85 C crossings in both ranges.
+
+The level falls with the supply and with temperature, and the two add at 1.08 V with 85 C. ``make crossing-causes`` (2026-12-26, 00:15 to 00:53 UTC) runs the spread bench on trial views of the extracted core (scripts/trial_view.py, crossings/trials.toml). At tt, 1.08 V and 27 C the level at 200 mV is 1.37 dB below typical in the low range and 1.41 dB in the high range. With one group of devices at a time on a fixed 1.2 V and the rest at 1.08 V it is:
+
+===============================================================  =========  ==========
+Group on 1.2 V                                                   Low range  High range
+===============================================================  =========  ==========
+none                                                             -1.37 dB   -1.41 dB
+inverted mirror (M15, M16)                                       -1.03 dB   -1.04 dB
+straight mirror (M6, M12)                                        -1.14 dB   -1.07 dB
+amplifier's PMOS (Mb)                                            -1.23 dB   -1.21 dB
+PMOS half with its cascode bias, the servo and Y's reference     -0.86 dB   -0.94 dB
+===============================================================  =========  ==========
+
+So the supply dependence is spread over four blocks, none more than 0.5 dB. M14's drain sits at VDD - VSG15, so the inverted half's 4:1 ratio follows VDD. M7's drain sits at VDD - VSG6, which leaves M7 little VDS at the current peak at 1.08 V. Ma's drain sits at VDD - VSGb, so its current follows VDD through the short device's DIBL. The PMOS half takes 0.48 of a smaller supply, and M1p sits at its saturation voltage at 1.08 V. The temperature dependence is at X. The pair and the amplifier run in weak and moderate inversion on currents from VREF over an rppd, which do not follow temperature, so their transconductance for a given current falls as the temperature rises and less of the transconductor's current is rectified. The same views with 20% more Iq raise the level by 0.16 and 0.37 dB at tt (low and high range), by 0.30 and 0.60 dB at tt_low_hot and by 0.09 and 0.21 dB at tt_high_cold. With 20% more amplifier bias the rises are 0.03 and 0.14 dB, 0.15 and 0.31 dB, and -0.04 and -0.01 dB.
+
+``make crossing-trials`` (m14_cascode from 2026-12-25 23:40 to 2026-12-26 00:32 UTC, ptat_bias from 00:32 to 01:01 UTC, and combined from 01:01 to 01:11 UTC, with its conformance at slow from 03:22 to 03:39 UTC) ran three trials at these causes on the extracted core with each trial's edits (crossings/trials.toml). A device that a trial adds has no wiring of its own, and each trial's spread is taken against its own typical.
+
+m14_cascode
+   An NMOS cascode (10/0.13 um) on M14 with its gate on iamp, so that M14's drain no longer follows VDD.
+ptat_bias
+   One of the two Iq copies and one of the four amplifier-bias copies moved from the VREF OTA to the beta multiplier, whose current rises with temperature, so that the pair and the amplifier keep more of their transconductance when hot.
+combined
+   Both, with Y's reference at half of VDD instead of 0.52, since the PMOS half has less room than the NMOS one at 1.08 V.
+
+The level at 200 mV against each view's own typical, low range / high range, in dB (bench spread; the as-drawn slow and fast figures are from signoff/coord.toml in the same CI run as the table above):
+
+============  =============  =============  =============  =============  =============  =============  =============
+View          tt_low_hot     ss_low_hot     ff_low_hot     tt_high_cold   ss_high_cold   slow           fast
+============  =============  =============  =============  =============  =============  =============  =============
+as drawn      -2.60 / -2.99  -2.80 / -3.66  -2.74 / -2.57  +1.19 / +1.79  +1.71 / +2.05  -1.45 / -0.63  -0.64 / -0.37
+m14_cascode   -2.45 / -2.78  -2.64 / -3.43  -2.63 / -2.38  +0.91 / +1.49  +1.49 / +1.79  -1.32 / -0.36  -0.84 / -0.57
+ptat_bias     -2.42 / -2.64  -2.67 / -3.38  -2.52 / -2.17  +1.15 / +1.66  +1.66 / +1.90  -1.49 / -0.92  -0.41 / +0.07
+combined      -2.22 / -2.37  -2.46 / -3.09  -2.37 / -1.93  +0.83 / +1.32  +1.41 / +1.59  -1.39 / -0.69  -0.59 / -0.10
+============  =============  =============  =============  =============  =============  =============  =============
+
+None closes the rows. The best, combined, gains 0.34 and 0.57 dB at ss_low_hot and still misses there by 0.96 and 1.59 dB; no trial gains more than 0.62 dB at any crossing, against the 1.3 and 2.2 dB that ss_low_hot needs. The cascode on M14 also takes the typical level from 0.405 to 0.346 V, so R3 would have to rise by about 17% to keep full scale (2.59 and 2.53 dB low at slow without it), and the layout would have to be redrawn. Conformance at slow stays met with it (0.90 and 0.91 dB). The PTAT share takes Iq and the amplifier's bias down at -40 C: spread_low at slow rises from 1.45 to 1.49 dB against 1.5, flatness at slow from 2.22 and 2.16 to 2.54 and 2.46 dB, and conformance at slow changes from 0.99 and 1.00 to 0.96 and 0.97 dB. The combined trial takes conformance at slow from 0.99 and 1.00 to 1.05 and 1.05 dB, so it misses a row that the circuit meets now, and flatness at slow to 2.61 and 2.54 dB (the target's conformance step, rerun alone after its first run was stopped before its end). The circuit is therefore unchanged. The spread and full-scale rows at the crossings stand in signoff/pending with the figures above. Closing them needs mirrors and a rectifier whose ratios do not follow the supply, and a bias for X whose transconductance holds over temperature, with the headroom that 1.08 V leaves; none of the three trials finds that room in this topology.
+
 Behavioural model
 -----------------
 
@@ -917,7 +983,7 @@ The worst agreement is at slow, between 112 and 225 mV, where the model sits up 
 Simulation cost
 ---------------
 
-A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core when it runs alone. In the sign-off run of 05:12 to 05:46 UTC (34 minutes on 8 cores) the longest jobs were conformance_stretch at fast (21 minutes), the model bench (18 to 19 minutes a corner, its 200 ns injection runs included) and the settling bench (17 to 19 minutes a corner, four 660 ns transients side by side). With the settling steps cut to 520 ns and the model's band-edge injections from eight runs to four, the clean-clone CI run of 06:46 to 07:11 UTC took 25.0 minutes in all. The settling bench now starts a step only while the run queue leaves a core free, and rectifier_path adds two 240 MHz runs, so the clean-clone CI run of 10:05 to 10:35 UTC took 29.5 minutes and that of 10:58 to 11:29 UTC 31.1 minutes, over the 30-minute aim. Its settling steps ran mostly one at a time while the model bench's 24 runs were going (1142 to 1213 s against 567 to 628 s), and its bench times are in the README.
+A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core when it runs alone. In the sign-off run of 05:12 to 05:46 UTC (34 minutes on 8 cores) the longest jobs were conformance_stretch at fast (21 minutes), the model bench (18 to 19 minutes a corner, its 200 ns injection runs included) and the settling bench (17 to 19 minutes a corner, four 660 ns transients side by side). With the settling steps cut to 520 ns and the model's band-edge injections from eight runs to four, the clean-clone CI run of 06:46 to 07:11 UTC took 25.0 minutes in all. The settling bench now starts a step only while the run queue leaves a core free, and rectifier_path adds two 240 MHz runs, so the clean-clone CI run of 10:05 to 10:35 UTC took 29.5 minutes and that of 10:58 to 11:29 UTC 31.1 minutes, over the 30-minute aim. Its settling steps ran mostly one at a time while the model bench's 24 runs were going (1142 to 1213 s against 567 to 628 s). The clean-clone CI run of 2026-12-26, 03:39 to 05:01 UTC, with the settling steps side by side again and signoff/coord_spread.toml added, took 82.1 minutes on a machine that ran each bench about twice as long (Design failures, Settling steps that waited for free cores), and its bench times are in the README.
 
 Attempts by row
 ---------------
@@ -958,6 +1024,12 @@ spread_low and spread_high, fullscale_low_corners and fullscale_high_corners
    5. Pair chain fixed (M8 and M11 in own wells, M7 7/0.35 um), budget view: 1.63 and 0.88 dB at slow, full scale 1.50 and 1.25 dB (budget).
    6. The same circuit on the extracted core: 1.13 and 2.18 dB at slow, full scale 1.31 and 1.08 dB (sign-off). spread_low and both full-scale rows are met, spread_high is open.
    7. Compact core: 1.45 and 0.63 dB at slow, full scale 1.35 and 1.30 dB low at slow (sign-off). All four rows are met.
+
+spread_low, spread_high and full scale at the crossings (signoff/coord_spread.toml, limits 1.5 and 2 dB)
+   1. Compact core as drawn: -2.80 and -3.66 dB at ss_low_hot, +1.71 and +2.05 dB at ss_high_cold; full scale -2.70 dB in the low range and -2.55 dB in the high range at ss_low_hot (CI run of 2026-12-26, 03:39 to 05:01 UTC).
+   2. NMOS cascode on M14 (m14_cascode): -2.64 and -3.43 dB at ss_low_hot, +1.49 and +1.79 dB at ss_high_cold (``make crossing-trials``).
+   3. A PTAT share of Iq and of the amplifier's bias (ptat_bias): -2.67 and -3.38 dB, +1.66 and +1.90 dB (``make crossing-trials``).
+   4. Both, with Y's reference at half of VDD (combined): -2.46 and -3.09 dB, +1.41 and +1.59 dB (``make crossing-trials``). Out of reach with this topology at this supply (Spread at the crossings).
 
 settling (limit 100 ns)
    1. First circuit: 45 ns at slow (sign-off, schematic).

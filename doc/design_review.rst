@@ -167,6 +167,12 @@ Findings
      - The servo is described as the Miller loop that it is, and a series resistor is bounded to about 9 to 24 kOhm, with Y's step excursion in the headroom table.
      - Row ``servo_loop_phase_margin`` at zero-input and peak bias at every corner, and servo_loop in ``make crossings``, with the resistor in place when it is tried. The settling bench prints Y's excursion. rectifier_path prints the delivered fraction at the bottom with and without it. No series resistor is in the design. Its budget-view trial at 15 kOhm kept the servo at 90 degrees or more (schematic) and gained 0.02 to 0.05 dB of conformance (design notes, conformance attempt 9).
 
+   * - F1
+     - Slow and fast pair 1.08 V with -40 C and 1.32 V with 85 C, so supply and temperature partly cancel. Elsewhere they add, to 3.7 dB of spread.
+     - high
+     - Spread and full scale held at ten crossings.
+     - signoff/coord_spread.toml, open.
+
 State of the coverage
 ---------------------
 
