@@ -5,7 +5,7 @@ Coord is a current-mode RF amplitude detector for built-in self-test and gain ca
 
 The carrier is rectified in current mode. A capacitive divider sets the gate amplitude of a complementary, degenerated and cascoded transconductor, whose current drives a class-AB pair in weak inversion through C2. A local inverting amplifier drives the pair's AC-coupled gates, so that the pair's source node X moves little. One half-cycle is mirrored straight into node A and the other through a second mirror, both at 4:1, and R3 turns the sum into a voltage above AGND. R4 and C3 with your next stage form the output low-pass.
 
-This release meets settling, offset, spread, full scale, supply and input capacitance at tt, slow and fast in the clean-clone CI run of 2026-12-26, 03:39 to 05:01 UTC. Spread and full scale miss at the other crossings of the supply and temperature ends: at 1.08 V and 85 C the output at 200 mV is up to 2.8 dB below typical in the low range and 3.7 dB in the high range, and at 1.32 V and -40 C up to 1.7 and 2.1 dB above it, against 1.5 dB (Open rows). It does not meet conformance at tt and fast (2.0 and 2.4 dB against 1 dB) or flatness (up to 2.2 dB): the bottom of each range stands above the straight line through the five test amplitudes, so calibrate against a table of levels. The section on electrical characteristics lists every row with its figure, and the section on open rows says why each misses.
+This release meets settling, offset, spread, full scale, supply and input capacitance at tt, slow and fast in the clean-clone CI run of 2026-12-26, 05:07 to 06:18 UTC. Spread and full scale miss at the other crossings of the supply and temperature ends: at 1.08 V and 85 C the output at 200 mV is up to 2.8 dB below typical in the low range and 3.7 dB in the high range, and at 1.32 V and -40 C up to 1.7 and 2.1 dB above it, against 1.5 dB (Open rows). It does not meet conformance at tt and fast (2.0 and 2.4 dB against 1 dB) or flatness (up to 2.2 dB): the bottom of each range stands above the straight line through the five test amplitudes, so calibrate against a table of levels. The section on electrical characteristics lists every row with its figure, and the section on open rows says why each misses.
 
 Block diagram
 -------------
@@ -67,7 +67,7 @@ RANGE                        0 or VDD, with edges of 100 ps or slower    V
 Electrical characteristics
 --------------------------
 
-The table comes from ``signoff run signoff/coord.toml`` in the clean-clone CI run of 2026-12-26, 03:39 to 05:01 UTC, and is written from that run by ``make datasheet-curves``. Every row was run at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and capacitors). Rows that the specification gives at tt alone show that corner only, and the offset row is the sigma of 30 fixed-seed mismatch samples at tt. Each figure is the worst at its corner. The whole-detector rows simulate the extracted core with the bias generator and the ground buffer as schematics. The loop rows simulate the block's schematic with the extracted wire loads added, and the model rows compare the behavioural model with the extracted core. The sign-off labels these figures "schematic" because coord_bias and coord_agnd are not drawn.
+The table comes from ``signoff run signoff/coord.toml`` in the clean-clone CI run of 2026-12-26, 05:07 to 06:18 UTC, and is written from that run by ``make datasheet-curves``. Every row was run at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and capacitors). Rows that the specification gives at tt alone show that corner only, and the offset row is the sigma of 30 fixed-seed mismatch samples at tt. Each figure is the worst at its corner. The whole-detector rows simulate the extracted core with the bias generator and the ground buffer as schematics. The loop rows simulate the block's schematic with the extracted wire loads added, and the model rows compare the behavioural model with the extracted core. The sign-off labels these figures "schematic" because coord_bias and coord_agnd are not drawn.
 
 .. include:: characteristics.rst
 
@@ -161,7 +161,7 @@ Choosing the range
     Select the range whose top is just above the largest amplitude you expect, because the output is steepest near the top of a range. The ranges are 2:1 apart in divider ratio (row range_step), so a calibration taken in one range carries into the other with a 6 dB step in amplitude. Change RANGE only between measurements, and allow the settling time after a change.
 
 Reading DCOUT against AGND
-    Read DCOUT differentially against AGND, never against VSS, because AGND carries the R3 current and follows VREF. At zero input DCOUT sits about 43 mV above AGND at tt (28 mV at slow, 54 mV at fast, conformance benches of the CI run of 2026-12-26, 03:39 UTC), and the zero-input level moves with mismatch by about 1.8 mV sigma (offset row), so take a zero-input reading for each part when you calibrate. After a step of the carrier from zero to full scale, AGND itself moves for about 100 ns at slow while the ground buffer takes up the R3 current (22 uA at full scale), so wait that long after such a step, or after switching the carrier on, before you read.
+    Read DCOUT differentially against AGND, never against VSS, because AGND carries the R3 current and follows VREF. At zero input DCOUT sits about 43 mV above AGND at tt (28 mV at slow, 54 mV at fast, conformance benches of the CI run of 2026-12-26, 05:07 UTC), and the zero-input level moves with mismatch by about 1.8 mV sigma (offset row), so take a zero-input reading for each part when you calibrate. After a step of the carrier from zero to full scale, AGND itself moves for about 100 ns at slow while the ground buffer takes up the R3 current (22 uA at full scale), so wait that long after such a step, or after switching the carrier on, before you read.
 
 Supply and temperature
     The output at a given amplitude moves with the supply and the temperature together, by up to 3.7 dB from typical at the crossings of 1.08 to 1.32 V with -40 to 85 C (Open rows). Where a reading must hold to better than that, take the calibration reading against a known carrier at the supply and temperature of use.

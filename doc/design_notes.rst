@@ -983,7 +983,7 @@ The worst agreement is at slow, between 112 and 225 mV, where the model sits up 
 Simulation cost
 ---------------
 
-A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core when it runs alone. In the sign-off run of 05:12 to 05:46 UTC (34 minutes on 8 cores) the longest jobs were conformance_stretch at fast (21 minutes), the model bench (18 to 19 minutes a corner, its 200 ns injection runs included) and the settling bench (17 to 19 minutes a corner, four 660 ns transients side by side). With the settling steps cut to 520 ns and the model's band-edge injections from eight runs to four, the clean-clone CI run of 06:46 to 07:11 UTC took 25.0 minutes in all. The settling bench now starts a step only while the run queue leaves a core free, and rectifier_path adds two 240 MHz runs, so the clean-clone CI run of 10:05 to 10:35 UTC took 29.5 minutes and that of 10:58 to 11:29 UTC 31.1 minutes, over the 30-minute aim. Its settling steps ran mostly one at a time while the model bench's 24 runs were going (1142 to 1213 s against 567 to 628 s). The clean-clone CI run of 2026-12-26, 03:39 to 05:01 UTC, with the settling steps side by side again and signoff/coord_spread.toml added, took 82.1 minutes on a machine that ran each bench about twice as long (Design failures, Settling steps that waited for free cores), and its bench times are in the README.
+A carrier transient of 220 ns at a 10 ps step takes about 70 s on one thread on the extracted core when it runs alone. In the sign-off run of 05:12 to 05:46 UTC (34 minutes on 8 cores) the longest jobs were conformance_stretch at fast (21 minutes), the model bench (18 to 19 minutes a corner, its 200 ns injection runs included) and the settling bench (17 to 19 minutes a corner, four 660 ns transients side by side). With the settling steps cut to 520 ns and the model's band-edge injections from eight runs to four, the clean-clone CI run of 06:46 to 07:11 UTC took 25.0 minutes in all. The settling bench now starts a step only while the run queue leaves a core free, and rectifier_path adds two 240 MHz runs, so the clean-clone CI run of 10:05 to 10:35 UTC took 29.5 minutes and that of 10:58 to 11:29 UTC 31.1 minutes, over the 30-minute aim. Its settling steps ran mostly one at a time while the model bench's 24 runs were going (1142 to 1213 s against 567 to 628 s). The clean-clone CI run of 2026-12-26, 03:39 to 05:01 UTC, with the settling steps side by side again and signoff/coord_spread.toml added, took 82.1 minutes on a machine that ran each bench about twice as long (Design failures, Settling steps that waited for free cores), and the run of 05:07 to 06:18 UTC of the same benches took 70.9 minutes; its bench times are in the README.
 
 Attempts by row
 ---------------

@@ -4,7 +4,7 @@ Coord is a current-mode RF amplitude detector for built-in self-test and gain ca
 
 The datasheet, written as a user guide with the electrical characteristics, curves, the behavioural model and application notes, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The signal path (coord_core) is drawn by hand as a compact core and extracted, and every whole-detector row is judged on the extracted core. The figures of this paragraph come from the clean-clone CI run of 2026-12-26, 03:39 UTC (Results). The core is clean in DRC and LVS and covers 12,905 um2. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.43 dB, both run at a 10 ps maximum step (the model's levels rise with a finer step). Settling, offset, both spreads, full scale, supply, input capacitance and the X amplifier's gain are met at tt, slow and fast. Spread and full scale miss at the other crossings of the supply and temperature ends (signoff/coord_spread.toml): at ss, 1.08 V and 85 C the output at 200 mV is 2.8 dB below typical in the low range and 3.7 dB in the high range against 1.5 dB, and full scale is 2.5 to 2.7 dB low against 2 dB; at ss, 1.32 V and -40 C it is 1.7 and 2.1 dB above typical. The output falls with the supply and with temperature, the slow and fast corners pair them so that they partly cancel, and three recorded trials gain at most 0.6 dB. Conformance is met at slow and misses at tt and fast (2.0 and 2.4 dB), and flatness misses at every corner (up to 2.2 dB): the bottom of each range is still expanded at the carrier, and the signal path's wiring misses its budget on the gate, Y, X, the amplifier's output and M1p's drain, mostly in the MIM bottom plates and the devices' own strips. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
+The signal path (coord_core) is drawn by hand as a compact core and extracted, and every whole-detector row is judged on the extracted core. The figures of this paragraph come from the clean-clone CI run of 2026-12-26, 05:07 UTC (Results). The core is clean in DRC and LVS and covers 12,905 um2. A Verilog-A model (model/coord.va), whose parameters the model bench fits from block runs of the extracted core at each corner, agrees with the extracted core within 0.43 dB, both run at a 10 ps maximum step (the model's levels rise with a finer step). Settling, offset, both spreads, full scale, supply, input capacitance and the X amplifier's gain are met at tt, slow and fast. Spread and full scale miss at the other crossings of the supply and temperature ends (signoff/coord_spread.toml): at ss, 1.08 V and 85 C the output at 200 mV is 2.8 dB below typical in the low range and 3.7 dB in the high range against 1.5 dB, and full scale is 2.5 to 2.7 dB low against 2 dB; at ss, 1.32 V and -40 C it is 1.7 and 2.1 dB above typical. The output falls with the supply and with temperature, the slow and fast corners pair them so that they partly cancel, and three recorded trials gain at most 0.6 dB. Conformance is met at slow and misses at tt and fast (2.0 and 2.4 dB), and flatness misses at every corner (up to 2.2 dB): the bottom of each range is still expanded at the carrier, and the signal path's wiring misses its budget on the gate, Y, X, the amplifier's output and M1p's drain, mostly in the MIM bottom plates and the devices' own strips. The list of open items is signoff/pending, and doc/design_notes.rst gives the cause and the attempts for each.
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ The signal path (coord_core) is drawn by hand as a compact core and extracted, a
 
 ## Results
 
-Figures come from the clean-clone run of .ci/run of 2026-12-26, 03:39 to 05:01 UTC: `signoff run signoff/coord.toml` on the extracted core (coord_bias and coord_agnd stay schematic), `signoff run signoff/coord_core.toml` for the drawn core's own rows, and `signoff run signoff/coord_spread.toml` for the spread and full scale at the ten other crossings of the supply and temperature ends (ss with wcs passives, ff with bcs). The worst corner is given. Every row of the first two was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples. The three configurations end SIGNOFF OPEN: every item that fails stands in signoff/pending.
+Figures come from the clean-clone run of .ci/run of 2026-12-26, 05:07 to 06:18 UTC: `signoff run signoff/coord.toml` on the extracted core (coord_bias and coord_agnd stay schematic), `signoff run signoff/coord_core.toml` for the drawn core's own rows, and `signoff run signoff/coord_spread.toml` for the spread and full scale at the ten other crossings of the supply and temperature ends (ss with wcs passives, ff with bcs). The worst corner is given. Every row of the first two was run at tt, slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives), except the rows that the specification gives at tt alone. The offset row is the sigma of 30 fixed-seed mismatch samples. The three configurations end SIGNOFF OPEN: every item that fails stands in signoff/pending.
 
 | Row | Figure | Limit | Corner | View | Met |
 |---|---|---|---|---|---|
@@ -138,19 +138,19 @@ Inner nodes and device currents of the core are read through benches/probe_deck.
 
 ## Bench run times
 
-Wall time of each bench at each corner in the clean-clone CI run of 2026-12-26, 03:39 to 05:01 UTC, with the corners and benches running in parallel on 8 cores. The whole .ci/run (package installs, sweep, layout, tests and the three sign-offs) took 4925 s (82.1 minutes), against the 30-minute aim: signoff/coord.toml took 3818 s and signoff/coord_spread.toml 1058 s. Each bench ran about twice as long as in the run of 2026-12-25, 10:58 UTC (1866 s in all, conformance_low 487 s at tt against 1079 s here), on the same circuit, when the settling bench still ran its steps one at a time on the free cores. The settling bench runs its four steps side by side, and conformance_stretch, settling, rectifier_path and the spread bench of signoff/coord_spread.toml have 45 minutes each (the model bench 40) against the sign-off's 30 minutes a bench.
+Wall time of each bench at each corner in the clean-clone CI run of 2026-12-26, 05:07 to 06:18 UTC, with the corners and benches running in parallel on 8 cores. The whole .ci/run (package installs, sweep, layout, tests and the three sign-offs) took 4252 s (70.9 minutes), against the 30-minute aim: signoff/coord.toml took 3299 s and signoff/coord_spread.toml 920 s. The run of the same benches from 03:39 to 05:01 UTC took 4925 s. Each bench ran about twice as long as in the run of 2026-12-25, 10:58 UTC (1866 s in all, conformance_low 487 s at tt against 1034 s here), on the same circuit, when the settling bench still ran its steps one at a time on the free cores. The settling bench runs its four steps side by side, and conformance_stretch, settling, rectifier_path and the spread bench of signoff/coord_spread.toml have 45 minutes each (the model bench 40) against the sign-off's 30 minutes a bench.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| conformance_low | 1079 s | 1122 s | 1206 s |
-| conformance_high | 1139 s | 1133 s | 1193 s |
-| conformance_stretch | 749 s | 795 s | 2262 s |
-| settling | 1407 s | 1477 s | 1582 s |
-| spread | 176 s | 588 s | 1031 s |
-| rectifier_path | 1488 s | 1260 s | 1181 s |
-| model | 1918 s | 1907 s | 1904 s |
+| conformance_low | 1034 s | 1154 s | 1074 s |
+| conformance_high | 1084 s | 1164 s | 1073 s |
+| conformance_stretch | 721 s | 759 s | 2029 s |
+| settling | 1251 s | 1273 s | 1381 s |
+| spread | 183 s | 677 s | 939 s |
+| rectifier_path | 1145 s | 954 s | 924 s |
+| model | 1555 s | 1545 s | 1479 s |
 
-The spread bench of signoff/coord_spread.toml (five runs a crossing) took 777 to 801 s at eight crossings that ran together, and 275 and 276 s at ff_low_hot and ff_high_cold, which ran after them.
+The spread bench of signoff/coord_spread.toml (five runs a crossing) took 667 to 694 s at eight crossings that ran together, and 233 and 245 s at ff_low_hot and ff_high_cold, which ran after them.
 
 ## Files
 
